@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/gavrefless_ldo.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlists rtl venv test sim signoff clean
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/test_ctrl.vvp
+
+build/rtl/test_ctrl.vvp: rtl/test_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+# main job: the whole regulator at typical, start-up and load steps, with a plot
+sim: netlists rtl venv
+	signoff sim $(CONFIG) transient --corner tt
+	$(PYTHON) -m meas.plot build/signoff/gavrefless_ldo.sim.transient/spec/transient/tt/tran.txt doc/transient_tt.png
+
+signoff: netlists rtl venv
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,7 @@
+* board parts shared by the regulator benches: DVDD, TEST pin load and the off-chip capacitor
+vdvdd dsupply 0 {dvdd}
+rdvdd dsupply dvdd 10
+ctest test 0 5p
+lesl vout cesl 1n
+resr cesl cesr 20m
+cout cesr 0 1u

@@ -1,0 +1,29 @@
+dcreg: VOUT over loads of 1 to 50 mA
+.include $ROOT/spice/gavrefless_ldo.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/board.inc
+.include $ROOT/benches/normal_mode.inc
+
+* supply
+vvin vsupply 0 {vdd}
+rvin vsupply vin 0.1
+
+xldo vin vout 0 dvdd iq_mode ptat_mode test gavrefless_ldo
+
+* load
+vload vout nload 0
+iload nload 0 1m
+
+.control
+set num_threads=1
+save v(vout)
+dc iload 1m 50m 1m
+let last = length(v(vout)) - 1
+let vmin = vecmin(v(vout))
+let vmax = vecmax(v(vout))
+let reg = abs(v(vout)[0] - v(vout)[last]) * 1000
+echo "vout_min_v = $&vmin"
+echo "vout_max_v = $&vmax"
+echo "load_reg_mv = $&reg"
+.endc
+.end

@@ -1,0 +1,22 @@
+psrr: VIN to VOUT rejection at 1 mA
+.include $ROOT/spice/gavrefless_ldo.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/board.inc
+.include $ROOT/benches/normal_mode.inc
+
+* supply with a small-signal source
+vvin vsupply 0 dc {vdd} ac 1
+rvin vsupply vin 0.1
+
+xldo vin vout 0 dvdd iq_mode ptat_mode test gavrefless_ldo
+iload vout 0 1m
+
+.control
+set num_threads=1
+save v(vout)
+ac dec 10 10 10meg
+meas ac gain_1k find vdb(vout) at=1e3
+let psrr = -gain_1k
+echo "psrr_1khz_db = $&psrr"
+.endc
+.end

@@ -1,0 +1,24 @@
+startup: VOUT after a 10 us VIN ramp, at the load {iload}
+.include $ROOT/spice/gavrefless_ldo.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/board.inc
+.include $ROOT/benches/normal_mode.inc
+
+* supply ramp
+vvin vsupply 0 pwl(0 0 1u 0 11u {vdd})
+rvin vsupply vin 0.1
+
+xldo vin vout 0 dvdd iq_mode ptat_mode test gavrefless_ldo
+
+* resistive load, so that it draws nothing before VOUT rises
+rload vout 0 {1.2/iload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vsupply)
+tran 0.1u 250u 0 0.5u
+wrdata startup.txt v(vout) v(vsupply)
+.endc
+.end

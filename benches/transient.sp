@@ -1,0 +1,26 @@
+transient: start-up, then 5 to 50 to 5 mA with 100 ns edges
+.include $ROOT/spice/gavrefless_ldo.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/board.inc
+.include $ROOT/benches/normal_mode.inc
+
+* supply ramp
+vvin vsupply 0 pwl(0 0 1u 0 11u {vdd})
+rvin vsupply vin 0.1
+
+xldo vin vout 0 dvdd iq_mode ptat_mode test gavrefless_ldo
+
+* 5 mA base load and a 45 mA step
+vload vout nload 0
+rload nload 0 240
+istep nload 0 pwl(0 0 150u 0 150.1u 45m 220u 45m 220.1u 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(vload)
+tran 0.1u 280u 0 0.2u
+wrdata tran.txt v(vout) i(vload)
+.endc
+.end

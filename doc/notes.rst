@@ -1,0 +1,58 @@
+Design notes
+============
+
+Failures met while the first cut was built, each with its cause and fix. Figures are from the
+schematic at tt unless a corner is named.
+
+Two low-voltage stack devices cannot give 1.2 V flat
+   With M_NA and M_BOOST both sg13_lv_nmos, each V_GS extrapolates to about 0.34 V at 0 K, so the
+   sum that cancels the PTAT drop of R_FB is near 0.7 V, not 1.2 V. M_BOOST is an sg13_hv_nmos,
+   whose V_GS extrapolates to about 0.79 V, and the flat point lands at 1.21 V.
+
+No-load phase margin near 30 degrees
+   With the second stage loaded only by its current sink, the error amplifier's DC gain was so high
+   that its first pole and the no-load output pole crossed with about 31 degrees. R_G (548 kOhm of
+   rhigh from VIN to the second-stage output) sets the gain, and the no-load margin is 62 degrees
+   at tt, at a cost of about 5 mV of load regulation.
+
+VOUT rose during the VIN ramp
+   The second-stage sink ran as soon as the bias did and overpowered the weak gate pull-up, so VOUT
+   reached 0.76 V before the bias was good. The second-stage clamp also closes while bgood is low.
+
+Soft-start switches could not pass the mirror voltage
+   PMOS series switches in the soft-start line could not pass about 0.7 V at ss_cold. The soft
+   start is an 11 MOhm rhigh and 1.5 pF cap_cmim from the reference diode to M_P4's gate, reset to
+   VIN by two PMOS pull-ups while bgood is low or iq is high.
+
+Gate switch dead zone
+   At ss_cold and VIN 1.62 V the first series gate switch (20/40 um) had 175 kOhm near 0.9 V.
+   It is 200/400 um now, 17 kOhm at the worst point.
+
+Three R_REF units gave 0.64 uA
+   With the pair's body on VSS the multiplier gives I R_REF of about 1.07 U_T ln 8, not n U_T ln 8,
+   so R_REF is 2 units and I_PTAT is 1.01 uA at tt. The degeneration of the multiplier uses w=3 um
+   rhigh units, because w=1 um units gave 3.5% sigma of I_PTAT against 1.8% now.
+
+VOUT 90 mV high with the real multiplier
+   The error amplifier was first tuned against an ideal PTAT source of 0.84 uA, and six R_FB units
+   put VOUT at 1.29 V at tt with a slope of +0.3 mV/K. The real multiplier gives 1.01 uA, so R_FB
+   is five units, which sets VOUT to 1.221 V at tt and 96 ppm/C.
+
+TEN reset from the PTAT mode moved VOUT by 8 mV
+   When the TEST switch opened, the PTAT-copy sink fell into triode, and the charge of its large gate
+   kicked the multiplier's gate line by 16 mV, so I_PTAT and VOUT dipped for about 40 us. test_mux now
+   steers the copy into a PMOS diode outside the PTAT mode, so the sink stays saturated and its drain
+   moves only by about 0.45 V. The shift is 3.6 mV in the test-mode bench. A cascode on the copy
+   sink would remove most of the rest.
+
+PSRR at 1 kHz is 27 dB against the stretch 45 dB
+   At 1 kHz the PTAT current moves by about 3% per volt of VIN (the multiplier's gate line follows
+   VIN by 5.5 mV/V), which moves the reference in the error amplifier, and M_P4's gate follows VIN
+   only to 0.4%. Both enter VOUT ahead of the loop gain. Not fixed yet; a cascode on the multiplier
+   pair cut the DC VIN sensitivity by a factor of three in a trial but broke the DC operating point
+   at 9 of 27 corners, so it was not kept.
+
+Slow recovery after a load step
+   After the 5 to 50 mA step VOUT returns to within 2 mV only after about 70 us, because the R_Z C_C
+   zero near 6 kHz leaves a slow pole-zero doublet. No row bounds the settling time. It is listed
+   here so that the compensation is looked at again before the layout.

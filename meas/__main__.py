@@ -1,0 +1,237 @@
+"""Figures of the gavrefless_ldo benches from the tables that their decks write.
+
+Run as `python3 -m meas BENCH [--dir DIR]`; DIR defaults to $SIGNOFF_DIR.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from . import figures
+from .table import column, read
+
+
+def _edges(t, load):
+    """Times at which the load current passes halfway between its extremes."""
+    middle = 0.5 * (np.min(load) + np.max(load))
+    if np.max(load) - np.min(load) <= 0:
+        raise MeasureError("the load never steps")
+    rises, falls = [], []
+    after = t[0]
+    while True:
+        try:
+            rise = figures.first_crossing(t, load, middle, rising=True, after=after)
+        except MeasureError:
+            break
+        rises.append(rise)
+        try:
+            fall = figures.first_crossing(t, load, middle, rising=False, after=rise)
+        except MeasureError:
+            break
+        falls.append(fall)
+        after = fall
+    if not rises:
+        raise MeasureError("no rising load edge")
+    return rises, falls
+
+
+def _ramp_start(t, supply):
+    """First time that the supply leaves zero (1 mV)."""
+    return figures.first_crossing(t, supply, 1e-3)
+
+
+def transient(folder, args):
+    path = folder / "tran.txt"
+    data = read(path)
+    t = column(data, "time", path)
+    vout = column(data, "v(vout)", path)
+    load = column(data, "i(vload)", path)
+    rises, falls = _edges(t, load)
+    # the blank window starts where the edge starts, half an edge ahead of its midpoint
+    starts = [edge - args.edge / 2 for edge in rises + falls]
+    error = figures.vout_error(t, vout, args.nominal, args.arm, starts, args.blank)
+    dip = figures.undershoot(t, vout, rises[0] - args.edge / 2, args.blank)
+    print(f"vout_error_mv = {error * 1e3:.3f}")
+    print(f"undershoot_mv = {dip * 1e3:.3f}")
+    start = figures.first_crossing(t, vout, args.arm)
+    peak = float(np.max(vout[t >= start]))
+    print(f"vout_peak_v = {peak:.4f}")
+
+
+def startup(folder, args):
+    path = folder / "startup.txt"
+    data = read(path)
+    t = column(data, "time", path)
+    vout = column(data, "v(vout)", path)
+    supply = column(data, "v(vsupply)", path)
+    begin = _ramp_start(t, supply)
+    reach = figures.first_crossing(t, vout, args.arm, after=begin)
+    print(f"t_start_us = {(reach - begin) * 1e6:.3f}")
+    print(f"vout_peak_v = {float(np.max(vout)):.4f}")
+
+
+def biasstart(folder, args):
+    path = folder / "biasstart.txt"
+    data = read(path)
+    t = column(data, "time", path)
+    bias = column(data, "bias", path)
+    supply = column(data, "v(vsupply)", path)
+    begin = _ramp_start(t, supply)
+    final, _ = figures.window_mean(t, bias, t[-1] - args.settle, t[-1])
+    if final <= 0:
+        raise MeasureError("the bias does not start")
+    reach = figures.first_crossing(t, bias, args.share * final, after=begin)
+    print(f"t_bias_us = {(reach - begin) * 1e6:.3f}")
+
+
+def iq(folder, args):
+    path = folder / "iq.txt"
+    data = read(path)
+    t = column(data, "time", path)
+    supply_current = -column(data, "i(vvin)", path)
+    mean, spread = figures.window_mean(t, supply_current, t[-1] - args.window, t[-1])
+    print(f"iq_ua = {mean * 1e6:.3f}")
+    print(f"iq_spread_ua = {spread * 1e6:.3f}")
+
+
+def loop(folder, args):
+    for load in args.loads:
+        paths = [folder / f"loop_{load}_{kind}.txt" for kind in ("v", "i")]
+        voltage, current = (read(path) for path in paths)
+        f = np.real(column(voltage, "frequency", paths[0]))
+        tv = -column(voltage, "v(x)", paths[0]) / column(voltage, "v(y)", paths[0])
+        # current run: i(vinj) flows from y through the probe to x
+        into_load = -column(current, "i(vinj)", paths[1])
+        # the deck injects 1 A of AC current into x
+        from_driver = into_load - 1.0
+        ti = -from_driver / into_load
+        gain = figures.tian_loop_gain(tv, ti)
+        margin = figures.phase_margin(f, gain)
+        unity = figures.unity_frequency(f, gain)
+        print(f"pm_{load}_deg = {margin:.2f}")
+        print(f"ugf_{load}_khz = {unity / 1e3:.3f}")
+        print(f"dc_gain_{load}_db = {20 * np.log10(abs(gain[0])):.2f}")
+
+
+def tempco(folder, args):
+    path = folder / "tempco.txt"
+    data = read(path)
+    temps = column(data, "temp-sweep", path)
+    vout = column(data, "v(vout)", path)
+    print(f"tc_ppm = {figures.box_tempco(temps, vout):.2f}")
+    print(f"vout_span_mv = {(np.max(vout) - np.min(vout)) * 1e3:.3f}")
+
+    # stack terms, each against temperature
+    boost_top = column(data, "v(fb)", path)
+    na_top = column(data, "v(nb)", path)
+    terms = {"vgs_na": na_top, "vgs_boost": boost_top - na_top, "v_rfb": vout - boost_top}
+    for name, values in terms.items():
+        print(f"{name}_slope_mv_per_k = {figures.slope(temps, values) * 1e3:.4f}")
+
+
+def _intervals(t, v, threshold):
+    """Start and end times of the stretches where v is above threshold."""
+    high = v > threshold
+    changes = np.nonzero(np.diff(high.astype(int)))[0]
+    result = []
+    start = t[0] if high[0] else None
+    for index in changes:
+        if high[index + 1]:
+            start = t[index + 1]
+        else:
+            result.append((start, t[index + 1]))
+            start = None
+    if start is not None:
+        result.append((start, t[-1]))
+    return result
+
+
+def testmode(folder, args):
+    path = folder / "testmode.txt"
+    data = read(path)
+    t = column(data, "time", path)
+    vout = column(data, "v(vout)", path)
+    supply_current = -column(data, "i(vvin)", path)
+    test_current = -column(data, "i(vtester)", path)
+    ten = column(data, "v(ten)", path)
+    threshold = 0.5 * float(np.max(ten))
+    if threshold <= 0:
+        raise MeasureError("TEN never rises")
+    tdo = column(data, "v(tdo)", path) > threshold
+    iq_spans = _intervals(t, column(data, "v(iq_mode)", path), threshold)
+    ptat_spans = _intervals(t, column(data, "v(ptat_mode)", path), threshold)
+    if len(iq_spans) != 1 or len(ptat_spans) != 1:
+        raise MeasureError(f"expected one span of each mode, got {len(iq_spans)} and {len(ptat_spans)}")
+    (iq_start, iq_end), (ptat_start, ptat_end) = iq_spans[0], ptat_spans[0]
+
+    errors = 0
+    errors += int(iq_end > ptat_start)
+    for start, end in (iq_spans[0], ptat_spans[0]):
+        middle = int(np.searchsorted(t, 0.5 * (start + end)))
+        errors += int(not tdo[middle])
+    errors += int(bool(tdo[-1]))
+    errors += int(bool(tdo[int(np.searchsorted(t, iq_start - 20e-6))]))
+
+    normal, _ = figures.window_mean(t, supply_current, iq_start - 70e-6, iq_start - 20e-6)
+    in_mode, _ = figures.window_mean(t, supply_current, iq_start + 20e-6, iq_end - 5e-6)
+    copy, _ = figures.window_mean(t, test_current, ptat_start + 5e-6, ptat_start + 15e-6)
+    reading = in_mode + args.stack_ratio * copy
+    exit_window = (t >= iq_end) & (t <= iq_end + 150e-6)
+    before = figures.value_at(t, vout, ptat_end)
+    reset_window = (t >= ptat_end) & (t <= ptat_end + 50e-6)
+    if not np.any(reset_window) or t[-1] < ptat_end + 50e-6:
+        raise MeasureError("the run ends too soon after the last TEN reset")
+    shift = float(np.max(np.abs(vout[reset_window] - before)))
+
+    print(f"iq_normal_ua = {normal * 1e6:.3f}")
+    print(f"iq_mode_vin_ua = {in_mode * 1e6:.3f}")
+    print(f"itest_ua = {copy * 1e6:.4f}")
+    print(f"iq_mode_reading_ua = {reading * 1e6:.3f}")
+    print(f"iq_mode_error_pct = {(reading / normal - 1) * 100:.2f}")
+    print(f"vout_peak_exit_v = {float(np.max(vout[exit_window])):.4f}")
+    print(f"ten_reset_shift_mv = {shift * 1e3:.3f}")
+    print(f"mode_errors = {errors}")
+
+
+BENCHES = {
+    "testmode": testmode,
+    "transient": transient,
+    "startup": startup,
+    "biasstart": biasstart,
+    "iq": iq,
+    "loop": loop,
+    "tempco": tempco,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--nominal", type=float, default=1.20)
+    parser.add_argument("--arm", type=float, default=1.08)
+    parser.add_argument("--blank", type=float, default=50e-6)
+    parser.add_argument("--edge", type=float, default=100e-9)
+    parser.add_argument("--share", type=float, default=0.9)
+    parser.add_argument("--settle", type=float, default=10e-6)
+    parser.add_argument("--window", type=float, default=100e-6)
+    # stack current per unit of PTAT-copy current, (K_P I_PTAT + I_d) / (K_N I_PTAT); 2.39 on the
+    # schematic at tt from -40 to 105 C, and the datasheet's tester procedure uses the same number
+    parser.add_argument("--stack-ratio", type=float, default=2.39)
+    parser.add_argument("--loads", nargs="+", default=["0ma", "1ma", "50ma"])
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no folder: give --dir or set SIGNOFF_DIR")
+    try:
+        BENCHES[args.bench](Path(args.dir), args)
+    except MeasureError as error:
+        print(f"meas {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,195 @@
+import math
+
+import numpy as np
+import pytest
+
+from meas import MeasureError, figures
+from meas.__main__ import main
+from meas.table import read
+
+
+def test_first_crossing_rising_and_falling():
+    t = np.linspace(0, 10, 11)
+    v = np.concatenate((np.linspace(0, 1, 6), np.linspace(0.8, 0, 5)))
+    assert figures.first_crossing(t, v, 0.5) == pytest.approx(2.5)
+    assert figures.first_crossing(t, v, 0.5, rising=False) == pytest.approx(7.5)
+
+
+def test_first_crossing_missing_fails():
+    t = np.linspace(0, 1, 5)
+    with pytest.raises(MeasureError):
+        figures.first_crossing(t, np.zeros(5), 0.5)
+
+
+def test_first_crossing_after():
+    t = np.arange(6.0)
+    v = np.array([0, 1, 0, 0, 1, 1.0])
+    assert figures.first_crossing(t, v, 0.5, after=2.0) == pytest.approx(3.5)
+
+
+def _regulator_wave(bump, dip):
+    t = np.linspace(0, 300e-6, 30001)
+    v = np.where(t < 20e-6, 0.0, 1.2)
+    v = v + np.where((t > 60e-6) & (t < 70e-6), bump, 0.0)
+    v = v - np.where((t > 105e-6) & (t < 115e-6), 0.08, 0.0)  # inside the blank window
+    v = v - np.where((t > 200e-6) & (t < 210e-6), dip, 0.0)
+    return t, v
+
+
+@pytest.mark.parametrize("bump, dip, worst", [(0.03, 0.01, 0.03), (0.01, 0.03, 0.03), (0.02, 0.05, 0.05)])
+def test_vout_error_worst_in_both_orders(bump, dip, worst):
+    t, v = _regulator_wave(bump, dip)
+    error = figures.vout_error(t, v, 1.2, 1.08, [100e-6], 50e-6)
+    assert error == pytest.approx(worst, rel=1e-6)
+
+
+def test_vout_error_includes_the_arming_level():
+    t = np.linspace(0, 100e-6, 1001)
+    v = np.minimum(t / 50e-6, 1.0) * 1.2
+    assert figures.vout_error(t, v, 1.2, 1.08, [], 10e-6) == pytest.approx(0.12, abs=0.003)
+
+
+def test_vout_error_counts_before_arming_only_after_it():
+    t = np.linspace(0, 100e-6, 1001)
+    v = np.where(t < 50e-6, 0.0, 1.25)
+    assert figures.vout_error(t, v, 1.2, 1.08, [], 10e-6) == pytest.approx(0.05)
+
+
+def test_undershoot_known_dip():
+    t = np.linspace(0, 100e-6, 10001)
+    v = 1.2 - 0.06 * np.exp(-((t - 52e-6) / 0.5e-6) ** 2)
+    assert figures.undershoot(t, v, 50e-6, 20e-6) == pytest.approx(0.06, rel=1e-3)
+
+
+def test_undershoot_window_past_end_fails():
+    t = np.linspace(0, 10e-6, 11)
+    with pytest.raises(MeasureError):
+        figures.undershoot(t, np.ones(11), 5e-6, 20e-6)
+
+
+def test_window_mean_and_spread():
+    t = np.linspace(0, 2e-3, 20001)
+    y = 30e-6 + 1e-6 * np.sin(2 * np.pi * t / 1e-3)
+    mean, spread = figures.window_mean(t, y, 0, 2e-3)
+    assert mean == pytest.approx(30e-6, rel=1e-6)
+    assert spread == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_phase_margin_two_poles():
+    f = np.logspace(0, 8, 4001)
+    a0, f1, f2 = 1000.0, 100.0, 1e5
+    gain = a0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
+    # analytic crossover of |T| = 1
+    x = np.roots([1 / (f1 * f2) ** 2, 1 / f1**2 + 1 / f2**2, 1 - a0**2])
+    fc = math.sqrt(max(r.real for r in x))
+    expected = 180 - math.degrees(math.atan(fc / f1) + math.atan(fc / f2))
+    assert figures.phase_margin(f, gain) == pytest.approx(expected, abs=0.05)
+    assert figures.unity_frequency(f, gain) == pytest.approx(fc, rel=2e-3)
+    assert 40 < expected < 60
+
+
+def test_phase_margin_rejects_positive_feedback_sign():
+    f = np.logspace(0, 6, 100)
+    gain = -100 / (1 + 1j * f / 10)
+    with pytest.raises(MeasureError):
+        figures.phase_margin(f, gain)
+
+
+def test_phase_margin_needs_a_crossing():
+    f = np.logspace(0, 6, 100)
+    with pytest.raises(MeasureError):
+        figures.phase_margin(f, 0.5 / (1 + 1j * f / 10))
+
+
+def test_tian_recovers_loop_gain():
+    f = np.logspace(1, 7, 50)
+    s = 2j * np.pi * f
+    g = 300 / (1 + s / 2e3)
+    zs = 5e3 + 0 * s
+    zl = 1 / (s * 14e-12)
+    truth = g * zl / (zs + zl)
+    a = zs / zl
+    tv = g + a
+    ti = (g + 1) / a
+    assert np.allclose(figures.tian_loop_gain(tv, ti), truth)
+
+
+def test_box_tempco_known_and_order():
+    temps = np.array([-40.0, 27.0, 105.0])
+    v = np.array([1.20, 1.21, 1.20])
+    expected = 0.01 / (np.mean(v) * 145) * 1e6
+    assert figures.box_tempco(temps, v) == pytest.approx(expected)
+    assert figures.box_tempco(temps[::-1], v[::-1]) == pytest.approx(expected)
+    assert figures.box_tempco(temps, v[::-1]) == pytest.approx(expected)
+
+
+def test_box_tempco_needs_distinct_points():
+    with pytest.raises(MeasureError):
+        figures.box_tempco([27, 27, 27], [1.2, 1.2, 1.2])
+
+
+def test_slope():
+    assert figures.slope([-40, 27, 105], [0.4, 0.4 - 67e-3, 0.4 - 145e-3]) == pytest.approx(-1e-3)
+
+
+def _write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_real_and_complex(tmp_path):
+    path = _write(tmp_path / "t.txt", " frequency v(b) v(b) i(v1)\n 1 0.5 -0.5 2\n 2 0.25 0.25 3\n")
+    data = read(path)
+    assert np.allclose(data["v(b)"], [0.5 - 0.5j, 0.25 + 0.25j])
+    assert np.allclose(data["i(v1)"], [2, 3])
+
+
+@pytest.mark.parametrize("text", [
+    " time v(a)\n 0 1\n",
+    " time v(a)\n 0 1\n 1 x\n",
+    " time v(a)\n 0 1\n 1 2 3\n",
+    " time v(a)\n 0 1\n 1 nan\n",
+    "",
+])
+def test_read_garbled_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        read(_write(tmp_path / "t.txt", text))
+
+
+def test_read_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read(tmp_path / "none.txt")
+
+
+def _transient_table(path, dip):
+    t = np.linspace(0, 250e-6, 25001)
+    vout = np.where(t < 20e-6, 0.0, 1.2)
+    load = np.where((t >= 120e-6) & (t < 190e-6), 45e-3, 0.0)
+    vout = vout - dip * np.exp(-((t - 125e-6) / 1e-6) ** 2)
+    vout = vout + 0.01 * np.where((t > 245e-6), 1.0, 0.0)
+    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, vout, load))
+    path.write_text(" time v(vout) i(vload)\n" + rows + "\n")
+
+
+def test_transient_command(tmp_path, capsys):
+    _transient_table(tmp_path / "tran.txt", 0.07)
+    assert main(["transient", "--dir", str(tmp_path)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["undershoot_mv"]) == pytest.approx(70, abs=0.5)
+    assert float(out["vout_error_mv"]) == pytest.approx(10, abs=0.1)
+
+
+def test_transient_command_missing_table_fails(tmp_path, capsys):
+    assert main(["transient", "--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_startup_command(tmp_path, capsys):
+    t = np.linspace(0, 200e-6, 2001)
+    supply = np.clip((t - 5e-6) / 10e-6, 0, 1) * 1.8
+    vout = np.clip((t - 20e-6) / 50e-6, 0, 1) * 1.2
+    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, vout, supply))
+    (tmp_path / "startup.txt").write_text(" time v(vout) v(vsupply)\n" + rows + "\n")
+    assert main(["startup", "--dir", str(tmp_path)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["t_start_us"]) == pytest.approx(60.0, abs=0.05)

@@ -1,0 +1,199 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {feedback stack} -120 -760 0 0 0.3 0.3 {}
+T {comparator and second stage} 180 -820 0 0 0.3 0.3 {}
+T {compensation} 960 -680 0 0 0.3 0.3 {}
+T {gate switch, clamp and pull-up} 1260 -820 0 0 0.3 0.3 {}
+T {soft start} 1260 -220 0 0 0.3 0.3 {}
+T {wire loads} 1260 100 0 0 0.3 0.3 {}
+C {iopin.sym} -800 -700 0 0 {name=p1 lab=vin}
+C {iopin.sym} -800 -660 0 0 {name=p2 lab=vss}
+C {iopin.sym} -800 -620 0 0 {name=p3 lab=vout}
+C {opin.sym} -800 -580 0 0 {name=p4 lab=gate}
+C {iopin.sym} -800 -540 0 0 {name=p5 lab=iref}
+C {iopin.sym} -800 -500 0 0 {name=p6 lab=isrc}
+C {ipin.sym} -800 -460 0 0 {name=p7 lab=bgood}
+C {ipin.sym} -800 -420 0 0 {name=p8 lab=iq}
+C {ipin.sym} -800 -380 0 0 {name=p9 lab=iqb}
+
+C {sg13g2_pr/rhigh.sym} 0 -640 0 0 {name=R_FB1 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -670 0 0 {name=l1 lab=vout}
+C {lab_pin.sym} 0 -610 0 0 {name=l2 lab=rfb1}
+C {sg13g2_pr/rhigh.sym} 0 -560 0 0 {name=R_FB2 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -590 0 0 {name=l3 lab=rfb1}
+C {lab_pin.sym} 0 -530 0 0 {name=l4 lab=rfb2}
+C {sg13g2_pr/rhigh.sym} 0 -480 0 0 {name=R_FB3 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -510 0 0 {name=l5 lab=rfb2}
+C {lab_pin.sym} 0 -450 0 0 {name=l6 lab=rfb3}
+C {sg13g2_pr/rhigh.sym} 0 -400 0 0 {name=R_FB4 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -430 0 0 {name=l7 lab=rfb3}
+C {lab_pin.sym} 0 -370 0 0 {name=l8 lab=rfb4}
+C {sg13g2_pr/rhigh.sym} 0 -320 0 0 {name=R_FB5 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -350 0 0 {name=l9 lab=rfb4}
+C {lab_pin.sym} 0 -290 0 0 {name=l10 lab=fb}
+T {five r_ref units centre vout and null the tc at tt} 40 -440 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=M_BOOST l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 -120 0 0 {name=l13 lab=fb}
+C {lab_pin.sym} 0 -150 0 1 {name=l14 lab=fb}
+C {lab_pin.sym} 0 -90 0 1 {name=l15 lab=nb}
+C {lab_pin.sym} 0 -120 0 1 {name=l16 lab=vss}
+T {hv threshold brings the flat vout to 1.2 v} 40 -140 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M_NA l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 0 0 0 {name=l17 lab=nb}
+C {lab_pin.sym} 0 -30 0 1 {name=l18 lab=nb}
+C {lab_pin.sym} 0 30 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 0 0 0 1 {name=l20 lab=vss}
+T {weak inversion at 2 ua} 40 -20 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -700 0 0 {name=M_P3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -700 0 0 {name=l21 lab=iref}
+C {lab_pin.sym} 220 -730 0 1 {name=l22 lab=vin}
+C {lab_pin.sym} 220 -670 0 1 {name=l23 lab=iref}
+C {lab_pin.sym} 220 -700 0 1 {name=l24 lab=vin}
+T {reference diode unit} 160 -780 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 0 {name=M_P4 l=4u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -700 0 0 {name=l25 lab=ssl}
+C {lab_pin.sym} 420 -730 0 1 {name=l26 lab=vin}
+C {lab_pin.sym} 420 -670 0 1 {name=l27 lab=cmp}
+C {lab_pin.sym} 420 -700 0 1 {name=l28 lab=vin}
+T {k_p = 8 units} 360 -780 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -700 0 0 {name=M_PD l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -700 0 0 {name=l29 lab=cmp}
+C {lab_pin.sym} 620 -730 0 1 {name=l30 lab=vin}
+C {lab_pin.sym} 620 -670 0 1 {name=l31 lab=cmp}
+C {lab_pin.sym} 620 -700 0 1 {name=l32 lab=vin}
+T {comparator load, r = 10} 560 -780 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=M_P5 l=2u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -700 0 0 {name=l33 lab=cmp}
+C {lab_pin.sym} 820 -730 0 1 {name=l34 lab=vin}
+C {lab_pin.sym} 820 -670 0 1 {name=l35 lab=drv}
+C {lab_pin.sym} 820 -700 0 1 {name=l36 lab=vin}
+T {ten load units} 760 -780 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M_NC l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -400 0 0 {name=l37 lab=fb}
+C {lab_pin.sym} 420 -430 0 1 {name=l38 lab=cmp}
+C {lab_pin.sym} 420 -370 0 1 {name=l39 lab=casc}
+C {lab_pin.sym} 420 -400 0 1 {name=l40 lab=vss}
+T {wide, holds casc near 0.2 v} 460 -420 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M_N4 l=2u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -200 0 0 {name=l41 lab=nb}
+C {lab_pin.sym} 420 -230 0 1 {name=l42 lab=casc}
+C {lab_pin.sym} 420 -170 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 420 -200 0 1 {name=l44 lab=vss}
+T {k_n = 4 units of m_na} 360 -130 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=M_B1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -200 0 0 {name=l45 lab=isrc}
+C {lab_pin.sym} 620 -230 0 1 {name=l46 lab=isrc}
+C {lab_pin.sym} 620 -170 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 620 -200 0 1 {name=l48 lab=vss}
+T {sink mirror unit} 560 -130 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=M_SK l=2u w=36u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -200 0 0 {name=l49 lab=isrc}
+C {lab_pin.sym} 820 -230 0 1 {name=l50 lab=drv}
+C {lab_pin.sym} 820 -170 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 820 -200 0 1 {name=l52 lab=vss}
+T {15 ua, gate falls at 1 v/us} 760 -130 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1000 -560 0 0 {name=C_C model=cap_cmim w=183e-6 l=183e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -590 0 0 {name=l53 lab=cmp}
+C {lab_pin.sym} 1000 -530 0 0 {name=l54 lab=zc}
+C {sg13g2_pr/rppd.sym} 1000 -420 0 0 {name=R_Z w=1e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 1000 -450 0 0 {name=l55 lab=zc}
+C {lab_pin.sym} 1000 -390 0 0 {name=l56 lab=drv}
+T {50 pf and 500 kohm, zero near 6 khz} 960 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rhigh.sym} 1150 -560 0 0 {name=R_G w=0.5e-6 l=169e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 -590 0 0 {name=l57 lab=vin}
+C {lab_pin.sym} 1150 -530 0 0 {name=l58 lab=drv}
+T {R_G holds the dc gain near 80 dB,
+so the no-load loop keeps about 60 deg} 960 -300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -400 0 0 {name=M_TN l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -400 0 0 {name=l59 lab=iqb}
+C {lab_pin.sym} 1320 -430 0 1 {name=l60 lab=drv}
+C {lab_pin.sym} 1320 -370 0 1 {name=l61 lab=gate}
+C {lab_pin.sym} 1320 -400 0 1 {name=l62 lab=vss}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=M_TP l=0.45u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 -400 0 0 {name=l63 lab=iq}
+C {lab_pin.sym} 1520 -430 0 1 {name=l64 lab=drv}
+C {lab_pin.sym} 1520 -370 0 1 {name=l65 lab=gate}
+C {lab_pin.sym} 1520 -400 0 1 {name=l66 lab=vin}
+T {low ohms against 14 pf of gate} 1260 -330 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -700 0 0 {name=M_CL1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -700 0 0 {name=l67 lab=iqb}
+C {lab_pin.sym} 1320 -730 0 1 {name=l68 lab=vin}
+C {lab_pin.sym} 1320 -670 0 1 {name=l69 lab=drv}
+C {lab_pin.sym} 1320 -700 0 1 {name=l70 lab=vin}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -700 0 0 {name=M_CL2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 -700 0 0 {name=l71 lab=bgood}
+C {lab_pin.sym} 1520 -730 0 1 {name=l72 lab=vin}
+C {lab_pin.sym} 1520 -670 0 1 {name=l73 lab=drv}
+C {lab_pin.sym} 1520 -700 0 1 {name=l74 lab=vin}
+T {the clamp also takes the sink while bgood is low,
+otherwise the sink runs before bgood and opens the pass array} 1260 -640 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -700 0 0 {name=M_PU l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 -700 0 0 {name=l75 lab=bgood}
+C {lab_pin.sym} 1720 -730 0 1 {name=l76 lab=vin}
+C {lab_pin.sym} 1720 -670 0 1 {name=l77 lab=gate}
+C {lab_pin.sym} 1720 -700 0 1 {name=l78 lab=vin}
+T {weak gate pull-up} 1660 -780 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rhigh.sym} 1300 -100 0 0 {name=R_SS w=0.5e-6 l=169e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 1300 -130 0 0 {name=l79 lab=iref}
+C {lab_pin.sym} 1300 -70 0 0 {name=l80 lab=ssl}
+C {sg13g2_pr/cap_cmim.sym} 1450 -100 0 0 {name=C_SS model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1450 -130 0 0 {name=l81 lab=vin}
+C {lab_pin.sym} 1450 -70 0 0 {name=l82 lab=ssl}
+T {11 Mohm keeps the reset current under 0.1 ua,
+so m_p3 stays on while the line is held at vin} 1260 -20 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=M_SR1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -100 0 0 {name=l83 lab=bgood}
+C {lab_pin.sym} 1620 -130 0 1 {name=l84 lab=vin}
+C {lab_pin.sym} 1620 -70 0 1 {name=l85 lab=ssl}
+C {lab_pin.sym} 1620 -100 0 1 {name=l86 lab=vin}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -100 0 0 {name=M_SR2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -100 0 0 {name=l87 lab=iqb}
+C {lab_pin.sym} 1820 -130 0 1 {name=l88 lab=vin}
+C {lab_pin.sym} 1820 -70 0 1 {name=l89 lab=ssl}
+C {lab_pin.sym} 1820 -100 0 1 {name=l90 lab=vin}
+
+C {capa.sym} 1300 200 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 170 0 0 {name=l91 lab=cmp}
+C {lab_pin.sym} 1300 230 0 0 {name=l92 lab=vss}
+C {capa.sym} 1400 200 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 170 0 0 {name=l93 lab=drv}
+C {lab_pin.sym} 1400 230 0 0 {name=l94 lab=vss}
+C {capa.sym} 1500 200 0 0 {name=Cw3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 170 0 0 {name=l95 lab=gate}
+C {lab_pin.sym} 1500 230 0 0 {name=l96 lab=vss}
+C {capa.sym} 1600 200 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 170 0 0 {name=l97 lab=fb}
+C {lab_pin.sym} 1600 230 0 0 {name=l98 lab=vss}
+C {capa.sym} 1700 200 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1700 170 0 0 {name=l99 lab=nb}
+C {lab_pin.sym} 1700 230 0 0 {name=l100 lab=vss}
+C {capa.sym} 1800 200 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 170 0 0 {name=l101 lab=casc}
+C {lab_pin.sym} 1800 230 0 0 {name=l102 lab=vss}
+C {capa.sym} 1900 200 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 170 0 0 {name=l103 lab=ssl}
+C {lab_pin.sym} 1900 230 0 0 {name=l104 lab=vss}

@@ -1,0 +1,99 @@
+# gavrefless_ldo
+
+gavrefless_ldo is a bandgap-free low-dropout regulator hard macro on IHP SG13G2. It makes a 1.20 V
+rail for one logic island from VIN of 1.62 to 1.98 V and delivers 1 to 50 mA into an off-chip 1 uF
+capacitor (20 mOhm ESR, 1 nH ESL), from -40 to 105 C, within 1.08 to 1.32 V untrimmed. The reference
+is embedded in the error amplifier. A weak-inversion beta multiplier makes a PTAT current, and the
+error amplifier's current comparator balances a multiple of it against the current of a feedback
+stack hung from VOUT, so that
+
+    VOUT = V_GS,NA + V_GS,BOOST + I_NA R_FB,  with I_NA = 2.39 I_PTAT
+
+The two gate-source voltages fall with temperature and the drop across R_FB rises, since
+I_PTAT R_REF = n U_T ln K and R_FB and R_REF are the same rhigh unit. A locked test mode gives a
+production tester the quiescent current and a 1:1 copy of the PTAT bias.
+
+```
+            VIN ─────────┬──────────────────────┬──────────────┐
+                         │                      │              │
+                 ┌───────┴────────┐     ┌───────┴──────┐  ┌────┴─────┐
+                 │ ldo_core       │gate │ pass_array   │  │ test_mux │── TEST
+                 │  ptat_gen      ├─────┤ 5 mm sg13_hv ├──┤ copy TG, │
+                 │  evr_ea        │     │ PMOS         │  │ pull-up  │
+                 └──┬─────────┬───┘     └───────┬──────┘  └────┬─────┘
+                    │ icopy   │ vout            │ VOUT         │ ptat, iq
+                    └─────────┴─────────────────┴── VOUT  ┌────┴──────────┐
+                                                          │ level_shifter │ x2
+  TEN TCK TDI ── test_ctrl (DVDD) ── iq_mode, ptat_mode ──┤ DVDD to VIN   │
+  TDO ─────────┘                                          └───────────────┘
+```
+
+| Block | Kind | Source |
+|---|---|---|
+| ptat_gen | xschem leaf | xschem/ptat_gen.sch |
+| evr_ea | xschem leaf | xschem/evr_ea.sch |
+| pass_array | xschem leaf, written by xschem/pass_array.py | xschem/pass_array.sch |
+| test_mux | xschem leaf | xschem/test_mux.sch |
+| level_shifter | xschem leaf | xschem/level_shifter.sch |
+| ldo_core | SPICE | spice/ldo_core.spice |
+| gavrefless_ldo | SPICE, the analog top | spice/gavrefless_ldo.spice |
+| test_ctrl | SystemVerilog | rtl/test_ctrl.sv |
+
+## Results
+
+The table below is the spec table of the whole `signoff run signoff/gavrefless_ldo.toml` of this
+revision (the run that `.ci/run` repeats). Every figure is from the schematic netlists with
+estimated wire loads; no block is drawn yet, so no figure is from an extracted layout. Corners are
+tt (1.8 V, 27 C), ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs passives, 1.98 V,
+105 C); mismatch rows take 30 fixed-seed samples at tt.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| lowest VOUT, 1 to 50 mA | at least 1.08 V | 1.149 V | ff_hot, -40 C, 1.62 V |
+| highest VOUT, 1 to 50 mA | at most 1.32 V | 1.300 V | ss_cold, 105 C, 1.98 V |
+| lowest VOUT, mismatch | at least 1.08 V | 1.180 V | tt, -40 C, 1.62 V |
+| highest VOUT, mismatch | at most 1.32 V | 1.257 V | tt, 105 C, 1.98 V |
+| load regulation, 1 to 50 mA | at most 20 mV | 8.3 mV | ff_hot |
+| phase margin at 1 mA | at least 45 deg | 71.5 deg | ss_cold |
+| phase margin at 50 mA | at least 45 deg | 57.4 deg | ff_hot |
+| start-up to 1.08 V | at most 200 us | 95.5 us | ss_cold, 1 mA |
+| PTAT bias start-up to 90% | at most 200 us | 11.1 us | ss_cold |
+| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 59.4 mV | ss_cold |
+| VOUT error, whole regulator, tt | at most 120 mV | 119.2 mV | tt |
+| VOUT error, whole regulator, corners | at most 120 mV | 119.95 mV | ss_cold |
+| quiescent current at no load | at most 40 uA | 34.2 uA | tt |
+| PTAT copy error | within 5% | -0.29% | ss_cold, 1.98 V |
+| PTAT copy error, mismatch | within 5% | -0.41% | tt, 1.62 V |
+| PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 27.4 dB, missed | tt |
+| temperature coefficient (stretch) | at most 150 ppm/C | 96.4 ppm/C | tt |
+
+The VOUT error is counted from the moment VOUT first reaches 1.08 V, so it starts at 120 mV by its
+definition and only an excursion beyond the window would raise it. The model, logic and layout rows
+are not built yet and stand in `signoff/pending`, which `.ci/run` prints with the wall time of the
+run.
+
+## Use
+
+Two commands set everything up and run on a fresh machine with the tools below:
+
+    make sim     # the whole regulator at typical: start-up and load steps, plot in doc/transient_tt.png
+    make test    # the measurement tests
+
+`make signoff` runs the whole sign-off and `bash .ci/run` is what CI runs. The project needs
+ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv (the
+Python packages come from `requirements.txt`), and `signoff`, the project's sign-off tool. Only a
+last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf schematics |
+| spice | hand-written SPICE levels above the leaves |
+| rtl | test_ctrl |
+| benches | ngspice decks, one per bench of the configuration, and their shared parts |
+| meas | Python measurements that the benches' post steps run, and the plot |
+| tests | tests of the measurements |
+| signoff | the configuration, the locked limits and the pending list |
+| doc | design review, design notes |
