@@ -46,3 +46,9 @@ signoff: netlists rtl venv
 
 clean:
 	rm -rf build
+
+# transistor and resistor corners crossed, outside CI; results are recorded in doc/notes.rst
+CROSSINGS := tt_lowres ss_lowres tt_highres ff_highres
+.PHONY: crossings
+crossings: netlists venv
+	for corner in $(CROSSINGS); do signoff sim benches/crossings.toml dcreg --corner $$corner || exit 1; done

@@ -5,11 +5,12 @@ KEY = 0xB2
 PERIOD = 1e-6
 EDGE = 5e-9
 
-# tester sequence: reset pulse, then two unlocks, each followed by a TEN reset
+# tester sequence: reset pulse, then two unlocks, each followed by a TEN reset; the extra clocks
+# with TDI low after the mode bits must be ignored
 RESET_PULSE = (0.2e-6, 0.4e-6)
 SESSIONS = [
-    {"ten_rise": 500e-6, "mode": 0b01, "ten_fall": 570e-6},
-    {"ten_rise": 730e-6, "mode": 0b10, "ten_fall": 900e-6},
+    {"ten_rise": 500e-6, "mode": 0b01, "extra": 6, "ten_fall": 570e-6},
+    {"ten_rise": 730e-6, "mode": 0b10, "extra": 0, "ten_fall": 900e-6},
 ]
 
 
@@ -39,6 +40,7 @@ def main():
         ten += [(session["ten_rise"], 1), (session["ten_fall"], 0)]
         bits = [(KEY >> shift) & 1 for shift in range(7, -1, -1)]
         bits += [(session["mode"] >> 1) & 1, session["mode"] & 1]
+        bits += [0] * session["extra"]
         for index, bit in enumerate(bits):
             rise = session["ten_rise"] + (index + 1) * PERIOD
             tdi.append((rise - PERIOD / 2, bit))

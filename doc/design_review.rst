@@ -18,10 +18,10 @@ the bench or run that covers it. Bench names are those of ``signoff/gavrefless_l
      - A strong-inversion multiplier makes I_PTAT R_REF follow 1/(beta R_REF), so VOUT moves by
        more than 100 mV with the absolute rhigh value and misses the window at the crossings.
      - high
-     - The multiplier pair runs in weak inversion, so I_PTAT R_REF = n U_T ln K and the R_FB drop
-       depends only on R_FB/R_REF.
-     - dcreg (vout_low, vout_high) at three corners, VIN and temperatures; the crossing runs
-       (listed in signoff/pending until run)
+     - The multiplier pair is meant to run in weak inversion, so that I_PTAT R_REF = n U_T ln K and
+       the R_FB drop depends only on R_FB/R_REF. At W/L 17 and 1 uA it is in moderate inversion,
+       and rhigh still moves VOUT by up to 63 mV (see SR3).
+     - dcreg (vout_low, vout_high) at three corners, VIN and temperatures; ``make crossings``
    * - DR2
      - At a PTAT stack current each V_GS is only weakly CTAT, so a plan that assumed -1.2 mV/K
        leaves VOUT rising by tens of millivolts at 105 C.
@@ -94,8 +94,9 @@ the bench or run that covers it. Bench names are those of ``signoff/gavrefless_l
      - Opposed transistor and resistor corners (ss with low rhigh, ff with high rhigh) add
        instead of cancel, and can leave the window.
      - medium
-     - Only rhigh ratios enter the R_FB drop; the crossings are run on the whole regulator.
-     - crossing runs (listed in signoff/pending until run)
+     - The case holds: ss with bcs rhigh reaches 1.406 V and ff with wcs rhigh 1.061 V. Open, with
+       the fix (pair and stack deeper in weak inversion) listed in signoff/pending.
+     - ``make crossings`` (benches/crossings.toml), run outside CI
    * - SR4
      - The effect of TCK edges after the mode bits was undefined.
      - medium

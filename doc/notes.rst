@@ -56,3 +56,13 @@ Slow recovery after a load step
    After the 5 to 50 mA step VOUT returns to within 2 mV only after about 70 us, because the R_Z C_C
    zero near 6 kHz leaves a slow pole-zero doublet. No row bounds the settling time. It is listed
    here so that the compensation is looked at again before the layout.
+
+VOUT leaves the window where transistor and resistor corners cross
+   ``make crossings`` runs dcreg with ss transistors and bcs rhigh and with ff transistors and wcs
+   rhigh, at VIN 1.62 and 1.98 V and at -40 and 105 C. The first reaches 1.406 V (105 C, 1.98 V)
+   and the second falls to 1.061 V (105 C, 1.98 V), both on the schematic. The rhigh corner alone
+   moves VOUT by +32 mV at -40 C and +63 mV at 105 C (tt with bcs rhigh), more than the 20 mV that
+   the plan gave the V_GS logarithms. The multiplier pair (W/L 17 at 1 uA) sits in moderate
+   inversion, so I_PTAT R_REF grows with the current, and M_BOOST adds its own moderate-inversion
+   slope. Not fixed yet. The pair and the stack devices need to go deeper into weak inversion, and
+   the threshold spread of the two V_GS terms needs a budget of its own, before the core is drawn.

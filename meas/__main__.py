@@ -167,8 +167,12 @@ def testmode(folder, args):
         raise MeasureError(f"expected one span of each mode, got {len(iq_spans)} and {len(ptat_spans)}")
     (iq_start, iq_end), (ptat_start, ptat_end) = iq_spans[0], ptat_spans[0]
 
+    # each mode must hold until TEN falls, whatever TCK does after the mode bits
+    ten_falls = [end for _, end in _intervals(t, ten, threshold)]
     errors = 0
     errors += int(iq_end > ptat_start)
+    for end in (iq_end, ptat_end):
+        errors += int(min(abs(end - fall) for fall in ten_falls) > 1e-6)
     for start, end in (iq_spans[0], ptat_spans[0]):
         middle = int(np.searchsorted(t, 0.5 * (start + end)))
         errors += int(not tdo[middle])

@@ -193,3 +193,52 @@ def test_startup_command(tmp_path, capsys):
     assert main(["startup", "--dir", str(tmp_path)]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(out["t_start_us"]) == pytest.approx(60.0, abs=0.05)
+
+
+def _testmode_table(path, iq_end):
+    t = np.arange(0, 960e-6, 0.1e-6)
+
+    def high(start, stop):
+        return ((t >= start) & (t < stop)).astype(float) * 1.2
+
+    ten = high(0.2e-6, 0.4e-6) + high(500e-6, 570e-6) + high(730e-6, 900e-6)
+    iq = high(511e-6, iq_end)
+    ptat = high(741e-6, 900e-6)
+    tdo = high(509e-6, 570e-6) + high(739e-6, 900e-6)
+    supply = np.where(iq > 0, 33e-6, 34e-6)
+    test = np.where(ptat > 0, 1e-6, 0.0)
+    vout = 1.2 + 0.05 * np.exp(-((t - 600e-6) / 5e-6) ** 2) - 0.003 * np.exp(-((t - 910e-6) / 3e-6) ** 2)
+    columns = [t, vout, -supply, -test, ten, tdo, iq, ptat]
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+    header = " time v(vout) i(vvin) i(vtester) v(ten) v(tdo) v(iq_mode) v(ptat_mode)\n"
+    path.write_text(header + rows + "\n")
+
+
+def _figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_testmode_command(tmp_path, capsys):
+    _testmode_table(tmp_path / "testmode.txt", 570e-6)
+    assert main(["testmode", "--dir", str(tmp_path)]) == 0
+    out = _figures(capsys)
+    assert out["iq_normal_ua"] == pytest.approx(34.0, abs=0.01)
+    assert out["iq_mode_vin_ua"] == pytest.approx(33.0, abs=0.01)
+    assert out["itest_ua"] == pytest.approx(1.0, abs=0.001)
+    assert out["iq_mode_reading_ua"] == pytest.approx(33.0 + 2.39, abs=0.01)
+    assert out["iq_mode_error_pct"] == pytest.approx((35.39 / 34 - 1) * 100, abs=0.05)
+    assert out["vout_peak_exit_v"] == pytest.approx(1.25, abs=1e-3)
+    assert out["ten_reset_shift_mv"] == pytest.approx(3.0, abs=0.05)
+    assert out["mode_errors"] == 0
+
+
+def test_testmode_counts_a_mode_lost_before_ten_falls(tmp_path, capsys):
+    _testmode_table(tmp_path / "testmode.txt", 560e-6)
+    assert main(["testmode", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys)["mode_errors"] == 1
+
+
+def test_testmode_without_modes_fails(tmp_path, capsys):
+    _testmode_table(tmp_path / "testmode.txt", 0.0)
+    assert main(["testmode", "--dir", str(tmp_path)]) == 1

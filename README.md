@@ -67,10 +67,31 @@ tt (1.8 V, 27 C), ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs 
 | PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 27.4 dB, missed | tt |
 | temperature coefficient (stretch) | at most 150 ppm/C | 96.4 ppm/C | tt |
 
+The project adds four rows of its own on the test-mode bench, which runs test_ctrl through d_cosim
+in the loop at tt (same run, schematic):
+
+| Row | Limit | Figure |
+|---|---|---|
+| peak VOUT after leaving the quiescent-current mode | at most 1.32 V | 1.203 V |
+| VOUT change after a TEN reset from the PTAT mode at 50 mA | at most 10 mV | 3.6 mV |
+| tester's Iq reading against the no-load I(VIN) | within 10% | +5.0% |
+| wrong TDO and mode-line levels, extra TCK edges included | 0 | 0 |
+
+![VOUT and load current at tt](doc/transient_tt.png)
+
+The plot is the transient bench at tt on the schematic (`make sim`): a 10 us VIN ramp, start-up
+under a 5 mA load, and a 45 mA step with 100 ns edges at 150 us and 220 us.
+
 The VOUT error is counted from the moment VOUT first reaches 1.08 V, so it starts at 120 mV by its
 definition and only an excursion beyond the window would raise it. The model, logic and layout rows
 are not built yet and stand in `signoff/pending`, which `.ci/run` prints with the wall time of the
-run.
+run. The crossings of transistor and resistor corners (`make crossings`, outside CI) leave the
+window: ss with low-resistance rhigh reaches 1.406 V and ff with high-resistance rhigh 1.061 V. They
+are listed in `signoff/pending` and described in `doc/notes.rst`.
+
+Junction areas and perimeters come from the kit's MOS subcircuits, which compute them from w and ng
+when a schematic gives none. Wire loads are estimated capacitors (names starting Cw) under the label
+`wire loads` in each schematic.
 
 ## Use
 
