@@ -5,8 +5,9 @@ KEY = 0xB2
 PERIOD = 1e-6
 EDGE = 5e-9
 
-# tester sequence: reset pulse, then two unlocks, each followed by a TEN reset; the extra clocks
-# with TDI low after the mode bits must be ignored
+# tester sequence: reset pulse, then two unlocks, each followed by a TEN reset. d_cosim starts the
+# flip-flops unknown and resets them only on a falling TEN, so the sequence opens with a pulse. The
+# extra clocks with TDI low after the mode bits must be ignored.
 RESET_PULSE = (0.2e-6, 0.4e-6)
 SESSIONS = [
     {"ten_rise": 500e-6, "mode": 0b01, "extra": 6, "ten_fall": 570e-6},

@@ -12,8 +12,8 @@ Two low-voltage stack devices cannot give 1.2 V flat
 No-load phase margin near 30 degrees
    With the second stage loaded only by its current sink, the error amplifier's DC gain was so high
    that its first pole and the no-load output pole crossed with about 31 degrees. R_G (548 kOhm of
-   rhigh from VIN to the second-stage output) sets the gain, and the no-load margin is 62 degrees
-   at tt, at a cost of about 5 mV of load regulation.
+   rhigh from VIN to the second-stage output) sets the gain, and the no-load margin is 59 degrees
+   at tt in the loop bench, at a cost of about 5 mV of load regulation.
 
 VOUT rose during the VIN ramp
    The second-stage sink ran as soon as the bias did and overpowered the weak gate pull-up, so VOUT

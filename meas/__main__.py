@@ -61,25 +61,24 @@ def transient(folder, args):
     print(f"vout_peak_v = {peak:.4f}")
 
 
-def startup(folder, args):
-    path = folder / "startup.txt"
+def _ramp_table(folder, name, signal):
+    """Time, the signal and the start of the VIN ramp from one start-up table."""
+    path = folder / name
     data = read(path)
     t = column(data, "time", path)
-    vout = column(data, "v(vout)", path)
-    supply = column(data, "v(vsupply)", path)
-    begin = _ramp_start(t, supply)
+    begin = _ramp_start(t, column(data, "v(vsupply)", path))
+    return t, column(data, signal, path), begin
+
+
+def startup(folder, args):
+    t, vout, begin = _ramp_table(folder, "startup.txt", "v(vout)")
     reach = figures.first_crossing(t, vout, args.arm, after=begin)
     print(f"t_start_us = {(reach - begin) * 1e6:.3f}")
     print(f"vout_peak_v = {float(np.max(vout)):.4f}")
 
 
 def biasstart(folder, args):
-    path = folder / "biasstart.txt"
-    data = read(path)
-    t = column(data, "time", path)
-    bias = column(data, "bias", path)
-    supply = column(data, "v(vsupply)", path)
-    begin = _ramp_start(t, supply)
+    t, bias, begin = _ramp_table(folder, "biasstart.txt", "bias")
     final, _ = figures.window_mean(t, bias, t[-1] - args.settle, t[-1])
     if final <= 0:
         raise MeasureError("the bias does not start")

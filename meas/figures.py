@@ -82,6 +82,21 @@ def tian_loop_gain(tv, ti):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
+def _unity_crossing(f, loop_gain):
+    """Index and share of the interval where |T| first falls through one."""
+    f, loop_gain = _check(f, loop_gain)
+    magnitude = np.abs(np.asarray(loop_gain, dtype=complex))
+    above = magnitude >= 1.0
+    if not above[0]:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if falls.size == 0:
+        raise MeasureError("the loop gain never falls through one")
+    index = falls[0]
+    lo, hi = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
+    return index, lo / (lo - hi)
+
+
 def phase_margin(f, loop_gain):
     """Phase margin in degrees at the first fall of |T| through one.
 
@@ -93,32 +108,16 @@ def phase_margin(f, loop_gain):
         raise MeasureError("frequencies must be positive")
     if abs(np.angle(loop_gain[0], deg=True)) > 90:
         raise MeasureError("the loop gain is not positive at the lowest frequency; check its sign")
-    magnitude = np.abs(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    above = magnitude >= 1.0
-    if not above[0]:
-        raise MeasureError("the loop gain is below one at the lowest frequency")
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    if falls.size == 0:
-        raise MeasureError("the loop gain never falls through one")
-    index = falls[0]
-    lo, hi = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
-    share = lo / (lo - hi)
-    crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
-    return float(180.0 + crossing_phase)
+    index, share = _unity_crossing(f, loop_gain)
+    return float(180.0 + phase[index] + share * (phase[index + 1] - phase[index]))
 
 
 def unity_frequency(f, loop_gain):
     f, loop_gain = _check(f, loop_gain)
-    magnitude = np.abs(np.asarray(loop_gain, dtype=complex))
-    above = magnitude >= 1.0
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    if falls.size == 0:
-        raise MeasureError("the loop gain never falls through one")
-    index = falls[0]
-    lo, hi = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
-    share = lo / (lo - hi)
-    return float(10 ** (np.log10(f[index]) + share * (np.log10(f[index + 1]) - np.log10(f[index]))))
+    index, share = _unity_crossing(f, loop_gain)
+    low, high = np.log10(f[index]), np.log10(f[index + 1])
+    return float(10 ** (low + share * (high - low)))
 
 
 def box_tempco(temps, v):

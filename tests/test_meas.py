@@ -242,3 +242,49 @@ def test_testmode_counts_a_mode_lost_before_ten_falls(tmp_path, capsys):
 def test_testmode_without_modes_fails(tmp_path, capsys):
     _testmode_table(tmp_path / "testmode.txt", 0.0)
     assert main(["testmode", "--dir", str(tmp_path)]) == 1
+
+
+def test_biasstart_command(tmp_path, capsys):
+    t = np.linspace(0, 150e-6, 15001)
+    supply = np.clip((t - 1e-6) / 10e-6, 0, 1) * 1.8
+    bias = np.clip((t - 11e-6) / 20e-6, 0, 1) * 0.113
+    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, bias, supply))
+    (tmp_path / "biasstart.txt").write_text(" time bias v(vsupply)\n" + rows + "\n")
+    assert main(["biasstart", "--dir", str(tmp_path)]) == 0
+    # 90% at 11 + 18 us, counted from the ramp start at 1 us
+    assert _figures(capsys)["t_bias_us"] == pytest.approx(28.0, abs=0.02)
+
+
+def test_biasstart_without_bias_fails(tmp_path):
+    t = np.linspace(0, 150e-6, 1501)
+    rows = "\n".join(f"{a:.9e} 0 {1.8 * (a > 1e-6):.3f}" for a in t)
+    (tmp_path / "biasstart.txt").write_text(" time bias v(vsupply)\n" + rows + "\n")
+    assert main(["biasstart", "--dir", str(tmp_path)]) == 1
+
+
+def _complex_rows(f, *vectors):
+    return "\n".join(
+        " ".join([f"{a:.12e}"] + [f"{v.real:.12e} {v.imag:.12e}" for v in values])
+        for a, *values in zip(f, *vectors))
+
+
+def test_loop_command_recovers_a_known_loop(tmp_path, capsys):
+    f = np.logspace(0, 8, 801)
+    s = 2j * np.pi * f
+    g = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 2e5)))
+    zs, zl = 5e3, 1 / (s * 14e-12)
+    a = zs / zl
+    # voltage run: v(y) = v(x) + 1
+    vy = 1 / (1 + g + a)
+    vx = -(g + a) * vy
+    # current run: 1 A into x, i(vinj) is the current from y to x through the probe
+    v = 1 / (1 / zl + (g + 1) / zs)
+    current = -v / zl
+    (tmp_path / "loop_1ma_v.txt").write_text(" frequency v(x) v(x) v(y) v(y)\n" + _complex_rows(f, vx, vy) + "\n")
+    (tmp_path / "loop_1ma_i.txt").write_text(" frequency i(vinj) i(vinj)\n" + _complex_rows(f, current) + "\n")
+    assert main(["loop", "--dir", str(tmp_path), "--loads", "1ma"]) == 0
+    out = _figures(capsys)
+    truth = g * zl / (zs + zl)
+    assert out["pm_1ma_deg"] == pytest.approx(figures.phase_margin(f, truth), abs=0.01)
+    assert out["ugf_1ma_khz"] == pytest.approx(figures.unity_frequency(f, truth) / 1e3, rel=1e-3)
+    assert 10 < out["pm_1ma_deg"] < 20
