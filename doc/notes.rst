@@ -66,3 +66,9 @@ VOUT leaves the window where transistor and resistor corners cross
    inversion, so I_PTAT R_REF grows with the current, and M_BOOST adds its own moderate-inversion
    slope. Not fixed yet. The pair and the stack devices need to go deeper into weak inversion, and
    the threshold spread of the two V_GS terms needs a budget of its own, before the core is drawn.
+
+VOUT passes 1.32 V briefly when the load is released at ss_cold
+   In the transient bench at ss_cold the 50 to 5 mA release lifts VOUT to 1.332 V for a few
+   microseconds (vout_peak_v, full signoff run, schematic), inside the 50 us that the function rows
+   leave out after each edge. The second-stage pull-up of the pass gate is fast, but the first stage
+   slews C_C. No row bounds it. It goes with the compensation review above.
