@@ -94,7 +94,8 @@ the bench or run that covers it. Bench names are those of ``signoff/gavrefless_l
      - Opposed transistor and resistor corners (ss with low rhigh, ff with high rhigh) add
        instead of cancel, and can leave the window.
      - medium
-     - The case holds: ss with bcs rhigh reaches 1.406 V and ff with wcs rhigh 1.061 V. Open, with
+     - The case holds on the schematic: ss with bcs rhigh reaches 1.406 V and ff with wcs rhigh
+       1.061 V (``make crossings``). Open, with
        the fix (pair and stack deeper in weak inversion) listed in signoff/pending.
      - ``make crossings`` (benches/crossings.toml), run outside CI
    * - SR4

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Failures met while the first cut was built, each with its cause and fix. Figures are from the
-schematic at tt unless a corner is named.
+Failures met while the first cut was built, each with its cause and fix. Every figure is from the
+schematic netlists at tt unless a corner is named. Figures of a single block come from the block
+benches that were run by hand while it was designed, which are not kept in the project; figures of
+the whole regulator name their bench or make target.
 
 Two low-voltage stack devices cannot give 1.2 V flat
    With M_NA and M_BOOST both sg13_lv_nmos, each V_GS extrapolates to about 0.34 V at 0 K, so the

@@ -132,6 +132,16 @@ def test_slope():
     assert figures.slope([-40, 27, 105], [0.4, 0.4 - 67e-3, 0.4 - 145e-3]) == pytest.approx(-1e-3)
 
 
+def _figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def _ramp_table(path, names, t, signal, supply):
+    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, signal, supply))
+    path.write_text(" time " + names + "\n" + rows + "\n")
+
+
 def _write(path, text):
     path.write_text(text)
     return path
@@ -174,9 +184,9 @@ def _transient_table(path, dip):
 def test_transient_command(tmp_path, capsys):
     _transient_table(tmp_path / "tran.txt", 0.07)
     assert main(["transient", "--dir", str(tmp_path)]) == 0
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(out["undershoot_mv"]) == pytest.approx(70, abs=0.5)
-    assert float(out["vout_error_mv"]) == pytest.approx(10, abs=0.1)
+    out = _figures(capsys)
+    assert out["undershoot_mv"] == pytest.approx(70, abs=0.5)
+    assert out["vout_error_mv"] == pytest.approx(10, abs=0.1)
 
 
 def test_transient_command_missing_table_fails(tmp_path, capsys):
@@ -188,11 +198,9 @@ def test_startup_command(tmp_path, capsys):
     t = np.linspace(0, 200e-6, 2001)
     supply = np.clip((t - 5e-6) / 10e-6, 0, 1) * 1.8
     vout = np.clip((t - 20e-6) / 50e-6, 0, 1) * 1.2
-    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, vout, supply))
-    (tmp_path / "startup.txt").write_text(" time v(vout) v(vsupply)\n" + rows + "\n")
+    _ramp_table(tmp_path / "startup.txt", "v(vout) v(vsupply)", t, vout, supply)
     assert main(["startup", "--dir", str(tmp_path)]) == 0
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(out["t_start_us"]) == pytest.approx(60.0, abs=0.05)
+    assert _figures(capsys)["t_start_us"] == pytest.approx(60.0, abs=0.05)
 
 
 def _testmode_table(path, iq_end):
@@ -212,11 +220,6 @@ def _testmode_table(path, iq_end):
     rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
     header = " time v(vout) i(vvin) i(vtester) v(ten) v(tdo) v(iq_mode) v(ptat_mode)\n"
     path.write_text(header + rows + "\n")
-
-
-def _figures(capsys):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 def test_testmode_command(tmp_path, capsys):
@@ -248,8 +251,7 @@ def test_biasstart_command(tmp_path, capsys):
     t = np.linspace(0, 150e-6, 15001)
     supply = np.clip((t - 1e-6) / 10e-6, 0, 1) * 1.8
     bias = np.clip((t - 11e-6) / 20e-6, 0, 1) * 0.113
-    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, bias, supply))
-    (tmp_path / "biasstart.txt").write_text(" time bias v(vsupply)\n" + rows + "\n")
+    _ramp_table(tmp_path / "biasstart.txt", "bias v(vsupply)", t, bias, supply)
     assert main(["biasstart", "--dir", str(tmp_path)]) == 0
     # 90% at 11 + 18 us, counted from the ramp start at 1 us
     assert _figures(capsys)["t_bias_us"] == pytest.approx(28.0, abs=0.02)
