@@ -95,8 +95,8 @@ the bench or run that covers it. Bench names are those of ``signoff/gavrefless_l
        instead of cancel, and can leave the window.
      - medium
      - The case holds on the schematic: ss with bcs rhigh reaches 1.406 V and ff with wcs rhigh
-       1.061 V (``make crossings``). Open, with
-       the fix (pair and stack deeper in weak inversion) listed in signoff/pending.
+       1.061 V (``make crossings``). Open, with the fix (pair and stack deeper in weak inversion)
+       listed in signoff/pending.
      - ``make crossings`` (benches/crossings.toml), run outside CI
    * - SR4
      - The effect of TCK edges after the mode bits was undefined.
