@@ -83,13 +83,13 @@ the bench or run that covers it. Bench names are those of ``signoff/gavrefless_l
      - high
      - The soft start restarts only while the bias is not good and while the quiescent-current
        control is high; a TEN reset from any other mode leaves the reference alone.
-     - testmode (VOUT dip across a TEN reset at 50 mA)
+     - testmode_ten_reset row (VOUT change across a TEN reset at 50 mA)
    * - SR2
      - Reading Iq as I(VIN) plus the current fed into VOUT counts the logic island's own current.
      - high
      - The tester reads I(VIN) in the quiescent-current mode and adds the stack current,
        calculated from the PTAT-copy reading.
-     - testmode; datasheet tester procedure
+     - testmode_iq_reading row; the datasheet's tester procedure, listed in signoff/pending
    * - SR3
      - Opposed transistor and resistor corners (ss with low rhigh, ff with high rhigh) add
        instead of cancel, and can leave the window.
@@ -102,4 +102,5 @@ the bench or run that covers it. Bench names are those of ``signoff/gavrefless_l
      - The effect of TCK edges after the mode bits was undefined.
      - medium
      - The mode is latched on its second bit and later TCK edges are ignored until TEN falls.
-     - logic bench (listed in signoff/pending until built)
+     - testmode (six TCK edges with TDI low follow the mode bits, counted by mode_errors); the
+       logic bench, listed in signoff/pending until built
