@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice before design work. The first review found DR1 to DR10, the second
 SR1 to SR4. Each row gives the failing case, its severity, the fix that the design carries and
-the bench or run that covers it. Bench names are those of ``signoff/gavrefless_ldo.toml``.
+the bench or run that covers it. Bench names are those of ``signoff/gavrefless_ldo.toml``. The
+figures of a failing case are the reviewers' hand calculations on the plan, not simulations. A figure
+of the design names its run and comes from the schematic netlists.
 
 .. list-table::
    :header-rows: 1
