@@ -52,7 +52,7 @@ def transient(folder, args):
     rises, falls = _edges(t, load)
     # the blank window starts where the edge starts, half an edge ahead of its midpoint
     starts = [edge - args.edge / 2 for edge in rises + falls]
-    error = figures.vout_error(t, vout, args.nominal, args.arm, starts, args.blank)
+    error = figures.vout_error(t, vout, args.nominal, args.arm, starts, args.blank, args.arm_settle)
     dip = figures.undershoot(t, vout, rises[0] - args.edge / 2, args.blank)
     print(f"vout_error_mv = {error * 1e3:.3f}")
     print(f"undershoot_mv = {dip * 1e3:.3f}")
@@ -217,6 +217,7 @@ def main(argv=None):
     parser.add_argument("--nominal", type=float, default=1.20)
     parser.add_argument("--arm", type=float, default=1.08)
     parser.add_argument("--blank", type=float, default=50e-6)
+    parser.add_argument("--arm-settle", type=float, default=50e-6)
     parser.add_argument("--edge", type=float, default=100e-9)
     parser.add_argument("--share", type=float, default=0.9)
     parser.add_argument("--settle", type=float, default=10e-6)

@@ -36,20 +36,27 @@ def value_at(t, v, when):
     return float(np.interp(when, t, v))
 
 
-def vout_error(t, v, nominal, arm, edges, blank):
-    """Largest departure of v from nominal once v first reaches arm.
+def vout_error(t, v, nominal, arm, edges, blank, settle):
+    """Largest departure of v from nominal in regulation, or its start-up overshoot if larger.
 
-    The blank time after each load-step edge is left out.
+    Regulation is counted from settle after v first reaches arm, leaving out the blank time
+    after each load-step edge. The start-up overshoot is the rise of v above nominal from that
+    first crossing up to the first edge after it.
     """
     t, v = _check(t, v)
     v = np.asarray(v, dtype=float)
     start = first_crossing(t, v, arm)
-    keep = t >= start
+    keep = t >= start + settle
     for edge in edges:
         keep &= ~((t >= edge) & (t <= edge + blank))
     if not np.any(keep):
-        raise MeasureError("no samples left after the arming and blank windows")
-    return float(np.max(np.abs(v[keep] - nominal)))
+        raise MeasureError("no samples left after the settling and blank windows")
+    departure = float(np.max(np.abs(v[keep] - nominal)))
+
+    later = [edge for edge in edges if edge > start]
+    rising = (t >= start) & (t <= min(later, default=t[-1]))
+    overshoot = max(0.0, float(np.max(v[rising])) - nominal)
+    return max(departure, overshoot)
 
 
 def undershoot(t, v, edge, window):

@@ -30,7 +30,7 @@ def test_first_crossing_after():
 def _regulator_wave(bump, dip):
     t = np.linspace(0, 300e-6, 30001)
     v = np.where(t < 20e-6, 0.0, 1.2)
-    v = v + np.where((t > 60e-6) & (t < 70e-6), bump, 0.0)
+    v = v + np.where((t > 80e-6) & (t < 90e-6), bump, 0.0)
     v = v - np.where((t > 105e-6) & (t < 115e-6), 0.08, 0.0)  # inside the blank window
     v = v - np.where((t > 200e-6) & (t < 210e-6), dip, 0.0)
     return t, v
@@ -39,20 +39,60 @@ def _regulator_wave(bump, dip):
 @pytest.mark.parametrize("bump, dip, worst", [(0.03, 0.01, 0.03), (0.01, 0.03, 0.03), (0.02, 0.05, 0.05)])
 def test_vout_error_worst_in_both_orders(bump, dip, worst):
     t, v = _regulator_wave(bump, dip)
-    error = figures.vout_error(t, v, 1.2, 1.08, [100e-6], 50e-6)
+    error = figures.vout_error(t, v, 1.2, 1.08, [100e-6], 50e-6, 50e-6)
     assert error == pytest.approx(worst, rel=1e-6)
 
 
-def test_vout_error_includes_the_arming_level():
-    t = np.linspace(0, 100e-6, 1001)
+def _start_wave(overshoot, offset):
+    """Ramp through 1.08 V at 45 us, an overshoot peak at 60 us, then a settled offset."""
+    t = np.linspace(0, 300e-6, 30001)
     v = np.minimum(t / 50e-6, 1.0) * 1.2
-    assert figures.vout_error(t, v, 1.2, 1.08, [], 10e-6) == pytest.approx(0.12, abs=0.003)
+    v = v + overshoot * np.exp(-((t - 60e-6) / 3e-6) ** 2)
+    v = v + np.where(t > 100e-6, offset, 0.0)
+    return t, v
 
 
-def test_vout_error_counts_before_arming_only_after_it():
-    t = np.linspace(0, 100e-6, 1001)
-    v = np.where(t < 50e-6, 0.0, 1.25)
-    assert figures.vout_error(t, v, 1.2, 1.08, [], 10e-6) == pytest.approx(0.05)
+def test_vout_error_leaves_out_the_approach():
+    t, v = _start_wave(0.0, 0.0)
+    assert figures.vout_error(t, v, 1.2, 1.08, [], 50e-6, 50e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vout_error_counts_a_late_approach():
+    t = np.linspace(0, 300e-6, 30001)
+    v = np.minimum(t / 200e-6, 1.0) * 1.2
+    # 1.08 V at 180 us, so 50 us later the ramp is already flat
+    assert figures.vout_error(t, v, 1.2, 1.08, [], 50e-6, 50e-6) == pytest.approx(0.0, abs=1e-9)
+    v = np.interp(t, [0.0, 200e-6, 300e-6], [0.0, 1.08, 1.14])
+    # 1.08 V at 200 us and 1.11 V at 250 us
+    assert figures.vout_error(t, v, 1.2, 1.08, [], 50e-6, 50e-6) == pytest.approx(0.09, rel=1e-3)
+
+
+@pytest.mark.parametrize("overshoot, offset, worst", [
+    (0.09, 0.03, 0.09), (0.03, 0.09, 0.09), (0.05, -0.07, 0.07), (0.07, -0.05, 0.07)])
+def test_vout_error_overshoot_or_offset_in_both_orders(overshoot, offset, worst):
+    t, v = _start_wave(overshoot, offset)
+    assert figures.vout_error(t, v, 1.2, 1.08, [], 50e-6, 50e-6) == pytest.approx(worst, rel=1e-3)
+
+
+def test_vout_error_counts_only_overshoot_during_settling():
+    t, v = _start_wave(-0.1, 0.0)
+    assert figures.vout_error(t, v, 1.2, 1.08, [], 50e-6, 50e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vout_error_startup_overshoot_ends_at_the_first_edge():
+    t, v = _start_wave(0.0, 0.0)
+    v = v + 0.15 * np.exp(-((t - 155e-6) / 1e-6) ** 2)
+    assert figures.vout_error(t, v, 1.2, 1.08, [150e-6], 50e-6, 50e-6) == pytest.approx(0.0, abs=1e-6)
+    assert figures.vout_error(t, v, 1.2, 1.08, [], 50e-6, 50e-6) == pytest.approx(0.15, rel=1e-3)
+
+
+def test_vout_error_without_crossing_or_samples_fails():
+    t = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(MeasureError):
+        figures.vout_error(t, np.full(t.size, 1.0), 1.2, 1.08, [], 50e-6, 50e-6)
+    v = np.where(t < 260e-6, 0.0, 1.2)
+    with pytest.raises(MeasureError):
+        figures.vout_error(t, v, 1.2, 1.08, [], 50e-6, 50e-6)
 
 
 def test_undershoot_known_dip():

@@ -82,8 +82,10 @@ in the loop at tt (same run, schematic):
 The plot is the transient bench at tt on the schematic (`make sim`): a 10 us VIN ramp, start-up
 under a 5 mA load, and a 45 mA step with 100 ns edges at 150 us and 220 us.
 
-The VOUT error is counted from the moment VOUT first reaches 1.08 V, so it starts at 120 mV by its
-definition and only an excursion beyond the window would raise it. The model, logic and layout rows
+The VOUT error of the two whole-regulator rows is the larger of two figures. The first is the
+largest departure from 1.20 V from 50 us after VOUT first reaches 1.08 V, leaving out 50 us after
+each load-step edge. The second is the start-up overshoot above 1.20 V between that first crossing
+and the first load step. The model, logic and layout rows
 are not built yet and stand in `signoff/pending`, which `.ci/run` prints with the wall time of the
 run. The crossings of transistor and resistor corners (`make crossings`, outside CI) leave the
 window: ss with low-resistance rhigh reaches 1.406 V and ff with high-resistance rhigh 1.061 V. They
