@@ -74,3 +74,13 @@ VOUT passes 1.32 V briefly when the load is released at ss_cold
    microseconds (vout_peak_v, full signoff run, schematic), inside the 50 us that the function rows
    leave out after each edge. The second-stage pull-up of the pass gate is fast, but the first stage
    slews C_C. No row bounds it. It goes with the compensation review above.
+
+Inrush of about 210 mA when the bias becomes good
+   In the transient deck at tt, run by hand with the pass gate and bgood saved (schematic), the
+   gate pull-up and the second-stage clamp let go when bgood rises at 10.4 us, and the pass gate
+   falls from 1.3 V to 62 mV within 0.3 us. I(VIN) stays near 210 mA for about 4 us and VOUT
+   reaches 0.886 V before the loop takes over and follows the soft start. The soft start raises
+   only the comparator reference. With the reference near zero the loop asks for a stack current
+   near zero, which every VOUT below the two gate-source voltages satisfies, so the pass array is
+   driven fully on until VOUT reaches them. No row bounds the inrush. Not fixed yet. A bound on the
+   fall rate of the pass gate during start-up, or a limit on the pass current, would hold it down.
