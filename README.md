@@ -59,8 +59,8 @@ tt (1.8 V, 27 C), ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs 
 | start-up to 1.08 V | at most 200 us | 95.5 us | ss_cold, 1 mA |
 | PTAT bias start-up to 90% | at most 200 us | 11.1 us | ss_cold |
 | undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 59.4 mV | ss_cold |
-| VOUT error, whole regulator, tt | at most 120 mV | 119.2 mV | tt |
-| VOUT error, whole regulator, corners | at most 120 mV | 119.95 mV | ss_cold |
+| VOUT error, whole regulator, tt | at most 120 mV | 32.1 mV | tt |
+| VOUT error, whole regulator, corners | at most 120 mV | 100.3 mV | ss_cold |
 | quiescent current at no load | at most 40 uA | 34.2 uA | tt |
 | PTAT copy error | within 5% | -0.29% | ss_cold, 1.98 V |
 | PTAT copy error, mismatch | within 5% | -0.41% | tt, 1.62 V |
@@ -85,7 +85,8 @@ under a 5 mA load, and a 45 mA step with 100 ns edges at 150 us and 220 us.
 The VOUT error of the two whole-regulator rows is the larger of two figures. The first is the
 largest departure from 1.20 V from 50 us after VOUT first reaches 1.08 V, leaving out 50 us after
 each load-step edge. The second is the start-up overshoot above 1.20 V between that first crossing
-and the first load step. The model, logic and layout rows
+and the first load step. At ss_cold the worst figure is VOUT 50 us after the load is released,
+1.300 V, where the slow recovery (see `doc/notes.rst`) adds to the process offset. The model, logic and layout rows
 are not built yet and stand in `signoff/pending`, which `.ci/run` prints with the wall time of the
 run. The crossings of transistor and resistor corners (`make crossings`, outside CI) leave the
 window: ss with low-resistance rhigh reaches 1.406 V and ff with high-resistance rhigh 1.061 V. They
