@@ -9,7 +9,7 @@ vvin vsupply 0 {vdd}
 rvin vsupply vin 0.1
 
 * the top level, opened at the pass gate for the probe
-xcore vin 0 vout x icopy iq iqb ldo_core
+xcore vin 0 vout x icopy iq iqb iref iref ldo_core
 vinj y x dc 0 ac 1
 iinj 0 x dc 0 ac 0
 xpass vin y vout pass_array

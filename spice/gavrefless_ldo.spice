@@ -2,7 +2,7 @@
 .include ldo_core.spice
 
 .subckt gavrefless_ldo vin vout vss dvdd iq_mode ptat_mode test
-xcore vin vss vout gate icopy iq iqb ldo_core
+xcore vin vss vout gate icopy iq iqb iref iref ldo_core
 xpass vin gate vout pass_array
 xmux vin vss gate icopy test ptat ptatb iq iqb test_mux
 xshift_iq vin dvdd vss iq_mode iq iqb level_shifter
