@@ -29,9 +29,6 @@ WIDE_SPACING = {
     "topmetal2": ((134, 0), ((5.0, 50.0, 5.0),)),
 }
 
-# the layout is doubled so that half of any width on the 1 nm grid is a whole number
-SCALE = 2
-
 
 class Layout:
     def __init__(self, path, cell=None):
@@ -52,14 +49,13 @@ class Layout:
             self.top = self.layout.cell(cell)
             if self.top is None:
                 raise MeasureError(f"{path}: no cell {cell}")
-        self.grid = self.layout.dbu / SCALE
+        self.grid = self.layout.dbu
 
     def region(self, layer):
         index = self.layout.find_layer(*layer)
         if index is None:
             return kdb.Region()
         region = kdb.Region(self.top.begin_shapes_rec(index))
-        region.transform(kdb.ICplxTrans(SCALE))
         region.merge()
         return region
 
@@ -116,7 +112,7 @@ def wide_spacing(layout):
         metal = layout.region(layer)
         count = 0
         for wider, run, space in rules:
-            half = layout.units(wider) // 2 + 1
+            half = layout.units(wider) // 2
             wide = metal.sized(-half, 5).sized(half, 5) & metal
             if wide.is_empty():
                 continue
