@@ -52,3 +52,10 @@ CROSSINGS := tt_lowres ss_lowres tt_highres ff_highres
 .PHONY: crossings
 crossings: netlists venv
 	for corner in $(CROSSINGS); do signoff sim benches/crossings.toml dcreg --corner $$corner || exit 1; done
+
+# 200-sample Monte Carlo of VOUT at VIN 1.62 V, outside CI; writes doc/montecarlo.rst
+MC_OUT := build/montecarlo
+.PHONY: montecarlo
+montecarlo: netlists rtl venv
+	signoff sim $(CONFIG) dcreg --corner tt --samples 200 --at vdd=1.62 --at temp=-40,27,105 -j 6 --out $(MC_OUT)
+	$(PYTHON) -m meas.montecarlo $(MC_OUT)/spec/values.csv > doc/montecarlo.rst
