@@ -17,8 +17,8 @@ rload vout 0 {1.2/iload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vsupply)
+save v(vout) v(vsupply) i(vvin)
 tran 0.1u 250u 0 0.5u
-wrdata startup.txt v(vout) v(vsupply)
+wrdata startup.txt v(vout) v(vsupply) i(vvin)
 .endc
 .end

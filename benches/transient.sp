@@ -10,17 +10,17 @@ rvin vsupply vin 0.1
 
 xldo vin vout 0 dvdd iq_mode ptat_mode test gavrefless_ldo
 
-* 5 mA base load and a 45 mA step
+* 5 mA base load and a 45 mA step, once the slowest corner has settled from its start-up
 vload vout nload 0
 rload nload 0 240
-istep nload 0 pwl(0 0 150u 0 150.1u 45m 220u 45m 220.1u 0)
+istep nload 0 pwl(0 0 300u 0 300.1u 45m 400u 45m 400.1u 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(vload)
-tran 0.1u 280u 0 0.2u
+tran 0.1u 500u 0 0.2u
 wrdata tran.txt v(vout) i(vload)
 .endc
 .end

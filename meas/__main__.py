@@ -60,6 +60,14 @@ def transient(folder, args):
     peak = float(np.max(vout[t >= start]))
     print(f"vout_peak_v = {peak:.4f}")
 
+    # load release, from the start of the first falling edge
+    if not falls:
+        raise MeasureError("the load is never released")
+    release = falls[0] - args.edge / 2
+    settle = figures.settling_time(t, vout, release, args.band, args.settle)
+    print(f"release_peak_v = {figures.peak_after(t, vout, release):.4f}")
+    print(f"release_settle_us = {settle * 1e6:.3f}")
+
 
 def _ramp_table(folder, name, signal):
     """Time, the signal and the start of the VIN ramp from one start-up table."""
@@ -75,6 +83,9 @@ def startup(folder, args):
     reach = figures.first_crossing(t, vout, args.arm, after=begin)
     print(f"t_start_us = {(reach - begin) * 1e6:.3f}")
     print(f"vout_peak_v = {float(np.max(vout)):.4f}")
+    path = folder / "startup.txt"
+    supply_current = -column(read(path), "i(vvin)", path)
+    print(f"inrush_ma = {float(np.max(supply_current)) * 1e3:.3f}")
 
 
 def biasstart(folder, args):
@@ -221,6 +232,7 @@ def main(argv=None):
     parser.add_argument("--edge", type=float, default=100e-9)
     parser.add_argument("--share", type=float, default=0.9)
     parser.add_argument("--settle", type=float, default=10e-6)
+    parser.add_argument("--band", type=float, default=2e-3)
     parser.add_argument("--window", type=float, default=100e-6)
     # stack current per unit of PTAT-copy current, (K_P I_PTAT + I_d) / (K_N I_PTAT); 2.39 on the
     # schematic at tt from -40 to 105 C, and the datasheet's tester procedure uses the same number

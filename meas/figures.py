@@ -70,6 +70,34 @@ def undershoot(t, v, edge, window):
     return float(max(0.0, before - np.min(v[inside])))
 
 
+def peak_after(t, v, start):
+    """Largest value of v from start to the end of the waveform."""
+    t, v = _check(t, v)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"{start} lies outside the waveform ({t[0]} to {t[-1]})")
+    return float(np.max(v[t >= start]))
+
+
+def settling_time(t, v, start, band, tail):
+    """Time from start until v stays within band of its final value, the mean of the last tail.
+
+    A waveform that is still outside the band inside the final window has not settled and fails.
+    """
+    t, v = _check(t, v)
+    v = np.asarray(v, dtype=float)
+    final, _ = window_mean(t, v, t[-1] - tail, t[-1])
+    if not t[0] <= start < t[-1] - tail:
+        raise MeasureError(f"the start {start} leaves no time before the final window")
+    outside = np.nonzero((t >= start) & (np.abs(v - final) > band))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if t[last] >= t[-1] - tail:
+        raise MeasureError("the waveform does not settle before its final window")
+    return float(t[last + 1] - start)
+
+
 def window_mean(t, y, start, stop):
     """Time average and spread (largest less smallest) of y from start to stop."""
     t, y = _check(t, y)

@@ -211,12 +211,17 @@ def test_read_missing_fails(tmp_path):
         read(tmp_path / "none.txt")
 
 
-def _transient_table(path, dip):
-    t = np.linspace(0, 250e-6, 25001)
+def _transient_table(path, dip, ring=0.0, stop=300e-6):
+    """Start-up to 1.2 V, a 10 mV bump at 80 us, the dip after the 120 us step, and after the
+    190 us release a 30 mV peak and a 5 mV tail that falls inside 2 mV 9.16 tails after 195 us."""
+    t = np.linspace(0, stop, int(round(stop / 10e-9)) + 1)
     vout = np.where(t < 20e-6, 0.0, 1.2)
     load = np.where((t >= 120e-6) & (t < 190e-6), 45e-3, 0.0)
     vout = vout - dip * np.exp(-((t - 125e-6) / 1e-6) ** 2)
-    vout = vout + 0.01 * np.where((t > 245e-6), 1.0, 0.0)
+    vout = vout + 0.01 * np.where((t > 80e-6) & (t < 85e-6), 1.0, 0.0)
+    vout = vout + 0.03 * np.exp(-((t - 192e-6) / 0.5e-6) ** 2)
+    vout = vout + np.where(t > 195e-6, 0.005 * np.exp(-(t - 195e-6) / 10e-6), 0.0)
+    vout = vout + np.where(t > 195e-6, ring * np.sin(2 * np.pi * (t - 195e-6) / 5e-6), 0.0)
     rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, vout, load))
     path.write_text(" time v(vout) i(vload)\n" + rows + "\n")
 
@@ -227,6 +232,34 @@ def test_transient_command(tmp_path, capsys):
     out = _figures(capsys)
     assert out["undershoot_mv"] == pytest.approx(70, abs=0.5)
     assert out["vout_error_mv"] == pytest.approx(10, abs=0.1)
+    assert out["release_peak_v"] == pytest.approx(1.23, abs=2e-4)
+    # the release starts half an edge ahead of the 190 us midpoint
+    assert out["release_settle_us"] == pytest.approx(5.05 + 10 * math.log(2.5), abs=0.05)
+
+
+def test_transient_command_unsettled_release_fails(tmp_path, capsys):
+    _transient_table(tmp_path / "tran.txt", 0.07, ring=0.003)
+    assert main(["transient", "--dir", str(tmp_path)]) == 1
+
+
+def test_settling_time_known_tail():
+    t = np.linspace(0, 100e-6, 10001)
+    v = 1.2 + np.where(t > 10e-6, -0.008 * np.exp(-(t - 10e-6) / 5e-6), 0.0)
+    assert figures.settling_time(t, v, 10e-6, 2e-3, 10e-6) == pytest.approx(5e-6 * math.log(4), abs=2e-8)
+
+
+def test_settling_time_needs_time_before_the_final_window():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError):
+        figures.settling_time(t, np.ones(1001), 95e-6, 2e-3, 10e-6)
+
+
+def test_peak_after_leaves_out_earlier_peaks():
+    t = np.linspace(0, 10, 11)
+    v = np.array([0, 5, 0, 0, 0, 0, 2, 3, 1, 0, 0.0])
+    assert figures.peak_after(t, v, 4.0) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        figures.peak_after(t, v, 12.0)
 
 
 def test_transient_command_missing_table_fails(tmp_path, capsys):
@@ -234,13 +267,30 @@ def test_transient_command_missing_table_fails(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
+def _startup_table(path, current):
+    t = np.linspace(0, 200e-6, 2001)
+    supply = np.clip((t - 5e-6) / 10e-6, 0, 1) * 1.8
+    vout = np.clip((t - 20e-6) / 50e-6, 0, 1) * 1.2
+    columns = [t, vout, supply, current(t)]
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+    path.write_text(" time v(vout) v(vsupply) i(vvin)\n" + rows + "\n")
+
+
 def test_startup_command(tmp_path, capsys):
+    # the source reads negative while it delivers: 20 mA of load and a 60 mA peak at 40 us
+    _startup_table(tmp_path / "startup.txt", lambda t: -0.02 - 0.06 * np.exp(-((t - 40e-6) / 5e-6) ** 2))
+    assert main(["startup", "--dir", str(tmp_path)]) == 0
+    out = _figures(capsys)
+    assert out["t_start_us"] == pytest.approx(60.0, abs=0.05)
+    assert out["inrush_ma"] == pytest.approx(80.0, abs=0.01)
+
+
+def test_startup_without_supply_current_fails(tmp_path, capsys):
     t = np.linspace(0, 200e-6, 2001)
     supply = np.clip((t - 5e-6) / 10e-6, 0, 1) * 1.8
     vout = np.clip((t - 20e-6) / 50e-6, 0, 1) * 1.2
     _ramp_table(tmp_path / "startup.txt", "v(vout) v(vsupply)", t, vout, supply)
-    assert main(["startup", "--dir", str(tmp_path)]) == 0
-    assert _figures(capsys)["t_start_us"] == pytest.approx(60.0, abs=0.05)
+    assert main(["startup", "--dir", str(tmp_path)]) == 1
 
 
 def _testmode_table(path, iq_end):

@@ -107,13 +107,14 @@ C {lab_pin.sym} 820 -170 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 820 -200 0 1 {name=l52 lab=vss}
 T {15 ua, gate falls at 1 v/us} 760 -130 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1000 -560 0 0 {name=C_C model=cap_cmim w=183e-6 l=183e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -560 0 0 {name=C_C model=cap_cmim w=129e-6 l=129e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -590 0 0 {name=l53 lab=cmp}
 C {lab_pin.sym} 1000 -530 0 0 {name=l54 lab=zc}
 C {sg13g2_pr/rppd.sym} 1000 -420 0 0 {name=R_Z w=1e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 1000 -450 0 0 {name=l55 lab=zc}
 C {lab_pin.sym} 1000 -390 0 0 {name=l56 lab=drv}
-T {50 pf and 500 kohm, zero near 6 khz} 960 -340 0 0 0.2 0.2 {}
+T {25 pf and 500 kohm, zero near 13 khz,
+so the doublet after a load step settles in about 40 us} 960 -340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rhigh.sym} 1150 -560 0 0 {name=R_G w=0.5e-6 l=169e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 -590 0 0 {name=l57 lab=vin}
@@ -140,7 +141,7 @@ C {lab_pin.sym} 1320 -730 0 1 {name=l68 lab=vin}
 C {lab_pin.sym} 1320 -670 0 1 {name=l69 lab=drv}
 C {lab_pin.sym} 1320 -700 0 1 {name=l70 lab=vin}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -700 0 0 {name=M_CL2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -700 0 0 {name=M_CL2 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -700 0 0 {name=l71 lab=bgood}
 C {lab_pin.sym} 1520 -730 0 1 {name=l72 lab=vin}
 C {lab_pin.sym} 1520 -670 0 1 {name=l73 lab=drv}
@@ -148,12 +149,12 @@ C {lab_pin.sym} 1520 -700 0 1 {name=l74 lab=vin}
 T {the clamp also takes the sink while bgood is low,
 otherwise the sink runs before bgood and opens the pass array} 1260 -640 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -700 0 0 {name=M_PU l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -700 0 0 {name=M_PU l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -700 0 0 {name=l75 lab=bgood}
 C {lab_pin.sym} 1720 -730 0 1 {name=l76 lab=vin}
 C {lab_pin.sym} 1720 -670 0 1 {name=l77 lab=gate}
 C {lab_pin.sym} 1720 -700 0 1 {name=l78 lab=vin}
-T {weak gate pull-up} 1660 -780 0 0 0.2 0.2 {}
+T {holds the gate at vin against the sink until bgood} 1660 -780 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rhigh.sym} 1300 -100 0 0 {name=R_SS w=0.5e-6 l=169e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 1300 -130 0 0 {name=l79 lab=iref}
@@ -176,6 +177,64 @@ C {lab_pin.sym} 1820 -130 0 1 {name=l88 lab=vin}
 C {lab_pin.sym} 1820 -70 0 1 {name=l89 lab=ssl}
 C {lab_pin.sym} 1820 -100 0 1 {name=l90 lab=vin}
 
+T {start-up ramp} 2000 -820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 -700 0 0 {name=M_INVP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2030 -700 0 0 {name=l105 lab=bgood}
+C {lab_pin.sym} 2070 -730 0 1 {name=l106 lab=vin}
+C {lab_pin.sym} 2070 -670 0 1 {name=l107 lab=starting}
+C {lab_pin.sym} 2070 -700 0 1 {name=l108 lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2050 -600 0 0 {name=M_INVN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2030 -600 0 0 {name=l109 lab=bgood}
+C {lab_pin.sym} 2070 -630 0 1 {name=l110 lab=starting}
+C {lab_pin.sym} 2070 -570 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 2070 -600 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2250 -600 0 0 {name=M_RR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2230 -600 0 0 {name=l113 lab=starting}
+C {lab_pin.sym} 2270 -630 0 1 {name=l114 lab=ramp}
+C {lab_pin.sym} 2270 -570 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 2270 -600 0 1 {name=l116 lab=vss}
+T {holds the ramp at vss while bgood is low} 2200 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -700 0 0 {name=M_RC l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2230 -700 0 0 {name=l117 lab=iref}
+C {lab_pin.sym} 2270 -730 0 1 {name=l118 lab=vin}
+C {lab_pin.sym} 2270 -670 0 1 {name=l119 lab=ramp}
+C {lab_pin.sym} 2270 -700 0 1 {name=l120 lab=vin}
+C {sg13g2_pr/cap_cmim.sym} 2450 -600 0 0 {name=C_R model=cap_cmim w=105e-6 l=105e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2450 -630 0 0 {name=l121 lab=ramp}
+C {lab_pin.sym} 2450 -570 0 0 {name=l122 lab=vss}
+T {an eighth of a unit and r_ramp into 16.5 pf, about 15 mv/us} 2200 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2450 -760 0 0 {name=R_RAMP w=0.5e-6 l=169e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 2450 -790 0 0 {name=l171 lab=vin}
+C {lab_pin.sym} 2450 -730 0 0 {name=l172 lab=ramp}
+T {gives the ramp a dc path to vin, without which the operating point
+fell back to a transient one and left the ramp, and vout, low} 2400 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -800 0 0 {name=M_RT l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2630 -800 0 0 {name=l123 lab=iref}
+C {lab_pin.sym} 2670 -830 0 1 {name=l124 lab=vin}
+C {lab_pin.sym} 2670 -770 0 1 {name=l125 lab=tail}
+C {lab_pin.sym} 2670 -800 0 1 {name=l126 lab=vin}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -680 0 0 {name=M_RA l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -680 0 0 {name=l127 lab=vout}
+C {lab_pin.sym} 2620 -710 0 1 {name=l128 lab=tail}
+C {lab_pin.sym} 2620 -650 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 2620 -680 0 1 {name=l130 lab=vin}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2750 -680 0 0 {name=M_RB l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2730 -680 0 0 {name=l131 lab=ramp}
+C {lab_pin.sym} 2770 -710 0 1 {name=l132 lab=tail}
+C {lab_pin.sym} 2770 -650 0 1 {name=l133 lab=brake}
+C {lab_pin.sym} 2770 -680 0 1 {name=l134 lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2750 -560 0 0 {name=M_BD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2730 -560 0 0 {name=l135 lab=brake}
+C {lab_pin.sym} 2770 -590 0 1 {name=l136 lab=brake}
+C {lab_pin.sym} 2770 -530 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 2770 -560 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2950 -560 0 0 {name=M_BM l=2u w=12u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2930 -560 0 0 {name=l139 lab=brake}
+C {lab_pin.sym} 2970 -590 0 1 {name=l140 lab=cmp}
+C {lab_pin.sym} 2970 -530 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 2970 -560 0 1 {name=l142 lab=vss}
+T {the pair pulls cmp down while vout is above the ramp,
+so vout follows the ramp. once the ramp reaches vin the brake is off} 2550 -480 0 0 0.2 0.2 {}
 C {capa.sym} 1300 200 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1300 170 0 0 {name=l91 lab=cmp}
 C {lab_pin.sym} 1300 230 0 0 {name=l92 lab=vss}
@@ -197,3 +256,13 @@ C {lab_pin.sym} 1800 230 0 0 {name=l102 lab=vss}
 C {capa.sym} 1900 200 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1900 170 0 0 {name=l103 lab=ssl}
 C {lab_pin.sym} 1900 230 0 0 {name=l104 lab=vss}
+
+C {capa.sym} 2000 200 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 170 0 0 {name=l165 lab=ramp}
+C {lab_pin.sym} 2000 230 0 0 {name=l166 lab=vss}
+C {capa.sym} 2100 200 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2100 170 0 0 {name=l167 lab=tail}
+C {lab_pin.sym} 2100 230 0 0 {name=l168 lab=vss}
+C {capa.sym} 2200 200 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2200 170 0 0 {name=l169 lab=brake}
+C {lab_pin.sym} 2200 230 0 0 {name=l170 lab=vss}
