@@ -84,3 +84,55 @@ Inrush of about 210 mA when the bias becomes good
    near zero, which every VOUT below the two gate-source voltages satisfies, so the pass array is
    driven fully on until VOUT reaches them. No row bounds the inrush. Not fixed yet. A bound on the
    fall rate of the pass gate during start-up, or a limit on the pass current, would hold it down.
+
+Start-up inrush fixed with a gate hold and an output ramp
+   Two causes were found in the start-up deck at 50 mA (schematic). Before bgood the 0.5/2 um
+   pull-up and the 2 um drive clamp held the pass gate about 0.4 V below VIN at tt, because the
+   second-stage sink already ran from a bias node that overshoots during start-up (isrc 0.86 V at
+   bgood against 0.72 V settled). After bgood nothing in the loop could hold the pass array off
+   while VOUT was below the two gate-source voltages, whatever the soft start did. M_PU is now
+   20/0.45 um and M_CL2 10/0.45 um, and they keep the gate within 20 mV of VIN until bgood. A
+   start-up ramp then takes over. A current of an eighth of the reference unit and R_RAMP charge
+   C_R (16.5 pF), held at VSS while bgood is low, and an sg13_hv PMOS pair compares VOUT with the
+   ramp and, through a 1:12 mirror, pulls the comparator node down while VOUT is above it. VOUT
+   therefore follows the ramp at about 15 mV/us at tt, and the pair turns off once the ramp
+   reaches VIN. R_RAMP (11 MOhm of rhigh) also gives the ramp a DC path. Without it the operating
+   point of dcreg at tt, -40 C and VIN 1.98 V fell back to a transient one, left the ramp at 0.26 V
+   and reported VOUT at 0.173 V.
+
+   Peak I(VIN) in the start-up deck at 50 mA, run by hand from the startup bench (schematic), fell
+   from 213, 139 and 254 mA to 55, 66 and 60 mA at tt, ss_cold and ff_hot, and VOUT reaches
+   1.08 V at 81, 110 and 50 us. The same deck with a 1 ms VIN ramp gave 56 and 50 mA at ss_cold
+   and ff_hot, with VOUT peaking at 1.316 V at ss_cold while VIN was still rising (934 us). A VIN
+   step of 10 ns gave 66 and 74 mA. The startup_inrush row bounds the peak at every corner.
+
+Load release and recovery
+   The 50 to 5 mA release lifted VOUT by about 47 mV at ss_cold, and VOUT came back within 2 mV
+   of its final value only after 65 to 76 us, because of the R_Z C_C doublet. C_C is now 25 pF,
+   which moves the zero to about 13 kHz. The transient bench (schematic) gives these figures.
+
+   ===================  ======  =======  ======
+   Figure               tt      ss_cold  ff_hot
+   ===================  ======  =======  ======
+   release peak (V)     1.265   1.341    1.215
+   settling (us)        35      45       27
+   PM at 1 mA (deg)     62.6    60.7     63.3
+   PM at 50 mA (deg)    59.2    64.8     56.3
+   ===================  ======  =======  ======
+
+   The release peak at ss_cold is not met (1.32 V). About 48 mV of it is the overshoot and the
+   rest is VOUT itself, 1.293 V at 5 mA at ss_cold. Twice R_Z cut the overshoot to 35 mV but left
+   37 degrees at 50 mA and tt. C_C of 12.5 pF settled in 19 us but left 47.6 degrees at 1 mA and
+   ss_cold. A derivative path (5 pF from VOUT into a diode biased at 0.13 uA, mirrored into the
+   second-stage output) gave 1.333 V for 1.1 uA more quiescent current and was not kept. A 10 ns
+   release edge gives the same peaks as 100 ns (1.341 V at ss_cold, 1.215 V at ff_hot, run by
+   hand from the transient bench, schematic).
+
+   The load step of the transient bench now comes at 300 us and the release at 400 us, since
+   VOUT at ss_cold was still rising at 150 us.
+
+Loop at the crossings of transistor and passive corners
+   The loop bench was run by hand at VIN 1.62 V with ss transistors at -40 C against bcs rhigh,
+   rppd and cmim, and with ff transistors at 105 C against wcs passives (schematic). The phase
+   margins are 58.4 and 67.8 degrees at 1 and 50 mA for the first, and 64.7 and 58.3 degrees for
+   the second. No case fails.
