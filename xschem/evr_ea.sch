@@ -206,8 +206,7 @@ T {an eighth of a unit and r_ramp into 16.5 pf, about 15 mv/us} 2200 -780 0 0 0.
 C {sg13g2_pr/rhigh.sym} 2450 -760 0 0 {name=R_RAMP w=0.5e-6 l=169e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 2450 -790 0 0 {name=l171 lab=vin}
 C {lab_pin.sym} 2450 -730 0 0 {name=l172 lab=ramp}
-T {gives the ramp a dc path to vin, without which the operating point
-fell back to a transient one and left the ramp, and vout, low} 2400 -900 0 0 0.2 0.2 {}
+T {dc path for the ramp, so the operating point finds it at vin} 2400 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -800 0 0 {name=M_RT l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2630 -800 0 0 {name=l123 lab=iref}
 C {lab_pin.sym} 2670 -830 0 1 {name=l124 lab=vin}
@@ -233,6 +232,11 @@ C {lab_pin.sym} 2930 -560 0 0 {name=l139 lab=brake}
 C {lab_pin.sym} 2970 -590 0 1 {name=l140 lab=cmp}
 C {lab_pin.sym} 2970 -530 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 2970 -560 0 1 {name=l142 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2850 -420 0 0 {name=R_BRK w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 2850 -450 0 0 {name=l173 lab=brake}
+C {lab_pin.sym} 2850 -390 0 0 {name=l174 lab=vss}
+T {2 mohm keeps the idle brake node from floating,
+without it the operating point failed to converge} 2800 -360 0 0 0.2 0.2 {}
 T {the pair pulls cmp down while vout is above the ramp,
 so vout follows the ramp. once the ramp reaches vin the brake is off} 2550 -480 0 0 0.2 0.2 {}
 C {capa.sym} 1300 200 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
