@@ -227,7 +227,7 @@ C {lab_pin.sym} 2730 -560 0 0 {name=l135 lab=brake}
 C {lab_pin.sym} 2770 -590 0 1 {name=l136 lab=brake}
 C {lab_pin.sym} 2770 -530 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 2770 -560 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2950 -560 0 0 {name=M_BM l=2u w=12u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2950 -560 0 0 {name=M_BM l=2u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2930 -560 0 0 {name=l139 lab=brake}
 C {lab_pin.sym} 2970 -590 0 1 {name=l140 lab=cmp}
 C {lab_pin.sym} 2970 -530 0 1 {name=l141 lab=vss}
@@ -238,7 +238,8 @@ C {lab_pin.sym} 2850 -390 0 0 {name=l174 lab=vss}
 T {2 mohm keeps the idle brake node from floating,
 without it the operating point failed to converge} 2800 -360 0 0 0.2 0.2 {}
 T {the pair pulls cmp down while vout is above the ramp,
-so vout follows the ramp. once the ramp reaches vin the brake is off} 2550 -480 0 0 0.2 0.2 {}
+so vout follows the ramp. once the ramp reaches vin the brake is off.
+1:8, since 1:24 rang at a vin step at ff_hot and 1:6 let the gate fall at bgood} 2550 -480 0 0 0.2 0.2 {}
 C {capa.sym} 1300 200 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1300 170 0 0 {name=l91 lab=cmp}
 C {lab_pin.sym} 1300 230 0 0 {name=l92 lab=vss}
