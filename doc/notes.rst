@@ -92,41 +92,59 @@ Start-up inrush fixed with a gate hold and an output ramp
    bgood against 0.72 V settled). After bgood nothing in the loop could hold the pass array off
    while VOUT was below the two gate-source voltages, whatever the soft start did. M_PU is now
    20/0.45 um and M_CL2 10/0.45 um, and they keep the gate within 20 mV of VIN until bgood. A
-   start-up ramp then takes over. A current of an eighth of the reference unit and R_RAMP charge
-   C_R (16.5 pF), held at VSS while bgood is low, and an sg13_hv PMOS pair compares VOUT with the
-   ramp and, through a 1:12 mirror, pulls the comparator node down while VOUT is above it. VOUT
-   therefore follows the ramp at about 15 mV/us at tt, and the pair turns off once the ramp
-   reaches VIN. R_RAMP (11 MOhm of rhigh) also gives the ramp a DC path. Without it the operating
-   point of dcreg at tt, -40 C and VIN 1.98 V fell back to a transient one, left the ramp at 0.26 V
-   and reported VOUT at 0.173 V.
+   start-up ramp then takes over. An eighth of the reference unit and R_RAMP charge C_R
+   (16.5 pF), which is held at VSS while bgood is low, and an sg13_hv PMOS pair compares VOUT
+   with the ramp and, through a 1:8 mirror, pulls the comparator node down while VOUT is above
+   it. VOUT therefore follows the ramp at about 15 mV/us at tt, and the pair turns off once the
+   ramp reaches VIN. A 1:24 mirror rang with the pass gate after a VIN step at ff_hot (113 mA),
+   and a 1:6 mirror let the gate fall through when bgood rose (102 mA).
 
-   Peak I(VIN) in the start-up deck at 50 mA, run by hand from the startup bench (schematic), fell
-   from 213, 139 and 254 mA to 55, 66 and 60 mA at tt, ss_cold and ff_hot, and VOUT reaches
-   1.08 V at 81, 110 and 50 us. The same deck with a 1 ms VIN ramp gave 56 and 50 mA at ss_cold
-   and ff_hot, with VOUT peaking at 1.316 V at ss_cold while VIN was still rising (934 us). A VIN
-   step of 10 ns gave 66 and 74 mA. The startup_inrush row bounds the peak at every corner.
+   The start-up rows of the whole sign-off run (schematic) give these figures.
+
+   =========================  =========  =========  =========
+   Figure                     tt         ss_cold    ff_hot
+   =========================  =========  =========  =========
+   peak I(VIN), 1 and 50 mA   40, 58 mA  32, 71 mA  59, 62 mA
+   VOUT at 1.08 V, 50 mA      74 us      99 us      46 us
+   =========================  =========  =========  =========
+
+   Before the fix the peak was 213, 139 and 254 mA at 50 mA. Run by hand from the startup bench
+   at 50 mA (schematic), a 1 ms VIN ramp gives 56 and 50 mA at ss_cold and ff_hot, with VOUT
+   peaking at 1.316 V at ss_cold while VIN is still rising (934 us). A VIN step of 10 ns gives
+   65 and 80 mA.
+
+   The brake node had no DC path while the pair was off, and the operating point of dcreg then
+   failed to converge at 8 of its 147 runs. ngspice then takes the state at the end of a 10 us
+   transient as the operating point, and the first point of the sweep showed the ramp at 0.2 to
+   0.3 V and VOUT at 0.12 to 0.32 V. R_BRK (2 MOhm) to VSS made those eight converge. The
+   operating point still falls back to the transient one at other runs (tt, -40 C, VIN 1.98 V,
+   as before this change), and with a soft start any such run reports a low first point. With
+   ``optran 1 1 1 100n 400u 0`` ahead of the sweep in the dcreg deck, the nine runs that fell back
+   in the sign-off run gave 1.152 to 1.218 V (run by hand, schematic). The deck has not been
+   changed.
 
 Load release and recovery
    The 50 to 5 mA release lifted VOUT by about 47 mV at ss_cold, and VOUT came back within 2 mV
    of its final value only after 65 to 76 us, because of the R_Z C_C doublet. C_C is now 25 pF,
-   which moves the zero to about 13 kHz. The transient bench (schematic) gives these figures.
+   which moves the zero to about 13 kHz. The transient and loop benches of the whole sign-off run
+   (schematic) give these figures.
 
    ===================  ======  =======  ======
    Figure               tt      ss_cold  ff_hot
    ===================  ======  =======  ======
    release peak (V)     1.265   1.341    1.215
-   settling (us)        35      45       27
+   settling (us)        35.3    45.1     26.5
    PM at 1 mA (deg)     62.6    60.7     63.3
    PM at 50 mA (deg)    59.2    64.8     56.3
    ===================  ======  =======  ======
 
    The release peak at ss_cold is not met (1.32 V). About 48 mV of it is the overshoot and the
-   rest is VOUT itself, 1.293 V at 5 mA at ss_cold. Twice R_Z cut the overshoot to 35 mV but left
-   37 degrees at 50 mA and tt. C_C of 12.5 pF settled in 19 us but left 47.6 degrees at 1 mA and
-   ss_cold. A derivative path (5 pF from VOUT into a diode biased at 0.13 uA, mirrored into the
-   second-stage output) gave 1.333 V for 1.1 uA more quiescent current and was not kept. A 10 ns
-   release edge gives the same peaks as 100 ns (1.341 V at ss_cold, 1.215 V at ff_hot, run by
-   hand from the transient bench, schematic).
+   rest is VOUT itself, 1.293 V at 5 mA at ss_cold. In hand runs of the transient and loop
+   benches, twice R_Z cut the overshoot to 35 mV but left 38 degrees at 50 mA and tt, and C_C of
+   12.5 pF settled in 19 us but left 47.6 degrees at 1 mA and ss_cold. A derivative path (5 pF
+   from VOUT into a diode biased at 0.13 uA, mirrored into the second-stage output) gave 1.333 V
+   for 1.1 uA more quiescent current and was not kept. A 10 ns release edge gives the same peaks
+   as 100 ns (1.341 V at ss_cold, 1.215 V at ff_hot, run by hand from the transient bench).
 
    The load step of the transient bench now comes at 300 us and the release at 400 us, since
    VOUT at ss_cold was still rising at 150 us.
