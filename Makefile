@@ -47,11 +47,10 @@ signoff: netlists rtl venv
 clean:
 	rm -rf build
 
-# transistor and resistor corners crossed, outside CI; results are recorded in doc/notes.rst
-CROSSINGS := tt_lowres ss_lowres tt_highres ff_highres
+# transistor and rhigh corners crossed, also a configuration that CI runs
 .PHONY: crossings
-crossings: netlists venv
-	for corner in $(CROSSINGS); do signoff sim benches/crossings.toml dcreg --corner $$corner || exit 1; done
+crossings: netlists rtl venv
+	signoff run signoff/crossings.toml
 
 # 200-sample Monte Carlo of VOUT at VIN 1.62 V, outside CI; writes doc/montecarlo.rst
 MC_OUT := build/montecarlo

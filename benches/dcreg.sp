@@ -8,7 +8,7 @@ dcreg: VOUT over loads of 1 to 50 mA
 vvin vsupply 0 {vdd}
 rvin vsupply vin 0.1
 
-xldo vin vout 0 dvdd iq_mode ptat_mode test gavrefless_ldo
+.include $ROOT/benches/bias_meter.inc
 
 * load
 vload vout nload 0
@@ -16,14 +16,16 @@ iload nload 0 1m
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) i(vbias)
 dc iload 1m 50m 1m
 let last = length(v(vout)) - 1
 let vmin = vecmin(v(vout))
 let vmax = vecmax(v(vout))
+let iptat = vecmin(i(vbias)) * 1e6
 let reg = abs(v(vout)[0] - v(vout)[last]) * 1000
 echo "vout_min_v = $&vmin"
 echo "vout_max_v = $&vmax"
 echo "load_reg_mv = $&reg"
+echo "iptat_ua = $&iptat"
 .endc
 .end

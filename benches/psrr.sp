@@ -8,12 +8,15 @@ psrr: VIN to VOUT rejection at 1 mA
 vvin vsupply 0 dc {vdd} ac 1
 rvin vsupply vin 0.1
 
-xldo vin vout 0 dvdd iq_mode ptat_mode test gavrefless_ldo
+.include $ROOT/benches/bias_meter.inc
 iload vout 0 1m
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) i(vbias)
+op
+let iptat = i(vbias) * 1e6
+echo "iptat_ua = $&iptat"
 ac dec 10 10 10meg
 meas ac gain_1k find vdb(vout) at=1e3
 let psrr = -gain_1k

@@ -7,17 +7,19 @@ tempco: VOUT and the stack terms from -40 to 105 C at 1 mA
 vvin vsupply 0 {vdd}
 rvin vsupply vin 0.1
 
-xldo vin vout 0 dvdd iq_mode ptat_mode test gavrefless_ldo
+.include $ROOT/benches/bias_meter.inc
 iload vout 0 1m
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xldo.xcore.xea.fb) v(xldo.xcore.xea.nb)
-dc temp -40 105 24.1666667
-let fb = v(xldo.xcore.xea.fb)
-let nb = v(xldo.xcore.xea.nb)
+save v(vout) v(xcore.xea.fb) v(xcore.xea.nb) i(vbias)
+dc temp -40 105 14.5
+let fb = v(xcore.xea.fb)
+let nb = v(xcore.xea.nb)
+let iptat = vecmin(i(vbias)) * 1e6
+echo "iptat_ua = $&iptat"
 wrdata tempco.txt v(vout) v(fb) v(nb)
 .endc
 .end

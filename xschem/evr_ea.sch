@@ -34,22 +34,28 @@ C {lab_pin.sym} 0 -430 0 0 {name=l7 lab=rfb3}
 C {lab_pin.sym} 0 -370 0 0 {name=l8 lab=rfb4}
 C {sg13g2_pr/rhigh.sym} 0 -320 0 0 {name=R_FB5 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -350 0 0 {name=l9 lab=rfb4}
-C {lab_pin.sym} 0 -290 0 0 {name=l10 lab=fb}
-T {five r_ref units centre vout and null the tc at tt} 40 -440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -290 0 0 {name=l10 lab=rfb5}
+C {sg13g2_pr/rhigh.sym} -100 -320 0 0 {name=R_FB6 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -350 0 0 {name=l105 lab=rfb5}
+C {lab_pin.sym} -100 -290 0 0 {name=l106 lab=rfb6}
+C {sg13g2_pr/rhigh.sym} -100 -400 0 0 {name=R_FB7 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -430 0 0 {name=l107 lab=rfb6}
+C {lab_pin.sym} -100 -370 0 0 {name=l108 lab=fb}
+T {seven r_ref units centre vout at 1.2 v, tc near -0.15 mv/k at tt} 40 -440 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=M_BOOST l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=M_BOOST l=1u w=140u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -120 0 0 {name=l13 lab=fb}
 C {lab_pin.sym} 0 -150 0 1 {name=l14 lab=fb}
 C {lab_pin.sym} 0 -90 0 1 {name=l15 lab=nb}
 C {lab_pin.sym} 0 -120 0 1 {name=l16 lab=vss}
-T {hv threshold brings the flat vout to 1.2 v} 40 -140 0 0 0.2 0.2 {}
+T {hv, ic under 0.1 from -40 to 105 c} 40 -140 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M_NA l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M_NA l=2u w=72u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 0 -30 0 1 {name=l18 lab=nb}
 C {lab_pin.sym} 0 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 0 0 0 1 {name=l20 lab=vss}
-T {weak inversion at 2 ua} 40 -20 0 0 0.2 0.2 {}
+T {lv, ic under 0.1 at 2 ua} 40 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -700 0 0 {name=M_P3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -700 0 0 {name=l21 lab=iref}
@@ -79,14 +85,14 @@ C {lab_pin.sym} 820 -670 0 1 {name=l35 lab=drv}
 C {lab_pin.sym} 820 -700 0 1 {name=l36 lab=vin}
 T {ten load units} 760 -780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M_NC l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M_NC l=1u w=560u ng=56 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -400 0 0 {name=l37 lab=fb}
 C {lab_pin.sym} 420 -430 0 1 {name=l38 lab=cmp}
 C {lab_pin.sym} 420 -370 0 1 {name=l39 lab=casc}
 C {lab_pin.sym} 420 -400 0 1 {name=l40 lab=vss}
-T {wide, holds casc near 0.2 v} 460 -420 0 0 0.2 0.2 {}
+T {4 times m_boost, so casc tracks nb} 460 -420 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M_N4 l=2u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M_N4 l=2u w=288u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l41 lab=nb}
 C {lab_pin.sym} 420 -230 0 1 {name=l42 lab=casc}
 C {lab_pin.sym} 420 -170 0 1 {name=l43 lab=vss}

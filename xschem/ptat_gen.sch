@@ -9,20 +9,20 @@ T {w/l 1 and 400 um2 for mirror match} 40 -460 0 0 0.2 0.2 {}
 T {w/l 5 keeps the cascode vsg low} 40 -250 0 0 0.2 0.2 {}
 T {4 units set top vsd near 0.1 v} -180 -250 0 0 0.2 0.2 {}
 T {weak-inversion pair, 1 against 8} 380 100 0 0 0.4 0.4 {}
-T {600 um2 units, w/l 17, l 6u for low dibl} 380 130 0 0 0.2 0.2 {}
+T {800 um2 units, w/l 50 for ic 0.09 at 1 ua} 380 130 0 0 0.2 0.2 {}
 T {wide units: 0.1 v drop, 0.4% match} 440 300 0 0 0.2 0.2 {}
 T {r_ref, 2 units for about 1 ua} 2020 300 0 0 0.2 0.2 {}
 T {same units as the m1 source} 2020 500 0 0 0.2 0.2 {}
 T {bias outputs} 2280 100 0 0 0.4 0.4 {}
 T {twins of m1 and its resistor, drawn adjacent} 2280 130 0 0 0.2 0.2 {}
 T {start-up} 2860 -520 0 0 0.4 0.4 {}
-T {w/l 0.015, leaks under 0.1 ua at 1.98 v} 2940 -460 0 0 0.2 0.2 {}
+T {gates on vss, so ns rests at vin while the bias is off} 2940 -460 0 0 0.2 0.2 {}
 T {216 ff lifts ns on a fast ramp} 3120 -250 0 0 0.2 0.2 {}
 T {no degeneration, outsinks the chain} 2760 260 0 0 0.2 0.2 {}
 T {off once ns is low} 3320 260 0 0 0.2 0.2 {}
 T {bias-good flag} 3580 -220 0 0 0.4 0.4 {}
 T {half copy of i_ptat} 1240 -460 0 0 0.2 0.2 {}
-T {w/l 100 and 14 units trip near i_ptat/2} 3440 260 0 0 0.2 0.2 {}
+T {two m1 units over 14 r units trip near i_ptat/2} 3440 260 0 0 0.2 0.2 {}
 T {holds x low while ns is high} 3820 260 0 0 0.2 0.2 {}
 T {long l limits the crowbar} 4040 -40 0 0 0.2 0.2 {}
 T {drives about 30 ff} 4340 -40 0 0 0.2 0.2 {}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1180 -300 0 0 {name=l24 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1220 -300 0 1 {name=l25 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1220 -270 0 1 {name=l26 sig_type=std_logic lab=x}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M1 l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M1 l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l27 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 170 0 1 {name=l28 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 200 0 1 {name=l29 sig_type=std_logic lab=vss}
@@ -98,42 +98,42 @@ N 420 410 420 430 {}
 N 420 490 420 510 {}
 C {lab_pin.sym} 420 570 0 0 {name=l32 sig_type=std_logic lab=vss}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=M2A l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=M2A l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 200 0 0 {name=l33 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 720 170 0 1 {name=l34 sig_type=std_logic lab=q}
 C {lab_pin.sym} 720 200 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 230 0 1 {name=l36 sig_type=std_logic lab=s2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 850 200 0 0 {name=M2B l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 200 0 0 {name=M2B l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 830 200 0 0 {name=l37 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 870 170 0 1 {name=l38 sig_type=std_logic lab=q}
 C {lab_pin.sym} 870 200 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 870 230 0 1 {name=l40 sig_type=std_logic lab=s2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M2C l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M2C l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l41 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1020 170 0 1 {name=l42 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1020 200 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 230 0 1 {name=l44 sig_type=std_logic lab=s2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1150 200 0 0 {name=M2D l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1150 200 0 0 {name=M2D l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1130 200 0 0 {name=l45 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1170 170 0 1 {name=l46 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1170 200 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1170 230 0 1 {name=l48 sig_type=std_logic lab=s2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=M2E l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=M2E l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 200 0 0 {name=l49 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1320 170 0 1 {name=l50 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1320 200 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 230 0 1 {name=l52 sig_type=std_logic lab=s2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1450 200 0 0 {name=M2F l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1450 200 0 0 {name=M2F l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1430 200 0 0 {name=l53 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1470 170 0 1 {name=l54 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1470 200 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1470 230 0 1 {name=l56 sig_type=std_logic lab=s2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=M2G l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=M2G l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=l57 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1620 170 0 1 {name=l58 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1620 200 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 230 0 1 {name=l60 sig_type=std_logic lab=s2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1750 200 0 0 {name=M2H l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1750 200 0 0 {name=M2H l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1730 200 0 0 {name=l61 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1770 170 0 1 {name=l62 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1770 200 0 1 {name=l63 sig_type=std_logic lab=vss}
@@ -154,7 +154,7 @@ N 2000 610 2000 630 {}
 N 2000 690 2000 710 {}
 C {lab_pin.sym} 2000 770 0 0 {name=l68 sig_type=std_logic lab=vss}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=MREF l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=MREF l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 200 0 0 {name=l69 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2320 170 0 1 {name=l70 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2320 200 0 1 {name=l71 sig_type=std_logic lab=vss}
@@ -169,7 +169,7 @@ N 2320 410 2320 430 {}
 N 2320 490 2320 510 {}
 C {lab_pin.sym} 2320 570 0 0 {name=l74 sig_type=std_logic lab=vss}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=MCOPY l=6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=MCOPY l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 200 0 0 {name=l75 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2520 170 0 1 {name=l76 sig_type=std_logic lab=icopy}
 C {lab_pin.sym} 2520 200 0 1 {name=l77 sig_type=std_logic lab=vss}
@@ -186,18 +186,18 @@ C {lab_pin.sym} 2520 570 0 0 {name=l80 sig_type=std_logic lab=vss}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -400 0 0 {name=MCH1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -430 0 0 {name=l81 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2880 -400 0 0 {name=l82 sig_type=std_logic lab=chain}
+C {lab_pin.sym} 2880 -400 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 -400 0 1 {name=l83 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2920 -370 0 1 {name=l84 sig_type=std_logic lab=chain}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -300 0 0 {name=MCH2 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -330 0 0 {name=l85 sig_type=std_logic lab=chain}
-C {lab_pin.sym} 2880 -300 0 0 {name=l86 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 2880 -300 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 -300 0 1 {name=l87 sig_type=std_logic lab=chain}
 C {lab_pin.sym} 2920 -270 0 1 {name=l88 sig_type=std_logic lab=ns}
 C {sg13g2_pr/cap_cmim.sym} 3100 -300 0 0 {name=CKICK model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3100 -330 0 0 {name=l89 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 3100 -270 0 0 {name=l90 sig_type=std_logic lab=ns}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 200 0 0 {name=MSM l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 200 0 0 {name=MSM l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 200 0 0 {name=l91 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2920 170 0 1 {name=l92 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 2920 200 0 1 {name=l93 sig_type=std_logic lab=vss}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 3320 170 0 1 {name=l96 sig_type=std_logic lab=q}
 C {lab_pin.sym} 3320 200 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3320 230 0 1 {name=l98 sig_type=std_logic lab=vss}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 200 0 0 {name=MDET l=2u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 200 0 0 {name=MDET l=4u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3580 200 0 0 {name=l99 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 3620 170 0 1 {name=l100 sig_type=std_logic lab=x}
 C {lab_pin.sym} 3620 200 0 1 {name=l101 sig_type=std_logic lab=vss}
