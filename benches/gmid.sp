@@ -5,8 +5,8 @@ gmid: inversion coefficient of the multiplier and stack units from gm/Id
 vdrain d 0 {vdd/3}
 vgate g 0 0
 xm1 d1 g 0 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
-xboost d2 g 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
-xna d3 g 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=1
+xboost d2 g 0 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
+xna d3 g 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
 vm1 d d1 0
 vboost d d2 0
 vna d d3 0
@@ -53,22 +53,22 @@ end
 
 * specific current per square, then IC at the operating currents of the whole units
 let ispec_hv_l4 = i1 / 2 / 2.5
-let ispec_hv_l1 = i2 / 2 / 10
-let ispec_lv_l2 = i3 / 2 / 4
+let ispec_lv_l4 = i2 / 2 / 2
+let ispec_hv_l2 = i3 / 2 / 5
 let ic_m1 = 1e-6 / (ispec_hv_l4 * 50)
 let ic_m2 = 1e-6 / (ispec_hv_l4 * 400)
-let ic_boost = 2.0e-6 / (ispec_hv_l1 * 140)
-let ic_na = 2.0e-6 / (ispec_lv_l2 * 36)
+let ic_boost = 2.0e-6 / (ispec_lv_l4 * 28)
+let ic_na = 2.0e-6 / (ispec_hv_l2 * 90)
 let slope_m1 = 1 / vecmax(r1) * 1000
-let slope_na = 1 / vecmax(r3) * 1000
+let slope_boost = 1 / vecmax(r2) * 1000
 let ua1 = ispec_hv_l4 * 1e6
-let ua2 = ispec_hv_l1 * 1e6
-let ua3 = ispec_lv_l2 * 1e6
+let ua2 = ispec_lv_l4 * 1e6
+let ua3 = ispec_hv_l2 * 1e6
 echo "ispec_hv_l4_ua = $&ua1"
-echo "ispec_hv_l1_ua = $&ua2"
-echo "ispec_lv_l2_ua = $&ua3"
+echo "ispec_lv_l4_ua = $&ua2"
+echo "ispec_hv_l2_ua = $&ua3"
 echo "nut_hv_mv = $&slope_m1"
-echo "nut_lv_mv = $&slope_na"
+echo "nut_lv_mv = $&slope_boost"
 echo "ic_m1 = $&ic_m1"
 echo "ic_m2 = $&ic_m2"
 echo "ic_boost = $&ic_boost"

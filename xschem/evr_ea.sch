@@ -43,19 +43,19 @@ C {lab_pin.sym} -100 -430 0 0 {name=l107 lab=rfb6}
 C {lab_pin.sym} -100 -370 0 0 {name=l108 lab=fb}
 T {seven r_ref units centre vout at 1.2 v, tc near -0.15 mv/k at tt} 40 -440 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=M_BOOST l=1u w=140u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -120 0 0 {name=M_BOOST l=4u w=112u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -120 0 0 {name=l13 lab=fb}
 C {lab_pin.sym} 0 -150 0 1 {name=l14 lab=fb}
 C {lab_pin.sym} 0 -90 0 1 {name=l15 lab=nb}
 C {lab_pin.sym} 0 -120 0 1 {name=l16 lab=vss}
-T {hv, ic under 0.1 from -40 to 105 c} 40 -140 0 0 0.2 0.2 {}
+T {lv on top, ic under 0.1 at 2 ua} 40 -140 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M_NA l=2u w=72u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M_NA l=2u w=180u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 0 -30 0 1 {name=l18 lab=nb}
 C {lab_pin.sym} 0 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 0 0 0 1 {name=l20 lab=vss}
-T {lv, ic under 0.1 at 2 ua} 40 -20 0 0 0.2 0.2 {}
+T {hv at the bottom keeps vds near 0.4 v when hot, ic under 0.1} 40 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -700 0 0 {name=M_P3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -700 0 0 {name=l21 lab=iref}
@@ -86,13 +86,13 @@ C {lab_pin.sym} 820 -700 0 1 {name=l36 lab=vin}
 T {ten load units} 760 -780 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M_NC l=1u w=560u ng=56 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -400 0 0 {name=l37 lab=fb}
+C {lab_pin.sym} 380 -400 0 0 {name=l37 lab=rfb3}
 C {lab_pin.sym} 420 -430 0 1 {name=l38 lab=cmp}
 C {lab_pin.sym} 420 -370 0 1 {name=l39 lab=casc}
 C {lab_pin.sym} 420 -400 0 1 {name=l40 lab=vss}
-T {4 times m_boost, so casc tracks nb} 460 -420 0 0 0.2 0.2 {}
+T {gate four r units above fb, so m_n4 stays saturated at 105 c} 460 -420 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M_N4 l=2u w=288u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M_N4 l=2u w=720u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l41 lab=nb}
 C {lab_pin.sym} 420 -230 0 1 {name=l42 lab=casc}
 C {lab_pin.sym} 420 -170 0 1 {name=l43 lab=vss}
