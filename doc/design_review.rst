@@ -20,10 +20,11 @@ of the design names its run and comes from the schematic netlists.
      - A strong-inversion multiplier makes I_PTAT R_REF follow 1/(beta R_REF), so VOUT moves by
        more than 100 mV with the absolute rhigh value and misses the window at the crossings.
      - high
-     - The multiplier pair is meant to run in weak inversion, so that I_PTAT R_REF = n U_T ln K and
-       the R_FB drop depends only on R_FB/R_REF. At W/L 17 and 1 uA it is in moderate inversion,
-       and rhigh still moves VOUT by up to 63 mV (see SR3).
-     - dcreg (vout_low, vout_high) at three corners, VIN and temperatures; ``make crossings``
+     - The multiplier pair runs in weak inversion (W/L 50 at 1 uA, inversion coefficient 0.09 at
+       27 C), so that I_PTAT R_REF = n U_T ln K and the R_FB drop depends only on R_FB/R_REF. The
+       rhigh corner still moves VOUT by +27.5 and -20.0 mV at 27 C, through the two V_GS (see SR3).
+     - dcreg (vout_low, vout_high) at three corners, VIN and temperatures; gmid; stackvgs;
+       signoff/crossings.toml
    * - DR2
      - At a PTAT stack current each V_GS is only weakly CTAT, so a plan that assumed -1.2 mV/K
        leaves VOUT rising by tens of millivolts at 105 C.
@@ -35,7 +36,7 @@ of the design names its run and comes from the schematic netlists.
      - T^1.5/R(T) is convex, so a strong-inversion PTAT term leaves a 35 mV bow.
      - medium
      - The weak-inversion PTAT term is linear in T; the temperature budget is 15 mV.
-     - tempco (seven temperatures)
+     - tempco (eleven temperatures)
    * - DR4
      - An NMOS second stage ties the pass gate to VSS, so PSRR is only the error-amplifier gain
        and M_P4's drain follows VIN.
@@ -96,10 +97,10 @@ of the design names its run and comes from the schematic netlists.
      - Opposed transistor and resistor corners (ss with low rhigh, ff with high rhigh) add
        instead of cancel, and can leave the window.
      - medium
-     - The case holds on the schematic: ss with bcs rhigh reaches 1.406 V and ff with wcs rhigh
-       1.061 V (``make crossings``). Open, with the fix (pair and stack deeper in weak inversion)
-       listed in signoff/pending.
-     - ``make crossings`` (benches/crossings.toml), run outside CI
+     - The pair and both stack devices run in weak inversion, with the hv M_NA at the bottom of
+       the stack. ss with bcs rhigh reaches 1.315 V and ff with wcs rhigh 1.070 V (105 C, 1.62 V)
+       after three recorded attempts. The low side stays open and is listed in signoff/pending.
+     - signoff/crossings.toml (vout_low, vout_high, bias_on, bias_startup), run by CI
    * - SR4
      - The effect of TCK edges after the mode bits was undefined.
      - medium

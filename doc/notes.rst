@@ -84,3 +84,102 @@ Inrush of about 210 mA when the bias becomes good
    near zero, which every VOUT below the two gate-source voltages satisfies, so the pass array is
    driven fully on until VOUT reaches them. No row bounds the inrush. Not fixed yet. A bound on the
    fall rate of the pass gate during start-up, or a limit on the pass current, would hold it down.
+
+Stack and multiplier moved into weak inversion
+   The review of the first landing found VOUT at 1.221 V at tt and 1.29 V at ss_cold, and the
+   crossings of transistor and rhigh corners at 1.406 and 1.061 V. The multiplier pair (W/L 17 at
+   1 uA) and the stack devices ran in moderate inversion, so a change of the stack current moved
+   each V_GS by more than n U_T ln of the change. Every device of the multiplier is now a
+   200/4 um unit (W/L 50), and the stack holds an lv M_BOOST of 112/4 um on top of an hv M_NA of
+   180/2 um, with M_N4 as four M_NA units. The gmid bench (one finger of each unit, drain at
+   VIN/3) gives inversion coefficients at tt and 27 C of 0.088 (M1), 0.011 (the M2 bank), 0.090
+   (M_BOOST) and 0.095 (M_NA) at 1 and 2 uA. At -40 C the same bench gives up to 0.17 at these
+   currents, while the PTAT current there is only 0.50 to 0.85 uA. Scaled to that current, M1 and
+   M_NA reach 0.12 with bcs rhigh at -40 C and stay at 0.1 or less elsewhere.
+
+   With both stack devices in weak inversion the flat point of VOUT rose to about 1.26 V (the hv
+   device at 1 um on top of the lv device), so VOUT could be either centred or flat, not both.
+   Putting the hv device at the bottom and the lv device on top, with the cascode M_NC gated four
+   R_FB units above fb, lowers the flat point and keeps the drain of M_NA near 0.4 V at 105 C
+   (the lv device at the bottom fell to 0.05 V at ff and 105 C). M_NC is no longer a copy of
+   M_BOOST, so its gate sits on the feedback chain to keep M_N4 saturated when hot. Seven R_FB
+   units and K_P = 8 centre VOUT at tt, 27 C and 1.8 V between 1.1951 V (50 mA) and 1.2046 V
+   (1 mA), with 76.8 ppm/C (dcreg and tempco, whole signoff run, schematic).
+
+   The tempco bench swept -40 to 105 C in steps of 24.1666667 C, and rounding dropped the
+   105 C point. It now steps 14.5 C and includes both ends.
+
+VOUT budget of the window
+   Each term is one change at a time from tt, 27 C, 1.8 V and 1 mA, on the schematic. The stack
+   terms come from the stackvgs bench (the error amplifier alone, 2 uA forced into the stack), the
+   others from dcreg run by hand from the signoff folder with one model section changed.
+
+   ===============================================  ====================  =====================
+   Term                                             stackvgs              dcreg (VOUT at 1 mA)
+   ===============================================  ====================  =====================
+   ss / ff thresholds of M_NA (hv)                  +43.7 / -46.0 mV      +47.9 / -50.6 mV
+   ss / ff thresholds of M_BOOST (lv)               +39.3 / -37.8 mV      +33.7 / -32.1 mV
+   rhigh bcs / wcs at 27 C                          +21.3 / -16.2 mV      +27.5 / -20.0 mV
+   rhigh bcs / wcs at 105 C                         +26.9 / -20.4 mV
+   temperature, -40 to 105 C (box, tempco)                                13.4 mV
+   VIN, 1.62 to 1.98 V                                                    5.6 mV
+   load, 1 to 50 mA                                                       9.5 mV
+   mismatch, one sigma, 30 samples                                        8.3 to 9.5 mV
+   ===============================================  ====================  =====================
+
+   The hv column of dcreg changes every hv device, the multiplier and mirrors included. The rhigh
+   term of dcreg is larger than that of the stack alone because I_PTAT R_REF still grows by about
+   1% from wcs to bcs. At the three signoff corners VOUT spans 1.132 V (ff_hot, -40 C, 1.62 V) to
+   1.275 V (ss_cold, -40 C, 1.98 V). Mismatch at 3 sigma (28 mV) is twice the plan's 15 mV, and
+   the mismatch rows hold with 1.164 and 1.228 V.
+
+Crossings of transistor and rhigh corners
+   signoff/crossings.toml runs dcreg and biasstart at tt and ss with bcs rhigh and at tt and ff
+   with wcs rhigh, at VIN 1.62 and 1.98 V and at -40 and 105 C, and CI runs it. Three attempts,
+   each a whole run of that configuration on the schematic:
+
+   #. hv M_BOOST 140/1 um on lv M_NA 72/2 um, M_NC four copies of M_BOOST, seven R_FB units,
+      K_P = 8: highest 1.3283 V (ss, bcs, -40 C, 1.98 V), lowest 1.0516 V (ff, wcs, 105 C,
+      1.98 V).
+   #. hv M_NA 180/2 um at the bottom, lv M_BOOST 72/2 um on top, M_NC gated at rfb3: 1.3240 V
+      (ss, bcs, -40 C, 1.98 V) and 1.0718 V (ff, wcs, 105 C, 1.62 V).
+   #. lv M_BOOST lengthened to 112/4 um, whose threshold corners spread by 67 mV against 75 mV
+      at 2 um: 1.3147 V (ss, bcs, 105 C, 1.98 V) and 1.0702 V (ff, wcs, 105 C, 1.62 V).
+
+   A trial between these, with an hv M_BOOST of 60/0.5 um, made VOUT flat at tt (11 mV from
+   -40 to 105 C in the tempco deck run by hand) but spread the threshold corners by 124 mV at
+   that length, and gave 1.3386 and 1.0391 V at the crossings at 1.8 V and 1 mA. After the third
+   attempt the high side holds and the low side misses by 9.8 mV. The threshold corners of the
+   two devices (about 84 mV each way), the rhigh corner (about 47 mV from wcs to bcs at 105 C),
+   the more negative slope of the ff stack at wcs rhigh (26 mV from -40 to 105 C) and VIN and
+   load (15 mV) add up to more than the 240 mV window. The bias started in every case
+   (biasstart at 1.62 V: 9.8 to 11.2 us, lowest DC PTAT current 0.747 uA). The one-time R_FB
+   trim named in the specification would close the row.
+
+Start-up chain and the DC operating point
+   The start node was pulled up by two diode-connected PMOS devices, and a DC operating point of
+   dcreg was once reported at VOUT of 0.2 V through the transient fallback. The two chain devices
+   now have their gates on VSS, so the start node sits at VIN whenever the multiplier carries no
+   current (1.620 V against 1.531 V with the diode chain, ss, wcs, -40 C, 1.62 V, with n1 held at
+   VSS in a hand run of dcreg). MSM is 8/2 um so that it holds the node low against the stronger
+   chain. At 4/4 um the PTAT current rose by 10% at tt, -40 C and 1.98 V (0.696 against 0.630 uA
+   at 1.8 V in dcreg), and with 8/2 um it is 0.632 uA there. MDET is two M1 units, so that the
+   bias-good flag trips near half the PTAT current. The hand run with the zero-current state as a
+   nodeset still converged to the running state with the old chain as well, so the cause of the
+   reported fallback is not confirmed.
+
+   Every DC bench opens up the top level with a 0 V source between the core's iref and ibias ports
+   and prints the PTAT current, and a project row asks for at least 0.3 uA at every corner. In the
+   whole signoff run and the crossings run every dcreg operating point converged by gmin stepping,
+   none through the transient fallback, and the lowest PTAT current is 0.498 uA (ss_cold, -40 C,
+   1.62 V).
+
+PSRR with a longer multiplier
+   PSRR at 1 kHz is 24.1 dB at tt (whole signoff run, schematic), down from 27.4 dB on the first
+   landing. Which of the changes above lost the 3 dB was not isolated. In the psrr deck run by hand, I_PTAT moves by 1.9% per volt
+   of VIN at 10 Hz and by 4.5% per volt at 1 kHz, and VOUT by 15.6 and 62 mV/V. Through the
+   sensitivity of VOUT to I_PTAT (about 0.56 V per unit change) the reference gives roughly 11 of
+   the 15.6 mV/V at DC and up to 25 of the 62 mV/V at 1 kHz, and the rest comes through the loop. Multiplier units of 400/8 um (same W/L) cut the DC change of I_PTAT
+   from 0.69% to 0.30% over 1.62 to 1.98 V, but PSRR at 1 kHz fell to 20.8 dB (stack of the second
+   attempt above, tt, hand run), so the 4 um units were kept. A line-independent bias alone would
+   give about 28 dB at 1 kHz, so the 45 dB row also needs more loop gain at 1 kHz.

@@ -49,23 +49,24 @@ tt (1.8 V, 27 C), ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs 
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| lowest VOUT, 1 to 50 mA | at least 1.08 V | 1.149 V | ff_hot, -40 C, 1.62 V |
-| highest VOUT, 1 to 50 mA | at most 1.32 V | 1.300 V | ss_cold, 105 C, 1.98 V |
-| lowest VOUT, mismatch | at least 1.08 V | 1.180 V | tt, -40 C, 1.62 V |
-| highest VOUT, mismatch | at most 1.32 V | 1.257 V | tt, 105 C, 1.98 V |
-| load regulation, 1 to 50 mA | at most 20 mV | 8.3 mV | ff_hot |
-| phase margin at 1 mA | at least 45 deg | 71.5 deg | ss_cold |
-| phase margin at 50 mA | at least 45 deg | 57.4 deg | ff_hot |
-| start-up to 1.08 V | at most 200 us | 95.5 us | ss_cold, 1 mA |
-| PTAT bias start-up to 90% | at most 200 us | 11.1 us | ss_cold |
-| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 59.4 mV | ss_cold |
-| VOUT error, whole regulator, tt | at most 120 mV | 32.1 mV | tt |
-| VOUT error, whole regulator, corners | at most 120 mV | 100.3 mV | ss_cold |
-| quiescent current at no load | at most 40 uA | 34.2 uA | tt |
-| PTAT copy error | within 5% | -0.29% | ss_cold, 1.98 V |
-| PTAT copy error, mismatch | within 5% | -0.41% | tt, 1.62 V |
-| PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 27.4 dB, missed | tt |
-| temperature coefficient (stretch) | at most 150 ppm/C | 96.4 ppm/C | tt |
+| lowest VOUT, 1 to 50 mA | at least 1.08 V | 1.132 V | ff_hot, -40 C, 1.62 V |
+| highest VOUT, 1 to 50 mA | at most 1.32 V | 1.275 V | ss_cold, -40 C, 1.98 V |
+| lowest VOUT, mismatch | at least 1.08 V | 1.164 V | tt, 105 C, 1.62 V |
+| highest VOUT, mismatch | at most 1.32 V | 1.228 V | tt, -40 C, 1.98 V |
+| load regulation, 1 to 50 mA | at most 20 mV | 10.2 mV | ss_cold |
+| phase margin at 1 mA | at least 45 deg | 68.5 deg | ss_cold |
+| phase margin at 50 mA | at least 45 deg | 57.2 deg | ff_hot |
+| start-up to 1.08 V | at most 200 us | 111.5 us | ss_cold, 1 mA |
+| PTAT bias start-up to 90% | at most 200 us | 12.2 us | ss_cold |
+| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 73.1 mV | ss_cold |
+| VOUT error, whole regulator, tt | at most 120 mV | 12.8 mV | tt |
+| VOUT error, whole regulator, corners | at most 120 mV | 77.4 mV | ss_cold |
+| quiescent current at no load | at most 40 uA | 32.1 uA | tt |
+| PTAT copy error | within 5% | -0.36% | ss_cold, 1.98 V |
+| PTAT copy error, mismatch | within 5% | -0.63% | tt, 1.62 V |
+| PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 24.1 dB, missed | tt |
+| temperature coefficient (stretch) | at most 150 ppm/C | 76.8 ppm/C | tt |
+| PTAT current in every DC bench (project rows) | at least 0.3 uA | 0.498 uA | ss_cold, -40 C, 1.62 V |
 
 The project adds four rows of its own on the test-mode bench, which runs test_ctrl through d_cosim
 in the loop at tt (same run, schematic):
@@ -85,12 +86,13 @@ under a 5 mA load, and a 45 mA step with 100 ns edges at 150 us and 220 us.
 The VOUT error of the two whole-regulator rows is the larger of two figures. The first is the
 largest departure from 1.20 V from 50 us after VOUT first reaches 1.08 V, leaving out 50 us after
 each load-step edge. The second is the start-up overshoot above 1.20 V between that first crossing
-and the first load step. At ss_cold the worst figure is VOUT 50 us after the load is released,
-1.300 V, where the slow recovery (see `doc/notes.rst`) adds to the process offset. The model, logic and layout rows
+and the first load step. At ss_cold the worst figure is 77.4 mV, most of it the
+process offset of VOUT there (1.267 to 1.275 V in dcreg). The model, logic and layout rows
 are not built yet and stand in `signoff/pending`, which `.ci/run` prints with the wall time of the
-run. The crossings of transistor and resistor corners (`make crossings`, outside CI) leave the
-window: ss with low-resistance rhigh reaches 1.406 V and ff with high-resistance rhigh 1.061 V. They
-are listed in `signoff/pending` and described in `doc/notes.rst`.
+run. The crossings of transistor and resistor corners are a second configuration,
+`signoff/crossings.toml` (`make crossings`), which CI runs as well. ss with low-resistance rhigh
+reaches 1.315 V and ff with high-resistance rhigh falls to 1.070 V at 105 C and VIN 1.62 V, below
+the window. That row is listed in `signoff/pending` and described in `doc/notes.rst`.
 
 Junction areas and perimeters come from the kit's MOS subcircuits, which compute them from w and ng
 when a schematic gives none. Wire loads are estimated capacitors (names starting Cw) under the label
