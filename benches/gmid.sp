@@ -51,6 +51,11 @@ while k > 0
   let k = k - 1
 end
 
+* no crossing leaves the figures unprinted, so the run fails
+if i1 * i2 * i3 = 0
+  quit 1
+end
+
 * specific current per square, then IC at the operating currents of the whole units
 let ispec_hv_l4 = i1 / 2 / 2.5
 let ispec_lv_l4 = i2 / 2 / 2

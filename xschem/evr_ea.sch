@@ -41,21 +41,21 @@ C {lab_pin.sym} -100 -290 0 0 {name=l106 lab=rfb6}
 C {sg13g2_pr/rhigh.sym} -100 -400 0 0 {name=R_FB7 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -430 0 0 {name=l107 lab=rfb6}
 C {lab_pin.sym} -100 -370 0 0 {name=l108 lab=fb}
-T {seven r_ref units centre vout at 1.2 v, tc near -0.15 mv/k at tt} 40 -440 0 0 0.2 0.2 {}
+T {seven r_ref units centre vout at 1.2 v at tt} 40 -440 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -120 0 0 {name=M_BOOST l=4u w=112u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -120 0 0 {name=l13 lab=fb}
 C {lab_pin.sym} 0 -150 0 1 {name=l14 lab=fb}
 C {lab_pin.sym} 0 -90 0 1 {name=l15 lab=nb}
 C {lab_pin.sym} 0 -120 0 1 {name=l16 lab=vss}
-T {lv on top, ic under 0.1 at 2 ua} 40 -140 0 0 0.2 0.2 {}
+T {lv on top, ic 0.09 at 2 ua and 27 c} 40 -140 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M_NA l=2u w=180u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 0 -30 0 1 {name=l18 lab=nb}
 C {lab_pin.sym} 0 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 0 0 0 1 {name=l20 lab=vss}
-T {hv at the bottom keeps vds near 0.4 v when hot, ic under 0.1} 40 -20 0 0 0.2 0.2 {}
+T {hv at the bottom keeps vds near 0.4 v when hot, ic 0.095 at 27 c} 40 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -700 0 0 {name=M_P3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -700 0 0 {name=l21 lab=iref}

@@ -22,7 +22,7 @@ T {no degeneration, outsinks the chain} 2760 260 0 0 0.2 0.2 {}
 T {off once ns is low} 3320 260 0 0 0.2 0.2 {}
 T {bias-good flag} 3580 -220 0 0 0.4 0.4 {}
 T {half copy of i_ptat} 1240 -460 0 0 0.2 0.2 {}
-T {two m1 units over 14 r units trip near i_ptat/2} 3440 260 0 0 0.2 0.2 {}
+T {two m1 units on 14 r units trip near i_ptat/2} 3440 260 0 0 0.2 0.2 {}
 T {holds x low while ns is high} 3820 260 0 0 0.2 0.2 {}
 T {long l limits the crowbar} 4040 -40 0 0 0.2 0.2 {}
 T {drives about 30 ff} 4340 -40 0 0 0.2 0.2 {}
