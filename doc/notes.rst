@@ -157,22 +157,22 @@ Crossings of transistor and rhigh corners
    trim named in the specification would close the row.
 
 Start-up chain and the DC operating point
-   The start node was pulled up by two diode-connected PMOS devices, and a DC operating point of
-   dcreg was once reported at VOUT of 0.2 V through the transient fallback. The two chain devices
-   now have their gates on VSS, so the start node sits at VIN whenever the multiplier carries no
-   current (1.620 V against 1.531 V with the diode chain, ss, wcs, -40 C, 1.62 V, with n1 held at
-   VSS in a hand run of dcreg). MSM is 8/2 um so that it holds the node low against the stronger
-   chain. At 4/4 um the PTAT current rose by 10% at tt, -40 C and 1.98 V (0.696 against 0.630 uA
-   at 1.8 V in dcreg), and with 8/2 um it is 0.632 uA there. MDET is two M1 units, so that the
-   bias-good flag trips near half the PTAT current. The hand run with the zero-current state as a
-   nodeset still converged to the running state with the old chain as well, so the cause of the
-   reported fallback is not confirmed.
+   A DC operating point of dcreg was once reported at VOUT of 0.2 V through the transient
+   fallback, and the diode chain was suspected of leaving the start node under the start device's
+   threshold at 1.62 V and -40 C. A hand run of dcreg (ss, wcs rhigh, -40 C, 1.62 V, schematic)
+   with the multiplier's gate line n1 held at VSS puts the start node at 1.531 V, well above the
+   threshold of MST, and with the zero-current state given as a nodeset the operating point still
+   converged to the running state. The cause of the reported fallback is therefore not confirmed.
+   A trial with the two chain devices' gates on VSS lifted the node to 1.620 V but is no longer a
+   diode chain, so the diode chain was kept. MSM is 8/2 um (was 4/4 um), so that it holds the
+   start node low with more margin, and MDET is two M1 units, so that the bias-good flag trips
+   near half the PTAT current.
 
    Every DC bench opens up the top level with a 0 V source between the core's iref and ibias ports
    and prints the PTAT current, and a project row asks for at least 0.3 uA at every corner. In the
-   whole signoff run and the crossings run every dcreg operating point converged by gmin stepping,
-   none through the transient fallback, and the lowest PTAT current is 0.498 uA (ss_cold, -40 C,
-   1.62 V).
+   whole signoff run and the crossings run with the diode chain, every dcreg operating point
+   converged by gmin stepping, none through the transient fallback, and the lowest PTAT current
+   is 0.498 uA (ss_cold, -40 C, 1.62 V, schematic).
 
 PSRR with a longer multiplier
    PSRR at 1 kHz is 24.1 dB at tt (whole signoff run, schematic), down from 27.4 dB on the first

@@ -186,12 +186,12 @@ C {lab_pin.sym} 2520 570 0 0 {name=l80 sig_type=std_logic lab=vss}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -400 0 0 {name=MCH1 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -430 0 0 {name=l81 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 2880 -400 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 -400 0 0 {name=l82 sig_type=std_logic lab=chain}
 C {lab_pin.sym} 2920 -400 0 1 {name=l83 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2920 -370 0 1 {name=l84 sig_type=std_logic lab=chain}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -300 0 0 {name=MCH2 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -330 0 0 {name=l85 sig_type=std_logic lab=chain}
-C {lab_pin.sym} 2880 -300 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 -300 0 0 {name=l86 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 2920 -300 0 1 {name=l87 sig_type=std_logic lab=chain}
 C {lab_pin.sym} 2920 -270 0 1 {name=l88 sig_type=std_logic lab=ns}
 C {sg13g2_pr/cap_cmim.sym} 3100 -300 0 0 {name=CKICK model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
