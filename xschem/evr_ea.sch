@@ -34,22 +34,28 @@ C {lab_pin.sym} 0 -430 0 0 {name=l7 lab=rfb3}
 C {lab_pin.sym} 0 -370 0 0 {name=l8 lab=rfb4}
 C {sg13g2_pr/rhigh.sym} 0 -320 0 0 {name=R_FB5 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -350 0 0 {name=l9 lab=rfb4}
-C {lab_pin.sym} 0 -290 0 0 {name=l10 lab=fb}
-T {five r_ref units centre vout and null the tc at tt} 40 -440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -290 0 0 {name=l10 lab=rfb5}
+C {sg13g2_pr/rhigh.sym} -100 -320 0 0 {name=R_FB6 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -350 0 0 {name=l105 lab=rfb5}
+C {lab_pin.sym} -100 -290 0 0 {name=l106 lab=rfb6}
+C {sg13g2_pr/rhigh.sym} -100 -400 0 0 {name=R_FB7 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -430 0 0 {name=l107 lab=rfb6}
+C {lab_pin.sym} -100 -370 0 0 {name=l108 lab=fb}
+T {seven r_ref units centre vout at 1.2 v at tt} 40 -440 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -120 0 0 {name=M_BOOST l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -120 0 0 {name=M_BOOST l=4u w=112u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -120 0 0 {name=l13 lab=fb}
 C {lab_pin.sym} 0 -150 0 1 {name=l14 lab=fb}
 C {lab_pin.sym} 0 -90 0 1 {name=l15 lab=nb}
 C {lab_pin.sym} 0 -120 0 1 {name=l16 lab=vss}
-T {hv threshold brings the flat vout to 1.2 v} 40 -140 0 0 0.2 0.2 {}
+T {lv on top, ic 0.09 at 2 ua and 27 c} 40 -140 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M_NA l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M_NA l=2u w=180u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l17 lab=nb}
 C {lab_pin.sym} 0 -30 0 1 {name=l18 lab=nb}
 C {lab_pin.sym} 0 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 0 0 0 1 {name=l20 lab=vss}
-T {weak inversion at 2 ua} 40 -20 0 0 0.2 0.2 {}
+T {hv at the bottom keeps vds near 0.4 v when hot, ic 0.095 at 27 c} 40 -20 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -700 0 0 {name=M_P3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -700 0 0 {name=l21 lab=iref}
@@ -79,14 +85,14 @@ C {lab_pin.sym} 820 -670 0 1 {name=l35 lab=drv}
 C {lab_pin.sym} 820 -700 0 1 {name=l36 lab=vin}
 T {ten load units} 760 -780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M_NC l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -400 0 0 {name=l37 lab=fb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M_NC l=1u w=560u ng=56 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -400 0 0 {name=l37 lab=rfb3}
 C {lab_pin.sym} 420 -430 0 1 {name=l38 lab=cmp}
 C {lab_pin.sym} 420 -370 0 1 {name=l39 lab=casc}
 C {lab_pin.sym} 420 -400 0 1 {name=l40 lab=vss}
-T {wide, holds casc near 0.2 v} 460 -420 0 0 0.2 0.2 {}
+T {gate four r units above fb, so m_n4 stays saturated at 105 c} 460 -420 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M_N4 l=2u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M_N4 l=2u w=720u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l41 lab=nb}
 C {lab_pin.sym} 420 -230 0 1 {name=l42 lab=casc}
 C {lab_pin.sym} 420 -170 0 1 {name=l43 lab=vss}
@@ -179,62 +185,62 @@ C {lab_pin.sym} 1820 -100 0 1 {name=l90 lab=vin}
 
 T {start-up ramp} 2000 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2050 -700 0 0 {name=M_INVP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2030 -700 0 0 {name=l105 lab=bgood}
-C {lab_pin.sym} 2070 -730 0 1 {name=l106 lab=vin}
-C {lab_pin.sym} 2070 -670 0 1 {name=l107 lab=starting}
-C {lab_pin.sym} 2070 -700 0 1 {name=l108 lab=vin}
+C {lab_pin.sym} 2030 -700 0 0 {name=l305 lab=bgood}
+C {lab_pin.sym} 2070 -730 0 1 {name=l306 lab=vin}
+C {lab_pin.sym} 2070 -670 0 1 {name=l307 lab=starting}
+C {lab_pin.sym} 2070 -700 0 1 {name=l308 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2050 -600 0 0 {name=M_INVN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2030 -600 0 0 {name=l109 lab=bgood}
-C {lab_pin.sym} 2070 -630 0 1 {name=l110 lab=starting}
-C {lab_pin.sym} 2070 -570 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 2070 -600 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 2030 -600 0 0 {name=l309 lab=bgood}
+C {lab_pin.sym} 2070 -630 0 1 {name=l310 lab=starting}
+C {lab_pin.sym} 2070 -570 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 2070 -600 0 1 {name=l312 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2250 -600 0 0 {name=M_RR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2230 -600 0 0 {name=l113 lab=starting}
-C {lab_pin.sym} 2270 -630 0 1 {name=l114 lab=ramp}
-C {lab_pin.sym} 2270 -570 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 2270 -600 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 2230 -600 0 0 {name=l313 lab=starting}
+C {lab_pin.sym} 2270 -630 0 1 {name=l314 lab=ramp}
+C {lab_pin.sym} 2270 -570 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 2270 -600 0 1 {name=l316 lab=vss}
 T {holds the ramp at vss while bgood is low} 2200 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -700 0 0 {name=M_RC l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2230 -700 0 0 {name=l117 lab=iref}
-C {lab_pin.sym} 2270 -730 0 1 {name=l118 lab=vin}
-C {lab_pin.sym} 2270 -670 0 1 {name=l119 lab=ramp}
-C {lab_pin.sym} 2270 -700 0 1 {name=l120 lab=vin}
+C {lab_pin.sym} 2230 -700 0 0 {name=l317 lab=iref}
+C {lab_pin.sym} 2270 -730 0 1 {name=l318 lab=vin}
+C {lab_pin.sym} 2270 -670 0 1 {name=l319 lab=ramp}
+C {lab_pin.sym} 2270 -700 0 1 {name=l320 lab=vin}
 C {sg13g2_pr/cap_cmim.sym} 2450 -600 0 0 {name=C_R model=cap_cmim w=105e-6 l=105e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2450 -630 0 0 {name=l121 lab=ramp}
-C {lab_pin.sym} 2450 -570 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 2450 -630 0 0 {name=l321 lab=ramp}
+C {lab_pin.sym} 2450 -570 0 0 {name=l322 lab=vss}
 T {an eighth of a unit and r_ramp into 16.5 pf, about 15 mv/us} 2200 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2450 -760 0 0 {name=R_RAMP w=0.5e-6 l=169e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
-C {lab_pin.sym} 2450 -790 0 0 {name=l171 lab=vin}
-C {lab_pin.sym} 2450 -730 0 0 {name=l172 lab=ramp}
+C {lab_pin.sym} 2450 -790 0 0 {name=l371 lab=vin}
+C {lab_pin.sym} 2450 -730 0 0 {name=l372 lab=ramp}
 T {dc path for the ramp, so the operating point finds it at vin} 2400 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -800 0 0 {name=M_RT l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2630 -800 0 0 {name=l123 lab=iref}
-C {lab_pin.sym} 2670 -830 0 1 {name=l124 lab=vin}
-C {lab_pin.sym} 2670 -770 0 1 {name=l125 lab=tail}
-C {lab_pin.sym} 2670 -800 0 1 {name=l126 lab=vin}
+C {lab_pin.sym} 2630 -800 0 0 {name=l323 lab=iref}
+C {lab_pin.sym} 2670 -830 0 1 {name=l324 lab=vin}
+C {lab_pin.sym} 2670 -770 0 1 {name=l325 lab=tail}
+C {lab_pin.sym} 2670 -800 0 1 {name=l326 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -680 0 0 {name=M_RA l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 -680 0 0 {name=l127 lab=vout}
-C {lab_pin.sym} 2620 -710 0 1 {name=l128 lab=tail}
-C {lab_pin.sym} 2620 -650 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 2620 -680 0 1 {name=l130 lab=vin}
+C {lab_pin.sym} 2580 -680 0 0 {name=l327 lab=vout}
+C {lab_pin.sym} 2620 -710 0 1 {name=l328 lab=tail}
+C {lab_pin.sym} 2620 -650 0 1 {name=l329 lab=vss}
+C {lab_pin.sym} 2620 -680 0 1 {name=l330 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2750 -680 0 0 {name=M_RB l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2730 -680 0 0 {name=l131 lab=ramp}
-C {lab_pin.sym} 2770 -710 0 1 {name=l132 lab=tail}
-C {lab_pin.sym} 2770 -650 0 1 {name=l133 lab=brake}
-C {lab_pin.sym} 2770 -680 0 1 {name=l134 lab=vin}
+C {lab_pin.sym} 2730 -680 0 0 {name=l331 lab=ramp}
+C {lab_pin.sym} 2770 -710 0 1 {name=l332 lab=tail}
+C {lab_pin.sym} 2770 -650 0 1 {name=l333 lab=brake}
+C {lab_pin.sym} 2770 -680 0 1 {name=l334 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2750 -560 0 0 {name=M_BD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2730 -560 0 0 {name=l135 lab=brake}
-C {lab_pin.sym} 2770 -590 0 1 {name=l136 lab=brake}
-C {lab_pin.sym} 2770 -530 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 2770 -560 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 2730 -560 0 0 {name=l335 lab=brake}
+C {lab_pin.sym} 2770 -590 0 1 {name=l336 lab=brake}
+C {lab_pin.sym} 2770 -530 0 1 {name=l337 lab=vss}
+C {lab_pin.sym} 2770 -560 0 1 {name=l338 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2950 -560 0 0 {name=M_BM l=2u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2930 -560 0 0 {name=l139 lab=brake}
-C {lab_pin.sym} 2970 -590 0 1 {name=l140 lab=cmp}
-C {lab_pin.sym} 2970 -530 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 2970 -560 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 2930 -560 0 0 {name=l339 lab=brake}
+C {lab_pin.sym} 2970 -590 0 1 {name=l340 lab=cmp}
+C {lab_pin.sym} 2970 -530 0 1 {name=l341 lab=vss}
+C {lab_pin.sym} 2970 -560 0 1 {name=l342 lab=vss}
 C {sg13g2_pr/rhigh.sym} 2850 -420 0 0 {name=R_BRK w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
-C {lab_pin.sym} 2850 -450 0 0 {name=l173 lab=brake}
-C {lab_pin.sym} 2850 -390 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 2850 -450 0 0 {name=l373 lab=brake}
+C {lab_pin.sym} 2850 -390 0 0 {name=l374 lab=vss}
 T {2 mohm keeps the idle brake node from floating,
 without it the operating point failed to converge} 2800 -360 0 0 0.2 0.2 {}
 T {the pair pulls cmp down while vout is above the ramp,
@@ -263,11 +269,11 @@ C {lab_pin.sym} 1900 170 0 0 {name=l103 lab=ssl}
 C {lab_pin.sym} 1900 230 0 0 {name=l104 lab=vss}
 
 C {capa.sym} 2000 200 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 170 0 0 {name=l165 lab=ramp}
-C {lab_pin.sym} 2000 230 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 2000 170 0 0 {name=l365 lab=ramp}
+C {lab_pin.sym} 2000 230 0 0 {name=l366 lab=vss}
 C {capa.sym} 2100 200 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 170 0 0 {name=l167 lab=tail}
-C {lab_pin.sym} 2100 230 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 2100 170 0 0 {name=l367 lab=tail}
+C {lab_pin.sym} 2100 230 0 0 {name=l368 lab=vss}
 C {capa.sym} 2200 200 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 170 0 0 {name=l169 lab=brake}
-C {lab_pin.sym} 2200 230 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 2200 170 0 0 {name=l369 lab=brake}
+C {lab_pin.sym} 2200 230 0 0 {name=l370 lab=vss}
