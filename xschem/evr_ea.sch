@@ -183,69 +183,49 @@ C {lab_pin.sym} 1820 -130 0 1 {name=l88 lab=vin}
 C {lab_pin.sym} 1820 -70 0 1 {name=l89 lab=ssl}
 C {lab_pin.sym} 1820 -100 0 1 {name=l90 lab=vin}
 
-T {start-up ramp} 2000 -820 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2050 -700 0 0 {name=M_INVP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2030 -700 0 0 {name=l305 lab=bgood}
-C {lab_pin.sym} 2070 -730 0 1 {name=l306 lab=vin}
-C {lab_pin.sym} 2070 -670 0 1 {name=l307 lab=starting}
-C {lab_pin.sym} 2070 -700 0 1 {name=l308 lab=vin}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2050 -600 0 0 {name=M_INVN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2030 -600 0 0 {name=l309 lab=bgood}
-C {lab_pin.sym} 2070 -630 0 1 {name=l310 lab=starting}
-C {lab_pin.sym} 2070 -570 0 1 {name=l311 lab=vss}
-C {lab_pin.sym} 2070 -600 0 1 {name=l312 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2250 -600 0 0 {name=M_RR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2230 -600 0 0 {name=l313 lab=starting}
-C {lab_pin.sym} 2270 -630 0 1 {name=l314 lab=ramp}
-C {lab_pin.sym} 2270 -570 0 1 {name=l315 lab=vss}
-C {lab_pin.sym} 2270 -600 0 1 {name=l316 lab=vss}
-T {holds the ramp at vss while bgood is low} 2200 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -700 0 0 {name=M_RC l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2230 -700 0 0 {name=l317 lab=iref}
-C {lab_pin.sym} 2270 -730 0 1 {name=l318 lab=vin}
-C {lab_pin.sym} 2270 -670 0 1 {name=l319 lab=ramp}
-C {lab_pin.sym} 2270 -700 0 1 {name=l320 lab=vin}
-C {sg13g2_pr/cap_cmim.sym} 2450 -600 0 0 {name=C_R model=cap_cmim w=105e-6 l=105e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2450 -630 0 0 {name=l321 lab=ramp}
-C {lab_pin.sym} 2450 -570 0 0 {name=l322 lab=vss}
-T {an eighth of a unit and r_ramp into 16.5 pf, about 15 mv/us} 2200 -780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2450 -760 0 0 {name=R_RAMP w=0.5e-6 l=169e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
-C {lab_pin.sym} 2450 -790 0 0 {name=l371 lab=vin}
-C {lab_pin.sym} 2450 -730 0 0 {name=l372 lab=ramp}
-T {dc path for the ramp, so the operating point finds it at vin} 2400 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -800 0 0 {name=M_RT l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2630 -800 0 0 {name=l323 lab=iref}
-C {lab_pin.sym} 2670 -830 0 1 {name=l324 lab=vin}
-C {lab_pin.sym} 2670 -770 0 1 {name=l325 lab=tail}
-C {lab_pin.sym} 2670 -800 0 1 {name=l326 lab=vin}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -680 0 0 {name=M_RA l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 -680 0 0 {name=l327 lab=vout}
-C {lab_pin.sym} 2620 -710 0 1 {name=l328 lab=tail}
-C {lab_pin.sym} 2620 -650 0 1 {name=l329 lab=vss}
-C {lab_pin.sym} 2620 -680 0 1 {name=l330 lab=vin}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2750 -680 0 0 {name=M_RB l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2730 -680 0 0 {name=l331 lab=ramp}
-C {lab_pin.sym} 2770 -710 0 1 {name=l332 lab=tail}
-C {lab_pin.sym} 2770 -650 0 1 {name=l333 lab=brake}
-C {lab_pin.sym} 2770 -680 0 1 {name=l334 lab=vin}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2750 -560 0 0 {name=M_BD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2730 -560 0 0 {name=l335 lab=brake}
-C {lab_pin.sym} 2770 -590 0 1 {name=l336 lab=brake}
-C {lab_pin.sym} 2770 -530 0 1 {name=l337 lab=vss}
-C {lab_pin.sym} 2770 -560 0 1 {name=l338 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2950 -560 0 0 {name=M_BM l=2u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2930 -560 0 0 {name=l339 lab=brake}
-C {lab_pin.sym} 2970 -590 0 1 {name=l340 lab=cmp}
-C {lab_pin.sym} 2970 -530 0 1 {name=l341 lab=vss}
-C {lab_pin.sym} 2970 -560 0 1 {name=l342 lab=vss}
-C {sg13g2_pr/rhigh.sym} 2850 -420 0 0 {name=R_BRK w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
-C {lab_pin.sym} 2850 -450 0 0 {name=l373 lab=brake}
-C {lab_pin.sym} 2850 -390 0 0 {name=l374 lab=vss}
-T {2 mohm keeps the idle brake node from floating,
-without it the operating point failed to converge} 2800 -360 0 0 0.2 0.2 {}
-T {the pair pulls cmp down while vout is above the ramp,
-so vout follows the ramp. once the ramp reaches vin the brake is off.
-1:8, since 1:24 rang at a vin step at ff_hot and 1:6 let the gate fall at bgood} 2550 -480 0 0 0.2 0.2 {}
+T {output rate limit} 2000 -820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 -700 0 0 {name=M_RLB l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2030 -700 0 0 {name=l401 lab=iref}
+C {lab_pin.sym} 2070 -730 0 1 {name=l402 lab=vin}
+C {lab_pin.sym} 2070 -670 0 1 {name=l403 lab=sense}
+C {lab_pin.sym} 2070 -700 0 1 {name=l404 lab=vin}
+T {an eighth of a unit} 2000 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 -900 0 0 {name=M_RLP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2030 -900 0 0 {name=l425 lab=bgood}
+C {lab_pin.sym} 2070 -930 0 1 {name=l426 lab=vin}
+C {lab_pin.sym} 2070 -870 0 1 {name=l427 lab=sense}
+C {lab_pin.sym} 2070 -900 0 1 {name=l428 lab=vin}
+T {charges c_rl while bgood is low, so the common gate conducts from the first rise of vout} 2000 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 -760 0 0 {name=C_RL model=cap_cmim w=129e-6 l=129e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -790 0 0 {name=l405 lab=vout}
+C {lab_pin.sym} 2200 -730 0 0 {name=l406 lab=sense}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -600 0 0 {name=M_RLG l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2230 -600 0 0 {name=l407 lab=vss}
+C {lab_pin.sym} 2270 -630 0 1 {name=l408 lab=sense}
+C {lab_pin.sym} 2270 -570 0 1 {name=l409 lab=rate}
+C {lab_pin.sym} 2270 -600 0 1 {name=l410 lab=vin}
+T {common gate, so a rising vout becomes current at once} 2200 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2450 -500 0 0 {name=M_RLS l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2430 -500 0 0 {name=l411 lab=isrc}
+C {lab_pin.sym} 2470 -530 0 1 {name=l412 lab=rate}
+C {lab_pin.sym} 2470 -470 0 1 {name=l413 lab=vss}
+C {lab_pin.sym} 2470 -500 0 1 {name=l414 lab=vss}
+T {sinks more than the feed, so the diode idles at rest} 2400 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 -500 0 0 {name=M_RLD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 -500 0 0 {name=l415 lab=rate}
+C {lab_pin.sym} 2670 -530 0 1 {name=l416 lab=rate}
+C {lab_pin.sym} 2670 -470 0 1 {name=l417 lab=vss}
+C {lab_pin.sym} 2670 -500 0 1 {name=l418 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2850 -500 0 0 {name=M_RLM l=1u w=20u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2830 -500 0 0 {name=l419 lab=rate}
+C {lab_pin.sym} 2870 -530 0 1 {name=l420 lab=cmp}
+C {lab_pin.sym} 2870 -470 0 1 {name=l421 lab=vss}
+C {lab_pin.sym} 2870 -500 0 1 {name=l422 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2650 -380 0 0 {name=R_RLD w=0.5e-6 l=37e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 2650 -410 0 0 {name=l423 lab=rate}
+C {lab_pin.sym} 2650 -350 0 0 {name=l424 lab=vss}
+T {25 pf and 20 units hold the rise of vout near 15 mv/us at tt.
+no dc current reaches cmp} 2750 -620 0 0 0.2 0.2 {}
 C {capa.sym} 1300 200 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1300 170 0 0 {name=l91 lab=cmp}
 C {lab_pin.sym} 1300 230 0 0 {name=l92 lab=vss}
@@ -268,12 +248,3 @@ C {capa.sym} 1900 200 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1900 170 0 0 {name=l103 lab=ssl}
 C {lab_pin.sym} 1900 230 0 0 {name=l104 lab=vss}
 
-C {capa.sym} 2000 200 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 170 0 0 {name=l365 lab=ramp}
-C {lab_pin.sym} 2000 230 0 0 {name=l366 lab=vss}
-C {capa.sym} 2100 200 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 170 0 0 {name=l367 lab=tail}
-C {lab_pin.sym} 2100 230 0 0 {name=l368 lab=vss}
-C {capa.sym} 2200 200 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 170 0 0 {name=l369 lab=brake}
-C {lab_pin.sym} 2200 230 0 0 {name=l370 lab=vss}
