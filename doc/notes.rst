@@ -237,20 +237,72 @@ PSRR with a longer multiplier
    attempt above, tt, hand run), so the 4 um units were kept. A line-independent bias alone would
    give about 28 dB at 1 kHz, so the 45 dB row also needs more loop gain at 1 kHz.
 
-Start-up inrush fixed with a gate hold and an output ramp
+Start-up inrush fixed with a gate hold and a rate limit
    Two causes were found in the start-up deck at 50 mA (schematic). Before bgood the 0.5/2 um
    pull-up and the 2 um drive clamp held the pass gate about 0.4 V below VIN at tt, because the
    second-stage sink already ran from a bias node that overshoots during start-up (isrc 0.86 V at
    bgood against 0.72 V settled). After bgood nothing in the loop could hold the pass array off
    while VOUT was below the two gate-source voltages, whatever the soft start did. M_PU is now
-   20/0.45 um and M_CL2 10/0.45 um, and they keep the gate within 20 mV of VIN until bgood. A
-   start-up ramp then takes over. An eighth of the reference unit and R_RAMP charge C_R
-   (16.5 pF), which is held at VSS while bgood is low, and an sg13_hv PMOS pair compares VOUT
-   with the ramp and, through a 1:8 mirror, pulls the comparator node down while VOUT is above
-   it. VOUT therefore follows the ramp at about 15 mV/us at tt, and the pair turns off once the
-   ramp reaches VIN. A 1:24 mirror rang with the pass gate after a VIN step at ff_hot (113 mA),
-   and a 1:6 mirror let the gate fall through when bgood rose (102 mA).
+   20/0.45 um and M_CL2 10/0.45 um, and they keep the gate within 20 mV of VIN until bgood.
 
-   The start-up rows of the whole sign-off run (schematic) give these figures.
+   After bgood a rate limit holds the rise of VOUT. C_RL (25 pF) couples VOUT into the source of
+   the common-gate M_RLG, which idles at an eighth of the reference unit. M_RLS sinks more than
+   that, so at rest the diode M_RLD carries nothing and no DC current reaches the comparator node.
+   A rising VOUT drives its current through M_RLG into M_RLD, and M_RLM (20 units) pulls the
+   comparator node down, which turns the pass array back. M_RLP charges C_RL to VIN while bgood is
+   low, so M_RLG conducts from the first rise of VOUT. Without that charge VOUT first had to rise
+   by a threshold before the limit acted, and the peak stayed at 219 mA at tt.
 
-   =========================  =========  =========  ==
+   A first version instead let VOUT follow a capacitor ramp through a PMOS pair. It met the
+   inrush row, but its brake pulled the comparator node down in every DC solution in which the
+   ramp was low, and the operating point of dcreg failed to converge at up to ten of its runs
+   (ff_hot at 105 C, and mismatch samples at tt, -40 C and 1.98 V). ngspice then took the state
+   after a 10 us transient as the operating point, with VOUT at -0.39 to 0.32 V. It was replaced.
+
+   The whole sign-off run (schematic) gives these figures.
+
+   ==========================  =========  =========  =========
+   Figure                      tt         ss_cold    ff_hot
+   ==========================  =========  =========  =========
+   peak I(VIN) at 1 and 50 mA  29, 56 mA  13, 55 mA  54, 62 mA
+   VOUT at 1.08 V at 50 mA     78 us      120 us     55 us
+   ==========================  =========  =========  =========
+
+   Before the fix the peak was 213, 139 and 254 mA at 50 mA. Run by hand from the startup bench
+   at 50 mA (schematic), a 1 ms VIN ramp gives 55 and 48 mA at ss_cold and ff_hot, with VOUT
+   peaking at 1.296 V at ss_cold while VIN is still rising, and a VIN step of 10 ns gives 55 and
+   63 mA.
+
+Load release and recovery
+   The 50 to 5 mA release lifted VOUT by about 47 mV at ss_cold, and VOUT came back within 2 mV
+   of its final value only after 65 to 76 us, because of the R_Z C_C doublet. C_C is now 25 pF,
+   which moves the zero to about 13 kHz. The transient and loop benches of the whole sign-off run
+   (schematic) give these figures.
+
+   ===================  ======  =======  ======
+   Figure               tt      ss_cold  ff_hot
+   ===================  ======  =======  ======
+   release peak (V)     1.249   1.327    1.183
+   settling (us)        35.6    45.2     27.1
+   PM at 1 mA (deg)     58.4    56.5     59.9
+   PM at 50 mA (deg)    58.8    63.6     55.8
+   ===================  ======  =======  ======
+
+   The release peak at ss_cold is not met (1.32 V). About 60 mV of it is the overshoot and the
+   rest is VOUT itself, 1.267 V at 5 mA at ss_cold. The rate limit hardly acts here, because the
+   first part of the rise goes into the idle margin of M_RLS. In hand runs of the transient and
+   loop benches before the stack was moved into weak inversion, twice R_Z cut the overshoot to
+   35 mV but left 38 degrees at 50 mA and tt, and C_C of 12.5 pF settled in 19 us but left
+   47.6 degrees at 1 mA and ss_cold. A derivative path (5 pF from VOUT into a diode biased at
+   0.13 uA, mirrored into the second-stage output) gave 1.333 V against 1.341 V for 1.1 uA more
+   quiescent current and was not kept. A 10 ns release edge gives the same peaks as 100 ns
+   (1.327 V at ss_cold, 1.183 V at ff_hot, run by hand from the transient bench).
+
+   The load step of the transient bench now comes at 300 us and the release at 400 us, since
+   VOUT at ss_cold was still rising at 150 us.
+
+Loop at the crossings of transistor and passive corners
+   The loop bench was run by hand at VIN 1.62 V with ss transistors at -40 C against bcs rhigh,
+   rppd and cmim, and with ff transistors at 105 C against wcs passives (schematic). The phase
+   margins are 54.6 and 65.1 degrees at 1 and 50 mA for the first, and 61.0 and 57.8 degrees for
+   the second. No case fails.
