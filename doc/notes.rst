@@ -257,7 +257,7 @@ Start-up inrush fixed with a gate hold and a rate limit
    inrush row, but its brake pulled the comparator node down in every DC solution in which the
    ramp was low, and the operating point of dcreg failed to converge at up to ten of its runs
    (ff_hot at 105 C, and mismatch samples at tt, -40 C and 1.98 V). ngspice then took the state
-   after a 10 us transient as the operating point, with VOUT at -0.39 to 0.32 V. It was replaced.
+   after a 10 us transient as the operating point, with VOUT at -0.39 to 0.28 V. It was replaced.
 
    The whole sign-off run (schematic) gives these figures.
 
@@ -289,8 +289,10 @@ Load release and recovery
    ===================  ======  =======  ======
 
    The release peak at ss_cold is not met (1.32 V). About 60 mV of it is the overshoot and the
-   rest is VOUT itself, 1.267 V at 5 mA at ss_cold. The rate limit hardly acts here, because the
-   first part of the rise goes into the idle margin of M_RLS. In hand runs of the transient and
+   rest is VOUT itself, 1.267 V at 5 mA at ss_cold. The rate limit hardly lowers it. In hand runs
+   of the transient bench at ss_cold, 60 instead of 20 units of M_RLM gave 1.327 V (and 134 mA at
+   start-up), and a weaker M_RLS (1/8 um) gave 1.320 V but let M_RLD idle with current, which
+   offsets the comparator. In hand runs of the transient and
    loop benches before the stack was moved into weak inversion, twice R_Z cut the overshoot to
    35 mV but left 38 degrees at 50 mA and tt, and C_C of 12.5 pF settled in 19 us but left
    47.6 degrees at 1 mA and ss_cold. A derivative path (5 pF from VOUT into a diode biased at
