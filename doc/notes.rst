@@ -85,59 +85,6 @@ Inrush of about 210 mA when the bias becomes good
    driven fully on until VOUT reaches them. No row bounds the inrush. Not fixed yet. A bound on the
    fall rate of the pass gate during start-up, or a limit on the pass current, would hold it down.
 
-   Figure                     tt         ss_cold    ff_hot
-   =========================  =========  =========  =========
-   peak I(VIN), 1 and 50 mA   40, 58 mA  32, 71 mA  59, 62 mA
-   VOUT at 1.08 V, 50 mA      74 us      99 us      46 us
-   =========================  =========  =========  =========
-
-   Before the fix the peak was 213, 139 and 254 mA at 50 mA. Run by hand from the startup bench
-   at 50 mA (schematic), a 1 ms VIN ramp gives 56 and 50 mA at ss_cold and ff_hot, with VOUT
-   peaking at 1.316 V at ss_cold while VIN is still rising (934 us). A VIN step of 10 ns gives
-   65 and 80 mA.
-
-   The brake node had no DC path while the pair was off, and the operating point of dcreg then
-   failed to converge at 8 of its 147 runs. ngspice then takes the state at the end of a 10 us
-   transient as the operating point, and the first point of the sweep showed the ramp at 0.2 to
-   0.3 V and VOUT at 0.12 to 0.32 V. R_BRK (2 MOhm) to VSS made those eight converge. The
-   operating point still falls back to the transient one at other runs (tt, -40 C, VIN 1.98 V,
-   as before this change), and with a soft start any such run reports a low first point. With
-   ``optran 1 1 1 100n 400u 0`` ahead of the sweep in the dcreg deck, the nine runs that fell back
-   in the sign-off run gave 1.152 to 1.218 V (run by hand, schematic). The deck has not been
-   changed.
-
-Load release and recovery
-   The 50 to 5 mA release lifted VOUT by about 47 mV at ss_cold, and VOUT came back within 2 mV
-   of its final value only after 65 to 76 us, because of the R_Z C_C doublet. C_C is now 25 pF,
-   which moves the zero to about 13 kHz. The transient and loop benches of the whole sign-off run
-   (schematic) give these figures.
-
-   ===================  ======  =======  ======
-   Figure               tt      ss_cold  ff_hot
-   ===================  ======  =======  ======
-   release peak (V)     1.265   1.341    1.215
-   settling (us)        35.3    45.1     26.5
-   PM at 1 mA (deg)     62.6    60.7     63.3
-   PM at 50 mA (deg)    59.2    64.8     56.3
-   ===================  ======  =======  ======
-
-   The release peak at ss_cold is not met (1.32 V). About 48 mV of it is the overshoot and the
-   rest is VOUT itself, 1.293 V at 5 mA at ss_cold. In hand runs of the transient and loop
-   benches, twice R_Z cut the overshoot to 35 mV but left 38 degrees at 50 mA and tt, and C_C of
-   12.5 pF settled in 19 us but left 47.6 degrees at 1 mA and ss_cold. A derivative path (5 pF
-   from VOUT into a diode biased at 0.13 uA, mirrored into the second-stage output) gave 1.333 V
-   for 1.1 uA more quiescent current and was not kept. A 10 ns release edge gives the same peaks
-   as 100 ns (1.341 V at ss_cold, 1.215 V at ff_hot, run by hand from the transient bench).
-
-   The load step of the transient bench now comes at 300 us and the release at 400 us, since
-   VOUT at ss_cold was still rising at 150 us.
-
-Loop at the crossings of transistor and passive corners
-   The loop bench was run by hand at VIN 1.62 V with ss transistors at -40 C against bcs rhigh,
-   rppd and cmim, and with ff transistors at 105 C against wcs passives (schematic). The phase
-   margins are 58.4 and 67.8 degrees at 1 and 50 mA for the first, and 64.7 and 58.3 degrees for
-   the second. No case fails.
-=======
 Stack and multiplier moved into weak inversion
    The review of the first landing found VOUT at 1.221 V at tt and 1.29 V at ss_cold, and the
    crossings of transistor and rhigh corners at 1.406 and 1.061 V. The multiplier pair (W/L 17 at
