@@ -81,7 +81,7 @@ in the loop at tt (same run, schematic):
 ![VOUT and load current at tt](doc/transient_tt.png)
 
 The plot is the transient bench at tt on the schematic (`make sim`): a 10 us VIN ramp, start-up
-under a 5 mA load, and a 45 mA step with 100 ns edges at 150 us and 220 us.
+under a 5 mA load, and a 45 mA step with 100 ns edges at 300 us and 400 us.
 
 The VOUT error of the two whole-regulator rows is the larger of two figures. The first is the
 largest departure from 1.20 V from 50 us after VOUT first reaches 1.08 V, leaving out 50 us after
