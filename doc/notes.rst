@@ -239,7 +239,9 @@ Load release and recovery
    rest is VOUT itself, 1.267 V at 5 mA at ss_cold. The rate limit hardly lowers it. In hand runs
    of the transient bench at ss_cold, 60 instead of 20 units of M_RLM gave 1.327 V (and 134 mA at
    start-up), and a weaker M_RLS (1/8 um) gave 1.320 V but let M_RLD idle with current, which
-   offsets the comparator. In hand runs of the transient and
+   offsets the comparator. With the present stack, R_Z of 650 kOhm gave 1.319 V at ss_cold but
+   left 47.8 degrees at 50 mA at ff_hot and a settling time of 59 us (hand runs of the transient
+   and loop benches), so it was not kept. In hand runs of the transient and
    loop benches before the stack was moved into weak inversion, twice R_Z cut the overshoot to
    35 mV but left 38 degrees at 50 mA and tt, and C_C of 12.5 pF settled in 19 us but left
    47.6 degrees at 1 mA and ss_cold. A derivative path (5 pF from VOUT into a diode biased at
