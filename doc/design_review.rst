@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice before design work. The first review found DR1 to DR10, the second
-SR1 to SR4. Each row gives the failing case, its severity, the fix that the design carries and
+SR1 to SR4. The first landing, the whole regulator on the schematic, was reviewed on its
+simulations and found LR1 to LR8. The changes that followed (stack, multiplier, compensation and
+start-up) were reviewed against the specification from a written description of the changed plan
+alone, and found AR1 to AR5 for the stack and multiplier. Each row gives the failing case, its severity, the fix that the design carries and
 the bench or run that covers it. Bench names are those of ``signoff/gavrefless_ldo.toml``. The
 figures of a failing case are the reviewers' hand calculations on the plan, not simulations. A figure
 of the design names its run and comes from the schematic netlists.
@@ -107,3 +110,132 @@ of the design names its run and comes from the schematic netlists.
      - The mode is latched on its second bit and later TCK edges are ignored until TEN falls.
      - testmode (six TCK edges with TDI low follow the mode bits, counted by mode_errors); the
        logic bench, listed in signoff/pending until built
+
+Review of the first landing
+---------------------------
+
+The figures of a failing case come from the signoff runs and extra decks of the first landing.
+The figures of a fix come from the whole ``signoff run`` of both configurations on the schematic,
+unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - The VOUT error of the function rows started at 120 mV by definition, so it read 119.2 mV at
+       tt and 119.95 mV at ss_cold whatever the circuit did.
+     - high
+     - The error counts from 50 us after VOUT first reaches 1.08 V, with the start-up overshoot
+       taken from that crossing. The load step moved from 150 to 300 us because VOUT at ss_cold
+       was still rising at 150 us. Now 11.5 mV at tt and 68.6 mV at ss_cold.
+     - function_typical, function_corners; known-answer tests of ``vout_error``
+   * - LR2
+     - VOUT sat at 1.221 V at tt and 1.29 V at ss_cold, with 20 mV of margin on the high side.
+     - high
+     - hv M_NA at the bottom of the stack, a long lv M_BOOST on top, seven R_FB units and K_P = 8.
+       VOUT is 1.195 to 1.205 V at tt and 1.132 to 1.275 V over the three corners.
+     - vout_low, vout_high
+   * - LR3
+     - Crossed corners left the window (1.406 V with ss and bcs rhigh, 1.061 V with ff and wcs
+       rhigh), with the pair and the stack in moderate inversion.
+     - medium
+     - Pair and stack at inversion coefficients of 0.09 to 0.095 at 27 C, a VOUT budget measured
+       one term at a time, and three recorded attempts. ss with bcs reaches 1.315 V (met) and ff
+       with wcs 1.070 V at 105 C and 1.62 V (open, in signoff/pending).
+     - signoff/crossings.toml (vout_low, vout_high), run by CI; gmid; stackvgs
+   * - LR4
+     - The 50 to 5 mA release lifted VOUT to 1.332 V at ss_cold inside the blank window, and the
+       R_Z C_C doublet took 70 us to settle within 2 mV.
+     - high
+     - C_C halved to 25 pF, so the recovery takes 27 to 45 us. The peak is still 1.327 V at
+       ss_cold, about 60 mV above VOUT of 1.267 V there (open, in signoff/pending).
+     - release_peak; transient.release_settle_us printed at every corner
+   * - LR5
+     - The pass array conducted before the bias was good, and the peak I(VIN) at start-up was
+       140 to 250 mA.
+     - high
+     - M_PU (20/0.45 um) and the drive clamp M_CL2 hold the pass gate at VIN until bgood, and the
+       rate limit through C_RL holds the rise of VOUT after it. Peak 29 to 62 mA.
+     - startup_inrush; fault rate_cap_on_vss
+   * - LR6
+     - A DC operating point of dcreg came only through ngspice's transient fallback, with VOUT at
+       0.2 V.
+     - high
+     - Not reproduced. With the multiplier held off, the diode chain lifts the start node to
+       1.53 V (ss, wcs, -40 C, 1.62 V). The start-node sink MSM is 8/2 um, and every DC bench
+       prints the PTAT current read at the core's ports.
+     - bias_dcreg, bias_ptatcopy, bias_tempco, bias_psrr, bias_biasstart (at least 0.3 uA at
+       every corner); bias_on and bias_startup_dc in signoff/crossings.toml
+   * - LR7
+     - The PTAT-copy figure compared two internal source voltages, so mismatch of the two
+       degeneration resistors never showed.
+     - medium
+     - ldo_core brings out the multiplier's sink (ibias) and the error amplifier's reference
+       diode (iref) as two ports, and the bench compares the TEST-pin current with the current
+       between them. This reads the same on the extracted core.
+     - ptat_copy, ptat_copy_mismatch
+   * - LR8
+     - PSRR was 27.4 dB at 1 kHz against the stretch 45 dB, with the multiplier's current moving
+       3% per volt of VIN.
+     - low
+     - One attempt with 400/8 um multiplier units cut the DC line sensitivity of I_PTAT from 0.69
+       to 0.30% but gave 20.8 dB, so it was not kept. The loop gain at 1 kHz limits the row
+       (24.1 dB now).
+     - psrr (stretch), listed in signoff/pending
+
+Review of the changed stack and multiplier
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR1
+     - With K_P/K_N = 2 and I_PTAT R_REF = U_T ln K (the pair's bulk is on VSS), the written
+       balance gives VOUT near 1.10 V at tt. The comparator's diode load M_PD also sinks through
+       M_N4, so the stack carries more than twice I_PTAT, and a test-mode calculation with a
+       factor of 2 would be wrong.
+     - high
+     - The circuit is unchanged. M_PD carries a tenth of the second-stage current, and the stack
+       carries about 2.4 times I_PTAT (2.46 at tt and 27 C in an operating point of dcreg run by
+       hand on the schematic). The tester's calculation uses 2.39.
+     - testmode_iq_reading; dcreg; model_agreement (the model, in signoff/pending)
+   * - AR2
+     - The measured crossing figures span 244.5 mV (1.0702 to 1.3147 V) against the 240 mV
+       window, so no centring can meet both sides.
+     - high
+     - None in this design. The low side stays open in signoff/pending with its best figure. The
+       one-time R_FB trim removes the process term.
+     - signoff/crossings.toml
+   * - AR3
+     - Adding the one-device threshold shifts to the typical VOUT puts the fast corner at
+       1.112 V at 27 C, below the reported 1.132 V.
+     - medium
+     - None needed. The signoff corners switch the lv and hv libraries together (both mos_ff
+       lines in every ff_hot deck) and pair ff with bcs passives, which lifts the stack current.
+       The crossing of ff with wcs passives is the low case (AR2).
+     - vout_low at ff_hot; signoff/crossings.toml
+   * - AR4
+     - From the kit's matching figures, VOUT mismatch is about 10 mV sigma (M_NA against M_N4
+       6.3 mV, K_P 4.6 mV, R_FB against R_REF 4.4 mV), twice the plan's 15 mV at 3 sigma.
+     - medium
+     - No change in this landing. The mismatch rows hold with more than 80 mV of margin, and the
+       200-sample Monte Carlo records the spread and the yield.
+     - vout_low_mismatch, vout_high_mismatch; ``make montecarlo``
+   * - AR5
+     - One R_FB unit moves VOUT by 57 to 70 mV, too coarse a step for the later trim.
+     - low
+     - None in this design, since the trim is later work. A trim would need finer units at the
+       bottom of R_FB.
+     - not covered; the model's trim table, in signoff/pending
