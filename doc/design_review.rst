@@ -5,7 +5,8 @@ The plan was reviewed twice before design work. The first review found DR1 to DR
 SR1 to SR4. The first landing, the whole regulator on the schematic, was reviewed on its
 simulations and found LR1 to LR8. The changes that followed (stack, multiplier, compensation and
 start-up) were reviewed against the specification from a written description of the changed plan
-alone, and found AR1 to AR5 for the stack and multiplier. Each row gives the failing case, its severity, the fix that the design carries and
+alone, and found AR1 to AR5 for the stack and multiplier and AR6 to AR8 for the compensation
+and start-up. Each row gives the failing case, its severity, the fix that the design carries and
 the bench or run that covers it. Bench names are those of ``signoff/gavrefless_ldo.toml``. The
 figures of a failing case are the reviewers' hand calculations on the plan, not simulations. A figure
 of the design names its run and comes from the schematic netlists.
@@ -189,8 +190,8 @@ unless a run is named.
        (24.1 dB now).
      - psrr (stretch), listed in signoff/pending
 
-Review of the changed stack and multiplier
-------------------------------------------
+Review of the changed plan
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +240,28 @@ Review of the changed stack and multiplier
      - None in this design, since the trim is later work. A trim would need finer units at the
        bottom of R_FB.
      - not covered; the model's trim table, in signoff/pending
+   * - AR6
+     - The 50 to 5 mA release overshoots the settled VOUT by 50 to 58 mV at every corner, so at
+       ss_cold, where VOUT is about 1.27 V, the peak is 1.327 V. The rate limit and C_C change it by
+       no more than 5 mV, and R_Z of 750 kOhm costs the 50 mA margin.
+     - high
+     - None found within the window (see LR4). The row stays open in signoff/pending.
+     - release_peak
+   * - AR7
+     - On a reduced copy of the loop the rate limit passes under 1 nA at VOUT ramps of 15 to
+       45 mV/us, because R_RLD takes about 3 uA before M_RLD conducts, so it could not be what
+       limits the inrush.
+     - medium
+     - Not confirmed on the whole regulator. In the startup deck at tt and 50 mA (schematic, run by
+       hand) the rate node sits at 0.53 to 0.59 V while VOUT rises at about 18 mV/us, and with
+       C_RL's plate moved to VSS the peak I(VIN) rises from 56 to 134 mA. Without R_RLD the peak
+       is 53 mA, but VOUT reaches 1.08 V at 115 us instead of 79 us, so R_RLD stays.
+     - startup_inrush; fault rate_cap_on_vss
+   * - AR8
+     - With C_C at 25 pF the phase margin dips below 45 degrees between no load and 1 mA (44
+       degrees at 300 uA, 37 degrees at 100 uA).
+     - low
+     - None in the circuit. The specification's load range starts at 1 mA, where the margin is
+       56.5 degrees or more, and at no load it is 71 to 90 degrees. The datasheet states the
+       minimum load.
+     - phase_margin_light at 1 mA; the datasheet, in signoff/pending
