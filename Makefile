@@ -20,16 +20,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# the drawn core and the schematic that it is held to, wire loads left out
+# the drawn core, its schematic and a picture of it
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 layout: build/gds/ldo_core.gds build/xschem/ldo_core.spice
 
-build/gds/ldo_core.gds: layout/ldo_core.tcl layout/resistor_layers.py
+build/gds/ldo_core.gds: layout/ldo_core.tcl layout/resistor_layers.py | $(VENV)/.done
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl > build/gds/ldo_core.log 2>&1 || { tail -20 build/gds/ldo_core.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/ldo_core.log; exit 1; }
-	$(PYTHON_EXE) layout/resistor_layers.py $@
+	$(PYTHON) layout/resistor_layers.py $@
 
 build/xschem/ldo_core.spice: spice/ldo_core.spice build/xschem/ptat_gen.spice build/xschem/evr_ea.spice
 	cat $^ | grep -v '^Cw' > $@
@@ -37,7 +36,7 @@ build/xschem/ldo_core.spice: spice/ldo_core.spice build/xschem/ptat_gen.spice bu
 picture: doc/ldo_core_layout.png
 
 doc/ldo_core_layout.png: build/gds/ldo_core.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@ 900 900
+	$(PYTHON) layout/plot.py $< $@
 
 rtl: build/rtl/test_ctrl.vvp
 
