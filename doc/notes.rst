@@ -84,3 +84,24 @@ Inrush of about 210 mA when the bias becomes good
    near zero, which every VOUT below the two gate-source voltages satisfies, so the pass array is
    driven fully on until VOUT reaches them. No row bounds the inrush. Not fixed yet. A bound on the
    fall rate of the pass gate during start-up, or a limit on the pass current, would hold it down.
+
+Core layout: generator traps
+   ``make layout`` draws ldo_core with layout/ldo_core.tcl in one batch run of Magic. Four traps of
+   the kit's Magic generators were met on the way to a clean DRC and LVS in signoff/ldo_core.toml.
+   With gate vias (viagate 100) a transistor's Metal2 gate bar lies 0.15 um from its source and drain
+   stripes (M2.b, 764 places), so gates are taken on Metal1 (viagate 0). A cap_cmim array joins its
+   plates only within a column, so the script joins the bottom plates on Metal5 under the array and
+   the top plates on TopMetal1 above it. The kit's rhigh and rppd take l per segment, so a resistor
+   with b = 19 is 20 stripes of that l (R_SS 20 x 169 um, R_Z 20 x 96 um). EXTBlock and nSD must
+   cover the resistor body (the SalBlock area) as well as the heads, or LVS finds no device.
+
+Extracted core does not reach a DC operating point in the regulator
+   With ldo_core listed by its layout in benches/blocks.toml (parasitics "c"), dcreg at tt fails its
+   operating point: gmin and source stepping fail, the transient operating point ends with VOUT near
+   0.16 V, and the sweep prints vout_min_v = -0.44 V at 27 C, 1.8 V. With .nodeset values taken from
+   the schematic the same extracted deck settles at VOUT = 1.228663 V, equal to the schematic to six
+   digits, so the extracted circuit is right and only its convergence fails. The extraction leaves
+   the 84 resistor bodies as nodes with capacitance only, tied to ground through 1e15 Ohm. The KLU
+   solver converged at 27 C but not at -40 C, 1.62 V, and neither did rshunt of 1e12 or 1e13 Ohm
+   nor the deck without the body capacitances (hand runs of the dcreg deck, extracted). The
+   regulator rows therefore still run on the schematic leaves with their wire loads. Not fixed yet.
