@@ -446,7 +446,7 @@ foreach net {vin vss vout gate icopy iq iqb ibias iref} {
 }
 
 select top cell
-puts "ldo_core bbox [box values] rows $rows"
+puts "ldo_core: [box values]"
 file mkdir build/gds
 gds write build/gds/ldo_core.gds
 file delete -force $scratch

@@ -35,7 +35,7 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 | pass_array | xschem leaf, written by xschem/pass_array.py | xschem/pass_array.sch |
 | test_mux | xschem leaf | xschem/test_mux.sch |
 | level_shifter | xschem leaf | xschem/level_shifter.sch |
-| ldo_core | SPICE | spice/ldo_core.spice |
+| ldo_core | SPICE, drawn in Magic | spice/ldo_core.spice, layout/ldo_core.tcl |
 | gavrefless_ldo | SPICE, the analog top | spice/gavrefless_ldo.spice |
 | test_ctrl | SystemVerilog | rtl/test_ctrl.sv |
 
@@ -103,8 +103,11 @@ Two commands set everything up and run on a fresh machine with the tools below:
     make sim     # the whole regulator at typical: start-up and load steps, plot in doc/transient_tt.png
     make test    # the measurement tests
 
+`make layout` draws ldo_core into build/gds/ldo_core.gds (Magic, with KLayout's Python module for
+the resistor layers), and `signoff run signoff/ldo_core.toml` checks it (DRC, LVS, extraction, one
+simulated row and the own LU.b and wide-metal rules). `make picture` renews doc/ldo_core_layout.png.
 `make signoff` runs the whole sign-off and `bash .ci/run` is what CI runs. The project needs
-ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv (the
+ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv (the
 Python packages come from `requirements.txt`), and `signoff`, the project's sign-off tool. Only a
 last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
@@ -116,8 +119,28 @@ failed is listed in `signoff/pending`.
 | xschem | leaf schematics |
 | spice | hand-written SPICE levels above the leaves |
 | rtl | test_ctrl |
+| layout | the Magic script of ldo_core, the resistor-layer fix and the picture script |
 | benches | ngspice decks, one per bench of the configuration, and their shared parts |
 | meas | Python measurements that the benches' post steps run, and the plot |
 | tests | tests of the measurements |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | design review, design notes |
+
+## Core layout
+
+layout/ldo_core.tcl places the kit's generated devices in rows and joins them with typed wires:
+each pin rises on stacked vias to a Metal4 drop, the drop meets a Metal5 track of its net in the
+channel above or below the row, and a Metal4 spine at the left joins the tracks of a net that meets
+several channels. Every size is typed once at the top of the script, and the placement follows from
+the sizes.
+
+| Change | Edit in layout/ldo_core.tcl |
+|---|---|
+| transistor size | its `{W L fingers}` entry in `mos` (total W, as in the schematic) |
+| R_FB or R_REF units | `fbunits` or `refunits` (R_RC and R_DET: `rcunits`, `detunits`) |
+| resistor stripe | its `{w l stripes}` entry in `res` (l per stripe, stripes = b + 1) |
+| MIM capacitor | its side in `cap` |
+| added transistor | its size in `mos` and a `transistor NAME MODEL KEY drain gate source body` line in a row of `plan` |
+
+After an edit, `make netlists layout` and `signoff run signoff/ldo_core.toml` must show DRC and LVS
+passing, since LVS holds the layout to the schematics.
