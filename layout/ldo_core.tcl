@@ -116,6 +116,7 @@ proc transistor {name model key d g s body {space -1}} {
     if {$space < 0} { set space $::gap }
     lassign [dict get $::mos $key] w l nf
     set finger [snap [expr {double($w) / $nf}]]
+    # gates stay on Metal1, because the generator's Metal2 gate bars lie 0.15 um from the drain stripes
     set params [list w $finger l $l nf $nf guard 1 conn_gates 1 viagate 0]
     lassign [place $name $model $params [expr {$::cursor + $space}]] found dx dy
     set columns [pick $found {ndiffc pdiffc hvndiffc hvpdiffc}]
@@ -126,6 +127,7 @@ proc transistor {name model key d g s body {space -1}} {
     foreach column $columns { lappend xs [lindex [centre $column $dx $dy] 0] }
     if {$nf == 1} {
         set mid [expr {($bottom + $top) / 2.0}]
+        # short contact columns are widened towards the gate to meet the Metal1 minimum area
         if {$top - $bottom < 0.35} {
             foreach x $xs side {0.3 -0.3} { rect metal1 [expr {$x - 0.15}] [expr {$bottom - 0.025}] [expr {$x + $side}] [expr {$top + 0.025}] }
         }
@@ -151,6 +153,7 @@ proc transistor {name model key d g s body {space -1}} {
     foreach gate [pick $found polycont] {
         lassign [centre $gate $dx $dy] x y
         if {$y > $top} {
+            # the via sits 5 nm above the bar's centre, and the pad above it keeps 0.01 um around it
             rect metal1 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.11}]
             pin $g up $x [expr {$y + 0.005}] 1
             break
