@@ -1,0 +1,456 @@
+# ldo_core: ptat_gen and evr_ea drawn with the kit's device generators, in one batch run of Magic
+
+# transistors: total W, L and fingers (um)
+set mos {
+    MPD {20 20 4}   MPDC {20 4 2}   MP1 {20 20 4}   MP1C {20 4 2}
+    MPS {20 20 4}   MPSC {20 4 2}   MPF {10 20 2}   MPFC {10 4 1}
+    M1 {100 6 10}   M2 {100 6 10}   MREF {100 6 10} MCOPY {100 6 10}
+    MDET {200 2 20} MCH {0.3 20 1}  MSM {4 4 1}     MST {1 1 1}
+    MXR {1 0.5 1}   MI1P {0.5 1 1}  MI1N {0.5 1 1}  MI2P {1 0.5 1}  MI2N {0.5 0.5 1}
+    M_BOOST {10 1 1} M_NA {20 2 1}  M_N4 {80 2 4}   M_P3 {4 4 1}    M_P4 {32 4 8}
+    M_PD {5 2 1}    M_P5 {50 2 10}  M_NC {40 0.5 4} M_B1 {2 2 1}    M_SK {36 2 18}
+    M_TN {200 0.45 20} M_TP {400 0.45 40} M_CL {2 0.45 1} M_PU {0.5 2 1} M_SR {0.5 0.45 1}
+}
+
+# resistors: w and l of one stripe, stripes in series (the kit's b + 1)
+set res {
+    unit {1 20 1}  RD {3 60 1}  R_SS {0.5 169 20}  R_G {0.5 169 1}  R_Z {1 96 20}
+}
+set fbunits 5
+set refunits 2
+set rcunits 4
+set detunits 14
+
+# MIM capacitors: side of the square (um)
+set cap {C_C 183 C_SS 32 CKICK 12}
+
+# pitches (um)
+set gap 2.0
+set matchgap 1.0
+set resgap 0.6
+set rowgap 10.0
+set track 0.7
+set margin 1.5
+set spinepitch 0.8
+
+set grid 0.005
+proc snap {v} { return [expr {round($v / $::grid) * $::grid}] }
+proc rect {layer x1 y1 x2 y2} {
+    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+proc centre {r dx dy} {
+    lassign $r a b c d
+    return [list [expr {($a + $c) / 2.0 + $dx}] [expr {($b + $d) / 2.0 + $dy}]]
+}
+
+# vias from metal from up to metal to, with pads long enough for the minimum area
+proc stack {x y from to} {
+    if {$from == 0} {
+        rect metal1 [expr {$x - 0.11}] [expr {$y - 0.2}] [expr {$x + 0.11}] [expr {$y + 0.2}]
+        set from 1
+    }
+    if {$from == 2} { rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}] }
+    for {set k $from} {$k < $to} {incr k} {
+        if {$k > $from} { rect metal$k [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}] }
+        rect via$k [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ldo_core_[pid]]
+file mkdir $scratch
+drc off
+
+# shapes of a generated cell, read back from a scratch copy of its .mag
+set known [dict create]
+proc shapes {cell} {
+    if {[dict exists $::known $cell]} { return [dict get $::known $cell] }
+    cellname filepath $cell $::scratch
+    writeall force $cell
+    set found [dict create]
+    set unit 0.01
+    set f [open [file join $::scratch $cell.mag]]
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^magscale (\S+) (\S+)} $line -> a b]} { set unit [expr {0.01 * $a / $b}] }
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend found $layer [list [expr {$a * $unit}] [expr {$b * $unit}] [expr {$c * $unit}] [expr {$d * $unit}]]
+        } elseif {[regexp {^string FIXED_BBOX (\S+) (\S+)} $line -> a b]} {
+            dict set found fixed [list [expr {$a * $unit}] [expr {$b * $unit}]]
+        }
+    }
+    close $f
+    file delete [file join $::scratch $cell.mag]
+    dict set ::known $cell $found
+    return $found
+}
+proc pick {found layers} {
+    set all {}
+    foreach layer $layers { if {[dict exists $found $layer]} { lappend all {*}[dict get $found $layer] } }
+    return [lsort -real -index 0 $all]
+}
+
+# a pin is a net, the channel side it goes to (up or down), its place and the metal it starts on
+proc pin {net way x y metal} { lappend ::pins [list $net $way [snap $x] [snap $y] $metal $::row] }
+
+# one generated device, lower left corner at (x, rowbase); gives its shapes and their offset
+proc place {name device params x} {
+    set y $::rowbase
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$device $name {*}$params
+    select cell $name
+    set found [shapes [instance list celldef]]
+    lassign [dict get $found fixed] fx fy
+    lassign [box values] x1 y1
+    move to [snap $x] [snap $y]
+    set dx [expr {2 * [snap $x] - $x1 - $fx}]
+    set dy [expr {2 * [snap $y] - $y1 - $fy}]
+    lassign [box values] x1 y1 x2 y2
+    set ::cursor $x2
+    set ::rowtop [expr {max($::rowtop, $y2)}]
+    return [list $found $dx $dy]
+}
+
+# transistor: fingers joined by Metal3 bars, drain and source go down, gate and body up
+proc transistor {name model key d g s body {space -1}} {
+    if {$space < 0} { set space $::gap }
+    lassign [dict get $::mos $key] w l nf
+    set finger [snap [expr {double($w) / $nf}]]
+    # gates stay on Metal1, because the generator's Metal2 gate bars lie 0.15 um from the drain stripes
+    set params [list w $finger l $l nf $nf guard 1 conn_gates 1 viagate 0]
+    lassign [place $name $model $params [expr {$::cursor + $space}]] found dx dy
+    set columns [pick $found {ndiffc pdiffc hvndiffc hvpdiffc}]
+    lassign [lindex $columns 0] x1 y1 x2 y2
+    set bottom [expr {$y1 + $dy}]
+    set top [expr {$y2 + $dy}]
+    set xs {}
+    foreach column $columns { lappend xs [lindex [centre $column $dx $dy] 0] }
+    if {$nf == 1} {
+        set mid [expr {($bottom + $top) / 2.0}]
+        # short contact columns are widened towards the gate to meet the Metal1 minimum area
+        if {$top - $bottom < 0.35} {
+            foreach x $xs side {0.3 -0.3} { rect metal1 [expr {$x - 0.15}] [expr {$bottom - 0.025}] [expr {$x + $side}] [expr {$top + 0.025}] }
+        }
+        pin $d down [lindex $xs 0] $mid 2
+        pin $s down [lindex $xs 1] $mid 2
+    } else {
+        set ytop [expr {$top - 0.5}]
+        set ybot [expr {$bottom + 0.5}]
+        set i 0
+        foreach x $xs {
+            set y [expr {$i % 2 ? $ybot : $ytop}]
+            rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            incr i
+        }
+        set even [expr {$nf % 2 ? $nf - 1 : $nf}]
+        set odd [expr {$nf % 2 ? $nf : $nf - 1}]
+        rect metal3 [expr {[lindex $xs 0] - 0.1}] [expr {$ytop - 0.15}] [expr {[lindex $xs $even] + 0.1}] [expr {$ytop + 0.15}]
+        set high [expr {$odd > 1 ? 0.15 : 0.36}]
+        rect metal3 [expr {[lindex $xs 1] - 0.1}] [expr {$ybot - $high}] [expr {[lindex $xs $odd] + 0.1}] [expr {$ybot + $high}]
+        pin $d down [lindex $xs 0] $ytop 3
+        pin $s down [lindex $xs 1] $ybot 3
+    }
+    foreach gate [pick $found polycont] {
+        lassign [centre $gate $dx $dy] x y
+        if {$y > $top} {
+            # the via sits 5 nm above the bar's centre, and the pad above it keeps 0.01 um around it
+            rect metal1 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.11}]
+            pin $g up $x [expr {$y + 0.005}] 1
+            break
+        }
+    }
+    lassign [centre [lindex [pick $found {psubdiffcont nsubdiffcont hvpsubdiffcont hvnsubdiffcont}] 0] $dx $dy] x
+    pin $body up $x [expr {($bottom + $top) / 2.0}] 0
+}
+
+# resistor stripe, first net at its top end; ends on a net shared with the stripe before are joined on Metal2
+proc stripe {name model key top bottom} {
+    lassign [dict get $::res $key] w l
+    lassign [place $name $model [list w $w l $l bar 0] [expr {$::cursor + $::resgap}]] found dx dy
+    set ends [lsort -real -index 1 [pick $found polycont]]
+    lassign [centre [lindex $ends 0] $dx $dy] xb yb
+    lassign [centre [lindex $ends end] $dx $dy] xt yt
+    foreach net [list $top $bottom] x [list $xt $xb] y [list $yt $yb] way {up down} {
+        if {[dict exists $::ends $net,$y] && $net ne "vss"} {
+            rect metal2 [dict get $::ends $net,$y] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+        } else {
+            pin $net $way $x $y 2
+        }
+        dict set ::ends $net,$y $x
+    }
+}
+
+# a string of stripes turning at alternate ends; inner nodes are local
+proc series {prefix model key count from to} {
+    set nets [list $from]
+    for {set i 1} {$i < $count} {incr i} { lappend nets node[incr ::inner] }
+    lappend nets $to
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $nets $i]
+        set b [lindex $nets [expr {$i + 1}]]
+        if {$i % 2} { stripe $prefix$i $model $key $b $a } else { stripe $prefix$i $model $key $a $b }
+    }
+}
+
+# MIM array: bottom plates joined on Metal5 under the array, top plates on TopMetal1 above it
+proc mim {name top bottom} {
+    set side [dict get $::cap $name]
+    set n [expr {int(ceil($side / 28.0))}]
+    set unit [snap [expr {double($side) / $n}]]
+    lassign [place $name cap_cmim [list w $unit l $unit nx $n ny $n] [expr {$::cursor + $::gap}]] found dx dy
+    set plates [lsort -real -index 1 [dict get $found metal5]]
+    set y0 [expr {[lindex $plates 0 1] + $dy}]
+    set y1 [expr {[lindex [lsort -real -index 3 $plates] end 3] + $dy}]
+    set x0 [expr {[lindex [lsort -real -index 0 $plates] 0 0] + $dx}]
+    set x1 [expr {[lindex [lsort -real -index 2 $plates] end 2] + $dx}]
+    rect metal5 $x0 $y0 $x1 [expr {$y0 + 0.6}]
+    pin $bottom down [expr {$x0 + 1.0}] [expr {$y0 + 0.3}] 5
+    set contacts [lsort -real -index 0 [dict get $found mimcapcontact]]
+    set left [expr {[lindex $contacts 0 0] + $dx}]
+    set right [expr {[lindex $contacts end 2] + $dx}]
+    set high [expr {[lindex [lsort -real -index 3 $contacts] end 3] + $dy}]
+    rect metal6 $left [expr {$high - 0.5}] $right [expr {$y1 + 1.64}]
+    set x [expr {$left + 0.82}]
+    rect via5 [expr {$x - 0.31}] [expr {$y1 + 0.5}] [expr {$x + 0.31}] [expr {$y1 + 1.12}]
+    rect metal5 [expr {$x - 0.41}] [expr {$y1 + 0.4}] [expr {$x + 0.41}] [expr {$y1 + 1.22}]
+    pin $top up $x [expr {$y1 + 0.81}] 5
+    set ::rowtop [expr {max($::rowtop, $y1 + 2.0)}]
+}
+
+# K_N and K_P: unit fingers of the copy on both sides of the reference, dummies at the ends
+proc mirror {model ref refnets copy copynets rail} {
+    lassign [dict get $::mos $copy] w l nf
+    dict set ::mos unit$copy [list [expr {double($w) / $nf}] $l 1]
+    transistor X${copy}_D1 $model unit$copy $rail $rail $rail $rail
+    for {set i 0} {$i < $nf} {incr i} {
+        if {$i == $nf / 2} { transistor X$ref $model $ref {*}$refnets $::matchgap }
+        transistor X${copy}_$i $model unit$copy {*}$copynets $::matchgap
+    }
+    transistor X${copy}_D2 $model unit$copy $rail $rail $rail $rail $::matchgap
+}
+
+# R_FB and R_REF spread over one row of equal units, dummies at both ends
+proc feedback {} {
+    set count [expr {$::fbunits + $::refunits}]
+    set fbnets [list vout]
+    for {set i 1} {$i < $::fbunits} {incr i} { lappend fbnets rfb$i }
+    lappend fbnets fb
+    set refnets {s2 rref s2d}
+    stripe XR_DUM1 rhigh unit vss vss
+    set fb 0
+    set ref 0
+    for {set k 0} {$k < $count} {incr k} {
+        if {$ref < $::refunits && ($k + 1) * ($::refunits + 1) > ($ref + 1) * $count} {
+            set nets $refnets
+            set i [incr ref]
+        } else {
+            set nets $fbnets
+            set i [incr fb]
+        }
+        set a [lindex $nets [expr {$i - 1}]]
+        set b [lindex $nets $i]
+        if {$k % 2} { stripe XR$k rhigh unit $b $a } else { stripe XR$k rhigh unit $a $b }
+    }
+    stripe XR_DUM2 rhigh unit vss vss
+}
+
+# rows, bottom up
+set plan {
+    {
+        transistor XMDUM1 sg13_hv_nmos M2 vss vss vss vss
+        transistor XM2A sg13_hv_nmos M2 q n1 s2 vss $matchgap
+        transistor XM2B sg13_hv_nmos M2 q n1 s2 vss $matchgap
+        transistor XM2C sg13_hv_nmos M2 q n1 s2 vss $matchgap
+        transistor XMDUM2 sg13_hv_nmos M2 vss vss vss vss $matchgap
+    }
+    {
+        transistor XMREF sg13_hv_nmos MREF ibias n1 bias_s vss
+        transistor XM2D sg13_hv_nmos M2 q n1 s2 vss $matchgap
+        transistor XM1 sg13_hv_nmos M1 n1 n1 s1 vss $matchgap
+        transistor XM2E sg13_hv_nmos M2 q n1 s2 vss $matchgap
+        transistor XMCOPY sg13_hv_nmos MCOPY icopy n1 copy_s vss $matchgap
+    }
+    {
+        transistor XMDUM3 sg13_hv_nmos M2 vss vss vss vss
+        transistor XM2F sg13_hv_nmos M2 q n1 s2 vss $matchgap
+        transistor XM2G sg13_hv_nmos M2 q n1 s2 vss $matchgap
+        transistor XM2H sg13_hv_nmos M2 q n1 s2 vss $matchgap
+        transistor XMDUM4 sg13_hv_nmos M2 vss vss vss vss $matchgap
+        transistor XMDET sg13_hv_nmos MDET x n1 det_s vss
+    }
+    {
+        mirror sg13_lv_nmos M_NA {nb nb vss vss} M_N4 {casc nb vss vss} vss
+        transistor XM_BOOST sg13_hv_nmos M_BOOST fb fb nb vss
+        transistor XM_NC sg13_hv_nmos M_NC cmp fb casc vss
+        transistor XM_B1 sg13_hv_nmos M_B1 isrc isrc vss vss
+        transistor XM_TN sg13_hv_nmos M_TN drv iqb gate vss
+        transistor XMSM sg13_hv_nmos MSM ns n1 vss vss
+        transistor XMST sg13_hv_nmos MST q ns vss vss
+        transistor XMXR sg13_hv_nmos MXR x ns vss vss
+        transistor XMI1N sg13_hv_nmos MI1N y x vss vss
+        transistor XMI2N sg13_hv_nmos MI2N bgood y vss vss
+    }
+    {
+        series XRD1 rhigh RD 4 s1 vss
+        series XRD2 rhigh RD 4 s2d vss
+        series XRB rhigh RD 4 bias_s vss
+        series XRCOPY rhigh RD 4 copy_s vss
+        feedback
+        series XRC rhigh unit $rcunits p q
+        series XRDET rhigh unit $detunits det_s vss
+    }
+    {
+        transistor XMPD sg13_hv_pmos MPD net1 p vin vin
+        transistor XMP1 sg13_hv_pmos MP1 net5 p vin vin
+        transistor XMPS sg13_hv_pmos MPS net6 p vin vin
+        transistor XMPF sg13_hv_pmos MPF net7 p vin vin
+        transistor XMPDC sg13_hv_pmos MPDC p q net1 vin
+        transistor XMP1C sg13_hv_pmos MP1C n1 q net5 vin
+        transistor XMPSC sg13_hv_pmos MPSC isrc q net6 vin
+        transistor XMPFC sg13_hv_pmos MPFC x q net7 vin
+    }
+    {
+        transistor XMCH1 sg13_hv_pmos MCH chain chain vin vin
+        transistor XMCH2 sg13_hv_pmos MCH ns ns chain chain
+        transistor XMI1P sg13_hv_pmos MI1P y x vin vin
+        transistor XMI2P sg13_hv_pmos MI2P bgood y vin vin
+        mirror sg13_hv_pmos M_P3 {iref iref vin vin} M_P4 {cmp ssl vin vin} vin
+        transistor XM_PD sg13_hv_pmos M_PD cmp cmp vin vin
+        transistor XM_TP sg13_hv_pmos M_TP gate iq drv vin
+        transistor XM_CL1 sg13_hv_pmos M_CL drv iqb vin vin
+        transistor XM_CL2 sg13_hv_pmos M_CL drv bgood vin vin
+        transistor XM_PU sg13_hv_pmos M_PU gate bgood vin vin
+        transistor XM_SR1 sg13_hv_pmos M_SR ssl bgood vin vin
+        transistor XM_SR2 sg13_hv_pmos M_SR ssl iqb vin vin
+    }
+    {
+        mim C_SS vin ssl
+        mim CKICK vin ns
+        series XR_SS rhigh R_SS [lindex [dict get $res R_SS] 2] iref ssl
+        series XR_G rhigh R_G 1 vin drv
+        transistor XM_SK sg13_hv_nmos M_SK drv isrc vss vss
+        transistor XM_P5 sg13_hv_pmos M_P5 drv cmp vin vin
+        series XR_Z rppd R_Z [lindex [dict get $res R_Z] 2] zc drv
+        mim C_C cmp zc
+    }
+}
+proc row {body} {
+    set ::cursor 0.0
+    set ::rowtop $::rowbase
+    set ::ends [dict create]
+    uplevel #0 $body
+    lappend ::rows [list $::rowbase $::rowtop $::cursor]
+}
+
+# first pass in a scratch cell: row heights and the nets that each row brings to its channels
+load ldo_core_plan
+set rowbase 0.0
+set rows {}
+set rowpins {}
+set row 0
+set inner 0
+foreach body $plan {
+    set pins {}
+    row $body
+    lappend heights [expr {$rowtop - $rowbase}]
+    lappend rowpins $pins
+    set rowbase [snap [expr {$rowtop + $rowgap}]]
+    incr row
+}
+set nrows [llength $plan]
+
+# channel c lies under row c: tracks for the nets coming up from row c - 1, then for those going down from row c
+proc nets {pins way} {
+    set found {}
+    foreach p $pins { if {[lindex $p 1] eq $way && [lindex $p 0] ni $found} { lappend found [lindex $p 0] } }
+    return $found
+}
+
+# second pass: the core
+load ldo_core
+set rows {}
+set pins {}
+set tracks [dict create]
+set segments [dict create]
+set inner 0
+set y 0.0
+for {set c 0} {$c <= $nrows} {incr c} {
+    set lower [expr {$c > 0 ? [nets [lindex $rowpins [expr {$c - 1}]] up] : {}}]
+    set upper [expr {$c < $nrows ? [nets [lindex $rowpins $c] down] : {}}]
+    set y [expr {$y + $margin}]
+    foreach group [list $lower $upper] way {up down} {
+        foreach net $group {
+            dict set tracks $c,$way,$net [snap [expr {$y + $track / 2.0}]]
+            dict lappend segments $net $c,$way
+            set y [expr {$y + $track}]
+        }
+        set y [expr {$y + $margin}]
+    }
+    if {$c < $nrows} {
+        set row $c
+        set rowbase [snap $y]
+        row [lindex $plan $c]
+        set y [expr {$rowbase + [lindex $heights $c]}]
+    }
+}
+
+# Metal4 spines at the left join the tracks of a net that meets more than one channel
+set spine [dict create]
+set k 0
+dict for {net list} $segments {
+    if {[llength $list] > 1} { dict set spine $net [snap [expr {-1.0 - [incr k] * $spinepitch}]] }
+}
+
+# each pin: vias up to Metal4, then Metal4 to its track
+set reach [dict create]
+foreach p $pins {
+    lassign $p net way x y metal r
+    set key [expr {$way eq "up" ? $r + 1 : $r}],$way,$net
+    set ty [dict get $tracks $key]
+    if {$metal < 4} { stack $x $y $metal 4 }
+    if {$metal == 5} { rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+    rect metal4 [expr {$x - 0.1}] [expr {min($y, $ty) - 0.25}] [expr {$x + 0.1}] [expr {max($y, $ty) + 0.25}]
+    rect via4 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    if {[dict exists $reach $key]} {
+        lassign [dict get $reach $key] a b
+        dict set reach $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set reach $key [list $x $x]
+    }
+}
+
+# tracks on Metal5, out to the spine where there is one
+set spans [dict create]
+dict for {key ends} $reach {
+    lassign [split $key ,] c way net
+    lassign $ends a b
+    set ty [dict get $tracks $key]
+    if {[dict exists $spine $net]} {
+        set a [dict get $spine $net]
+        rect via4 [expr {$a - 0.1}] [expr {$ty - 0.1}] [expr {$a + 0.1}] [expr {$ty + 0.1}]
+        dict lappend spans $net $ty
+    }
+    rect metal5 [expr {$a - 0.25}] [expr {$ty - 0.15}] [expr {$b + 0.25}] [expr {$ty + 0.15}]
+}
+dict for {net ys} $spans {
+    set x [dict get $spine $net]
+    rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+}
+
+# ports, labelled on a track of each
+set order 0
+foreach net {vin vss vout gate icopy iq iqb ibias iref} {
+    set key [lindex [dict keys $reach *,$net] 0]
+    lassign [dict get $reach $key] a b
+    set ty [dict get $tracks $key]
+    box [snap [expr {$b - 0.1}]] [snap [expr {$ty - 0.15}]] [snap [expr {$b + 0.1}]] [snap [expr {$ty + 0.15}]]
+    label $net c metal5
+    port make [incr order]
+}
+
+select top cell
+puts "ldo_core: [box values]"
+file mkdir build/gds
+gds write build/gds/ldo_core.gds
+file delete -force $scratch
+quit -noprompt
