@@ -4,25 +4,28 @@
 set mos {
     MPD {20 20 4}   MPDC {20 4 2}   MP1 {20 20 4}   MP1C {20 4 2}
     MPS {20 20 4}   MPSC {20 4 2}   MPF {10 20 2}   MPFC {10 4 1}
-    M1 {100 6 10}   M2 {100 6 10}   MREF {100 6 10} MCOPY {100 6 10}
-    MDET {200 2 20} MCH {0.3 20 1}  MSM {4 4 1}     MST {1 1 1}
+    M1 {200 4 20}   M2 {200 4 20}   MREF {200 4 20} MCOPY {200 4 20}
+    MDET {400 4 40} MCH {0.3 20 1}  MSM {8 2 1}     MST {1 1 1}
     MXR {1 0.5 1}   MI1P {0.5 1 1}  MI1N {0.5 1 1}  MI2P {1 0.5 1}  MI2N {0.5 0.5 1}
-    M_BOOST {10 1 1} M_NA {20 2 1}  M_N4 {80 2 4}   M_P3 {4 4 1}    M_P4 {32 4 8}
-    M_PD {5 2 1}    M_P5 {50 2 10}  M_NC {40 0.5 4} M_B1 {2 2 1}    M_SK {36 2 18}
-    M_TN {200 0.45 20} M_TP {400 0.45 40} M_CL {2 0.45 1} M_PU {0.5 2 1} M_SR {0.5 0.45 1}
+    M_BOOST {112 4 14} M_NA {180 2 18} M_N4 {720 2 72} M_P3 {4 4 1} M_P4 {32 4 8}
+    M_PD {5 2 1}    M_P5 {50 2 10}  M_NC {560 1 56} M_B1 {2 2 1}    M_SK {36 2 18}
+    M_TN {200 0.45 20} M_TP {400 0.45 40} M_CL1 {2 0.45 1} M_CL2 {10 0.45 2}
+    M_PU {20 0.45 4} M_SR {0.5 0.45 1}
+    M_RLB {1 8 1}   M_RLP {2 0.45 1} M_RLG {2 1 1}  M_RLS {1 4 1}   M_RLD {1 1 1}  M_RLM {20 1 20}
 }
 
 # resistors: w and l of one stripe, stripes in series (the kit's b + 1)
 set res {
     unit {1 20 1}  RD {3 60 1}  R_SS {0.5 169 20}  R_G {0.5 169 1}  R_Z {1 96 20}
+    R_RLD {0.5 37 20}
 }
-set fbunits 5
+set fbunits 7
 set refunits 2
 set rcunits 4
 set detunits 14
 
 # MIM capacitors: side of the square (um)
-set cap {C_C 183 C_SS 32 CKICK 12}
+set cap {C_C 129 C_RL 129 C_SS 32 CKICK 12}
 
 # pitches (um)
 set gap 2.0
@@ -125,6 +128,10 @@ proc transistor {name model key d g s body {space -1}} {
     set top [expr {$y2 + $dy}]
     set xs {}
     foreach column $columns { lappend xs [lindex [centre $column $dx $dy] 0] }
+    foreach gate [pick $found polycont] {
+        lassign [centre $gate $dx $dy] gx gy
+        if {$gy > $top} break
+    }
     if {$nf == 1} {
         set mid [expr {($bottom + $top) / 2.0}]
         # short contact columns are widened towards the gate to meet the Metal1 minimum area
@@ -136,6 +143,15 @@ proc transistor {name model key d g s body {space -1}} {
     } else {
         set ytop [expr {$top - 0.5}]
         set ybot [expr {$bottom + 0.5}]
+        if {$top - $bottom < 1.2} {
+            # narrow fingers: the drain bar passes above the gate pad, on Metal2 risers from the columns
+            set ytop [expr {$gy + 0.74}]
+            set ybot [expr {$bottom + 0.16}]
+            for {set i 0} {$i < $nf + 1} {incr i 2} {
+                set x [lindex $xs $i]
+                rect metal2 [expr {$x - 0.1}] [expr {$top - 0.1}] [expr {$x + 0.1}] [expr {$ytop + 0.15}]
+            }
+        }
         set i 0
         foreach x $xs {
             set y [expr {$i % 2 ? $ybot : $ytop}]
@@ -150,15 +166,9 @@ proc transistor {name model key d g s body {space -1}} {
         pin $d down [lindex $xs 0] $ytop 3
         pin $s down [lindex $xs 1] $ybot 3
     }
-    foreach gate [pick $found polycont] {
-        lassign [centre $gate $dx $dy] x y
-        if {$y > $top} {
-            # the via sits 5 nm above the bar's centre, and the pad above it keeps 0.01 um around it
-            rect metal1 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.11}]
-            pin $g up $x [expr {$y + 0.005}] 1
-            break
-        }
-    }
+    # the via sits 5 nm above the bar's centre, and the pad above it keeps 0.01 um around it
+    rect metal1 [expr {$gx - 0.145}] [expr {$gy - 0.1}] [expr {$gx + 0.145}] [expr {$gy + 0.11}]
+    pin $g up $gx [expr {$gy + 0.005}] 1
     lassign [centre [lindex [pick $found {psubdiffcont nsubdiffcont hvpsubdiffcont hvnsubdiffcont}] 0] $dx $dy] x
     pin $body up $x [expr {($bottom + $top) / 2.0}] 0
 }
@@ -217,16 +227,18 @@ proc mim {name top bottom} {
     set ::rowtop [expr {max($::rowtop, $y1 + 2.0)}]
 }
 
-# K_N and K_P: unit fingers of the copy on both sides of the reference, dummies at the ends
+# K_N and K_P: units of the reference's size on both sides of it, two-finger dummies at the ends
 proc mirror {model ref refnets copy copynets rail} {
-    lassign [dict get $::mos $copy] w l nf
-    dict set ::mos unit$copy [list [expr {double($w) / $nf}] $l 1]
-    transistor X${copy}_D1 $model unit$copy $rail $rail $rail $rail
-    for {set i 0} {$i < $nf} {incr i} {
-        if {$i == $nf / 2} { transistor X$ref $model $ref {*}$refnets $::matchgap }
-        transistor X${copy}_$i $model unit$copy {*}$copynets $::matchgap
+    lassign [dict get $::mos $ref] w l nf
+    set count [expr {int(round(double([lindex [dict get $::mos $copy] 0]) / $w))}]
+    set edge [expr {min($nf, 2)}]
+    dict set ::mos edge$ref [list [expr {double($w) / $nf * $edge}] $l $edge]
+    transistor X${copy}_D1 $model edge$ref $rail $rail $rail $rail
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i == $count / 2} { transistor X$ref $model $ref {*}$refnets $::matchgap }
+        transistor X${copy}_$i $model $ref {*}$copynets $::matchgap
     }
-    transistor X${copy}_D2 $model unit$copy $rail $rail $rail $rail $::matchgap
+    transistor X${copy}_D2 $model edge$ref $rail $rail $rail $rail $::matchgap
 }
 
 # R_FB and R_REF spread over one row of equal units, dummies at both ends
@@ -240,7 +252,7 @@ proc feedback {} {
     set fb 0
     set ref 0
     for {set k 0} {$k < $count} {incr k} {
-        if {$ref < $::refunits && ($k + 1) * ($::refunits + 1) > ($ref + 1) * $count} {
+        if {$ref < $::refunits && $k + 1 == round(($ref + 1) * ($count + 1) / double($::refunits + 1))} {
             set nets $refnets
             set i [incr ref]
         } else {
@@ -279,9 +291,9 @@ set plan {
         transistor XMDET sg13_hv_nmos MDET x n1 det_s vss
     }
     {
-        mirror sg13_lv_nmos M_NA {nb nb vss vss} M_N4 {casc nb vss vss} vss
-        transistor XM_BOOST sg13_hv_nmos M_BOOST fb fb nb vss
-        transistor XM_NC sg13_hv_nmos M_NC cmp fb casc vss
+        mirror sg13_hv_nmos M_NA {nb nb vss vss} M_N4 {casc nb vss vss} vss
+        transistor XM_BOOST sg13_lv_nmos M_BOOST fb fb nb vss
+        transistor XM_NC sg13_hv_nmos M_NC cmp rfb3 casc vss
         transistor XM_B1 sg13_hv_nmos M_B1 isrc isrc vss vss
         transistor XM_TN sg13_hv_nmos M_TN drv iqb gate vss
         transistor XMSM sg13_hv_nmos MSM ns n1 vss vss
@@ -317,8 +329,8 @@ set plan {
         mirror sg13_hv_pmos M_P3 {iref iref vin vin} M_P4 {cmp ssl vin vin} vin
         transistor XM_PD sg13_hv_pmos M_PD cmp cmp vin vin
         transistor XM_TP sg13_hv_pmos M_TP gate iq drv vin
-        transistor XM_CL1 sg13_hv_pmos M_CL drv iqb vin vin
-        transistor XM_CL2 sg13_hv_pmos M_CL drv bgood vin vin
+        transistor XM_CL1 sg13_hv_pmos M_CL1 drv iqb vin vin
+        transistor XM_CL2 sg13_hv_pmos M_CL2 drv bgood vin vin
         transistor XM_PU sg13_hv_pmos M_PU gate bgood vin vin
         transistor XM_SR1 sg13_hv_pmos M_SR ssl bgood vin vin
         transistor XM_SR2 sg13_hv_pmos M_SR ssl iqb vin vin
@@ -332,6 +344,14 @@ set plan {
         transistor XM_P5 sg13_hv_pmos M_P5 drv cmp vin vin
         series XR_Z rppd R_Z [lindex [dict get $res R_Z] 2] zc drv
         mim C_C cmp zc
+        mim C_RL vout sense
+        transistor XM_RLB sg13_hv_pmos M_RLB sense iref vin vin
+        transistor XM_RLP sg13_hv_pmos M_RLP sense bgood vin vin
+        transistor XM_RLG sg13_hv_pmos M_RLG rate vss sense vin
+        transistor XM_RLS sg13_hv_nmos M_RLS rate isrc vss vss
+        transistor XM_RLD sg13_hv_nmos M_RLD rate rate vss vss
+        transistor XM_RLM sg13_hv_nmos M_RLM cmp rate vss vss
+        series XR_RLD rhigh R_RLD [lindex [dict get $res R_RLD] 2] rate vss
     }
 }
 proc row {body} {
