@@ -32,9 +32,9 @@ set gap 2.0
 set matchgap 1.0
 set resgap 0.6
 set rowgap 10.0
-set track 0.7
-set margin 1.5
-set spinepitch 0.8
+set track 0.55
+set margin 0.6
+set spinepitch 0.55
 
 set grid 0.005
 proc snap {v} { return [expr {round($v / $::grid) * $::grid}] }
@@ -227,6 +227,13 @@ proc mim {name top bottom} {
     set ::rowtop [expr {max($::rowtop, $y1 + 2.0)}]
 }
 
+# one of n equal parts of a transistor, drawn as its own instance
+proc part {key n} {
+    lassign [dict get $::mos $key] w l nf
+    dict set ::mos $key/$n [list [expr {double($w) / $n}] $l [expr {$nf / $n}]]
+    return $key/$n
+}
+
 # K_N and K_P: units of the reference's size on both sides of it, two-finger dummies at the ends
 proc mirror {model ref refnets copy copynets rail} {
     lassign [dict get $::mos $ref] w l nf
@@ -274,6 +281,7 @@ set plan {
         transistor XM2B sg13_hv_nmos M2 q n1 s2 vss $matchgap
         transistor XM2C sg13_hv_nmos M2 q n1 s2 vss $matchgap
         transistor XMDUM2 sg13_hv_nmos M2 vss vss vss vss $matchgap
+        transistor XMDET1 sg13_hv_nmos [part MDET 2] x n1 det_s vss $matchgap
     }
     {
         transistor XMREF sg13_hv_nmos MREF ibias n1 bias_s vss
@@ -281,6 +289,9 @@ set plan {
         transistor XM1 sg13_hv_nmos M1 n1 n1 s1 vss $matchgap
         transistor XM2E sg13_hv_nmos M2 q n1 s2 vss $matchgap
         transistor XMCOPY sg13_hv_nmos MCOPY icopy n1 copy_s vss $matchgap
+        transistor XM_BOOST sg13_lv_nmos M_BOOST fb fb nb vss
+        transistor XM_TN sg13_hv_nmos M_TN drv iqb gate vss
+        transistor XM_TP sg13_hv_pmos M_TP gate iq drv vin
     }
     {
         transistor XMDUM3 sg13_hv_nmos M2 vss vss vss vss
@@ -288,30 +299,39 @@ set plan {
         transistor XM2G sg13_hv_nmos M2 q n1 s2 vss $matchgap
         transistor XM2H sg13_hv_nmos M2 q n1 s2 vss $matchgap
         transistor XMDUM4 sg13_hv_nmos M2 vss vss vss vss $matchgap
-        transistor XMDET sg13_hv_nmos MDET x n1 det_s vss
+        transistor XMDET2 sg13_hv_nmos [part MDET 2] x n1 det_s vss $matchgap
     }
     {
         mirror sg13_hv_nmos M_NA {nb nb vss vss} M_N4 {casc nb vss vss} vss
-        transistor XM_BOOST sg13_lv_nmos M_BOOST fb fb nb vss
         transistor XM_NC sg13_hv_nmos M_NC cmp rfb3 casc vss
         transistor XM_B1 sg13_hv_nmos M_B1 isrc isrc vss vss
-        transistor XM_TN sg13_hv_nmos M_TN drv iqb gate vss
         transistor XMSM sg13_hv_nmos MSM ns n1 vss vss
         transistor XMST sg13_hv_nmos MST q ns vss vss
         transistor XMXR sg13_hv_nmos MXR x ns vss vss
         transistor XMI1N sg13_hv_nmos MI1N y x vss vss
         transistor XMI2N sg13_hv_nmos MI2N bgood y vss vss
+        transistor XMI1P sg13_hv_pmos MI1P y x vin vin
+        transistor XMI2P sg13_hv_pmos MI2P bgood y vin vin
+        transistor XMCH1 sg13_hv_pmos MCH chain chain vin vin
+        transistor XMCH2 sg13_hv_pmos MCH ns ns chain chain
+        mirror sg13_hv_pmos M_P3 {iref iref vin vin} M_P4 {cmp ssl vin vin} vin
+        transistor XM_PD sg13_hv_pmos M_PD cmp cmp vin vin
+        transistor XM_CL1 sg13_hv_pmos M_CL1 drv iqb vin vin
+        transistor XM_CL2 sg13_hv_pmos M_CL2 drv bgood vin vin
+        transistor XM_PU sg13_hv_pmos M_PU gate bgood vin vin
+        transistor XM_SR1 sg13_hv_pmos M_SR ssl bgood vin vin
+        transistor XM_SR2 sg13_hv_pmos M_SR ssl iqb vin vin
     }
     {
-        series XRD1 rhigh RD 4 s1 vss
-        series XRD2 rhigh RD 4 s2d vss
-        series XRB rhigh RD 4 bias_s vss
-        series XRCOPY rhigh RD 4 copy_s vss
-        feedback
-        series XRC rhigh unit $rcunits p q
-        series XRDET rhigh unit $detunits det_s vss
-    }
-    {
+        transistor XM_RLB sg13_hv_pmos M_RLB sense iref vin vin
+        transistor XM_RLP sg13_hv_pmos M_RLP sense bgood vin vin
+        transistor XM_RLG sg13_hv_pmos M_RLG rate vss sense vin
+        transistor XM_RLS sg13_hv_nmos M_RLS rate isrc vss vss
+        transistor XM_RLD sg13_hv_nmos M_RLD rate rate vss vss
+        transistor XM_RLM sg13_hv_nmos M_RLM cmp rate vss vss
+        series XR_RLD rhigh R_RLD [lindex [dict get $res R_RLD] 2] rate vss
+        mim C_SS vin ssl
+        mim CKICK vin ns
         transistor XMPD sg13_hv_pmos MPD net1 p vin vin
         transistor XMP1 sg13_hv_pmos MP1 net5 p vin vin
         transistor XMPS sg13_hv_pmos MPS net6 p vin vin
@@ -320,38 +340,22 @@ set plan {
         transistor XMP1C sg13_hv_pmos MP1C n1 q net5 vin
         transistor XMPSC sg13_hv_pmos MPSC isrc q net6 vin
         transistor XMPFC sg13_hv_pmos MPFC x q net7 vin
+        series XRC rhigh unit $rcunits p q
+        series XRDET rhigh unit $detunits det_s vss
     }
     {
-        transistor XMCH1 sg13_hv_pmos MCH chain chain vin vin
-        transistor XMCH2 sg13_hv_pmos MCH ns ns chain chain
-        transistor XMI1P sg13_hv_pmos MI1P y x vin vin
-        transistor XMI2P sg13_hv_pmos MI2P bgood y vin vin
-        mirror sg13_hv_pmos M_P3 {iref iref vin vin} M_P4 {cmp ssl vin vin} vin
-        transistor XM_PD sg13_hv_pmos M_PD cmp cmp vin vin
-        transistor XM_TP sg13_hv_pmos M_TP gate iq drv vin
-        transistor XM_CL1 sg13_hv_pmos M_CL1 drv iqb vin vin
-        transistor XM_CL2 sg13_hv_pmos M_CL2 drv bgood vin vin
-        transistor XM_PU sg13_hv_pmos M_PU gate bgood vin vin
-        transistor XM_SR1 sg13_hv_pmos M_SR ssl bgood vin vin
-        transistor XM_SR2 sg13_hv_pmos M_SR ssl iqb vin vin
-    }
-    {
-        mim C_SS vin ssl
-        mim CKICK vin ns
-        series XR_SS rhigh R_SS [lindex [dict get $res R_SS] 2] iref ssl
-        series XR_G rhigh R_G 1 vin drv
-        transistor XM_SK sg13_hv_nmos M_SK drv isrc vss vss
-        transistor XM_P5 sg13_hv_pmos M_P5 drv cmp vin vin
-        series XR_Z rppd R_Z [lindex [dict get $res R_Z] 2] zc drv
-        mim C_C cmp zc
         mim C_RL vout sense
-        transistor XM_RLB sg13_hv_pmos M_RLB sense iref vin vin
-        transistor XM_RLP sg13_hv_pmos M_RLP sense bgood vin vin
-        transistor XM_RLG sg13_hv_pmos M_RLG rate vss sense vin
-        transistor XM_RLS sg13_hv_nmos M_RLS rate isrc vss vss
-        transistor XM_RLD sg13_hv_nmos M_RLD rate rate vss vss
-        transistor XM_RLM sg13_hv_nmos M_RLM cmp rate vss vss
-        series XR_RLD rhigh R_RLD [lindex [dict get $res R_RLD] 2] rate vss
+        mim C_C cmp zc
+        series XR_Z rppd R_Z [lindex [dict get $res R_Z] 2] zc drv
+        transistor XM_P5 sg13_hv_pmos M_P5 drv cmp vin vin
+        transistor XM_SK sg13_hv_nmos M_SK drv isrc vss vss
+        series XR_G rhigh R_G 1 vin drv
+        series XR_SS rhigh R_SS [lindex [dict get $res R_SS] 2] iref ssl
+        feedback
+        series XRD1 rhigh RD 4 s1 vss
+        series XRD2 rhigh RD 4 s2d vss
+        series XRB rhigh RD 4 bias_s vss
+        series XRCOPY rhigh RD 4 copy_s vss
     }
 }
 proc row {body} {
