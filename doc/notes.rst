@@ -268,6 +268,13 @@ Core layout: generator traps
    with b = 19 is 20 stripes of that l (R_SS 20 x 169 um, R_Z 20 x 96 um). EXTBlock and nSD must
    cover the resistor body (the SalBlock area) as well as the heads, or LVS finds no device.
 
+Core layout: narrow fingers
+   The script joins the drains and the sources of a multi-finger transistor with two Metal3 bars
+   across the contact columns, 0.5 um inside their ends. With 1 um fingers (M_RLM, 20/1 um in 20
+   fingers) the two bars overlapped and LVS found cmp shorted to VSS, and bars moved to the column
+   ends met the gate pad of the via stack instead. Where a contact column is shorter than 1.2 um the
+   drain bar now lies above the gate pad, reached by Metal2 risers from the drain columns.
+
 Extracted core does not reach a DC operating point in the regulator
    With ldo_core listed by its layout in benches/blocks.toml (parasitics "c"), dcreg at tt fails its
    operating point: gmin and source stepping fail, the transient operating point ends with VOUT near

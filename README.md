@@ -136,13 +136,31 @@ channel above or below the row, and a Metal4 spine at the left joins the tracks 
 several channels. Every size is typed once at the top of the script, and the placement follows from
 the sizes.
 
+The three bottom rows hold the multiplier as a common-centroid array of 200/4 um units: M1 in the
+middle, the eight M2 units around it, MREF and MCOPY at the ends of the middle row, dummies at the
+ends of the outer rows, and MDET as two units beside the outer rows. The fourth row holds K_N (four
+M_N4 units of M_NA's 18 fingers, with M_NA in the middle and two-finger dummies at the ends), the
+start-up devices and K_P (eight M_P4 units of M_P3's size around M_P3). The fifth row holds the
+rate limit, C_SS, CKICK and the PMOS bias mirror. The top row holds C_RL and C_C beside R_Z, M_P5
+and M_SK, then R_G, R_SS, the interdigitated R_FB and R_REF row and the degeneration strings.
+
+| Figure | Value |
+|---|---|
+| bounding box | 641.8 x 382.6 um (0.2455 mm2) |
+| wiring capacitance | 13.7 pF in all, largest on n1 (2.76 pF, 1.84 pF of it to VSS) |
+| DRC, LVS | no violation, 103 devices and 9 ports match |
+
 | Change | Edit in layout/ldo_core.tcl |
 |---|---|
 | transistor size | its `{W L fingers}` entry in `mos` (total W, as in the schematic) |
+| mirror ratio | the copy's total W in `mos`; `mirror` draws W_copy / W_ref units of the reference's size |
+| device split over rows | `[part KEY n]` as the key of each of its n instances |
 | R_FB or R_REF units | `fbunits` or `refunits` (R_RC and R_DET: `rcunits`, `detunits`) |
 | resistor stripe | its `{w l stripes}` entry in `res` (l per stripe, stripes = b + 1) |
 | MIM capacitor | its side in `cap` |
 | added transistor | its size in `mos` and a `transistor NAME MODEL KEY drain gate source body` line in a row of `plan` |
 
+The widest row sets the width of the cell, and the tallest device of a row its height, so a device
+that grows is moved to a row with room of the same height.
 After an edit, `make netlists layout` and `signoff run signoff/ldo_core.toml` must show DRC and LVS
 passing, since LVS holds the layout to the schematics.
