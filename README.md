@@ -149,6 +149,12 @@ and M_SK, then R_G, R_SS, the interdigitated R_FB and R_REF row and the degenera
 | bounding box | 641.8 x 382.6 um (0.2455 mm2) |
 | wiring capacitance | 13.7 pF in all, largest on n1 (2.76 pF, 1.84 pF of it to VSS) |
 | DRC, LVS | no violation, 103 devices and 9 ports match |
+| LU.b, wide-metal spacing | 0 and 0 (worst distance to a substrate tie 5.44 um) |
+| core_bias, extracted | 1.358 uA (tt), 0.844 uA (ss_cold), 1.933 uA (ff_hot) |
+
+At tt and ss_cold the corebias operating point of the extracted core converged only through
+ngspice's transient fallback. The same decks with .nodeset values from the schematic give
+0.9423 and 0.4980 uA, equal to the schematic, so those two figures are not settled values.
 
 | Change | Edit in layout/ldo_core.tcl |
 |---|---|
