@@ -285,3 +285,25 @@ Extracted core does not reach a DC operating point in the regulator
    solver converged at 27 C but not at -40 C, 1.62 V, and neither did rshunt of 1e12 or 1e13 Ohm
    nor the deck without the body capacitances (hand runs of the dcreg deck, extracted). The
    regulator rows therefore still run on the schematic leaves with their wire loads. Not fixed yet.
+
+   The same holds for the resized core (runs of dcreg at tt, 27 C and 1.8 V on the extracted core,
+   by hand): the deck with the 84 capacitance-only nodes and their 1e15 Ohm ties removed, with
+   pivtol of 1e-20, with .nodeset values on the core's ports (VOUT, gate, iref, icopy), with rshunt
+   of 1e10 Ohm, and with 200 gmin and source steps all failed at the same point. The start-up
+   transient of the same netlist settles normally, so the DC and AC rows (dcreg, loop, iq, ptatcopy,
+   psrr, tempco) and the Monte Carlo run on the schematic core, whose wire loads on the largest
+   nets (n1, p, q, x, cmp, drv and nb) now take the extracted totals, and the start-up and
+   load-step benches run on the extracted core in signoff/extracted.toml.
+
+Extracted core in the start-up and load-step benches
+   signoff/extracted.toml runs the startup and transient benches with ldo_core from its layout, at
+   the three locked corners (signoff run of that configuration). At tt and ss_cold every row holds:
+   VOUT reaches 1.08 V at 110 and 152 us (50 mA), the peak I(VIN) is 49.8 and 51.8 mA, the
+   undershoot is 50.3 and 53.0 mV, and the release peaks are 1.273 and 1.308 V, against 1.249 and
+   1.327 V on the schematic. At ff_hot the peak
+   I(VIN) at 50 mA is 190.7 mA against 62 mA on the schematic, and in the transient bench VOUT does
+   not settle after the release: it wanders by 17 mV peak to peak over the last 50 us, so the
+   measurement of that run fails. The extracted capacitance on the comparator and second-stage
+   nodes (0.84 and 0.78 pF, against the 10 and 20 fF estimates it replaced) and on the multiplier's
+   gate line (2.76 pF) is the first suspect. The loop bench cannot run on the extracted core (no DC
+   operating point), so its margin there is unknown. Not fixed yet.

@@ -41,9 +41,10 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 
 ## Results
 
-The table below is the spec table of the whole `signoff run signoff/gavrefless_ldo.toml` of this
-revision (the run that `.ci/run` repeats). Every figure is from the schematic netlists with
-estimated wire loads; no block is drawn yet, so no figure is from an extracted layout. Corners are
+The first table is the spec table of the whole `signoff run signoff/gavrefless_ldo.toml` of this
+revision (the run that `.ci/run` repeats). Its figures are from the schematic core (ptat_gen and
+evr_ea), whose wire loads on the largest nets take the totals of the extracted layout, because the
+extracted core reaches no DC operating point in the regulator (see `doc/notes.rst`). Corners are
 tt (1.8 V, 27 C), ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs passives, 1.98 V,
 105 C); mismatch rows take 30 fixed-seed samples at tt.
 
@@ -54,29 +55,45 @@ tt (1.8 V, 27 C), ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs 
 | lowest VOUT, mismatch | at least 1.08 V | 1.164 V | tt, 105 C, 1.62 V |
 | highest VOUT, mismatch | at most 1.32 V | 1.228 V | tt, -40 C, 1.98 V |
 | load regulation, 1 to 50 mA | at most 20 mV | 10.2 mV | ss_cold |
-| phase margin at 1 mA | at least 45 deg | 68.5 deg | ss_cold |
-| phase margin at 50 mA | at least 45 deg | 57.2 deg | ff_hot |
-| start-up to 1.08 V | at most 200 us | 111.5 us | ss_cold, 1 mA |
-| PTAT bias start-up to 90% | at most 200 us | 12.2 us | ss_cold |
-| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 73.1 mV | ss_cold |
-| VOUT error, whole regulator, tt | at most 120 mV | 12.8 mV | tt |
-| VOUT error, whole regulator, corners | at most 120 mV | 77.4 mV | ss_cold |
-| quiescent current at no load | at most 40 uA | 32.1 uA | tt |
+| phase margin at 1 mA | at least 45 deg | 56.1 deg | ss_cold |
+| phase margin at 50 mA | at least 45 deg | 52.6 deg | ff_hot |
+| start-up to 1.08 V | at most 200 us | 122.3 us | ss_cold, 50 mA |
+| PTAT bias start-up to 90% | at most 200 us | 12.8 us | ss_cold |
+| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 80.2 mV | ss_cold |
+| VOUT error, whole regulator, tt | at most 120 mV | 10.5 mV | tt |
+| VOUT error, whole regulator, corners | at most 120 mV | 68.7 mV | ss_cold |
+| quiescent current at no load | at most 40 uA | 32.9 uA | tt |
 | PTAT copy error | within 5% | -0.36% | ss_cold, 1.98 V |
 | PTAT copy error, mismatch | within 5% | -0.63% | tt, 1.62 V |
-| PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 24.1 dB, missed | tt |
-| temperature coefficient (stretch) | at most 150 ppm/C | 76.8 ppm/C | tt |
+| PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 22.1 dB, missed | tt |
+| temperature coefficient (stretch) | at most 150 ppm/C | 76.9 ppm/C | tt |
 | PTAT current in every DC bench (project rows) | at least 0.3 uA | 0.498 uA | ss_cold, -40 C, 1.62 V |
+| peak I(VIN) at start-up (project row) | at most 100 mA | 62.5 mA | ff_hot, 50 mA |
+| peak VOUT after the 50 to 5 mA release (project row) | at most 1.32 V | 1.327 V, missed | ss_cold |
 
 The project adds four rows of its own on the test-mode bench, which runs test_ctrl through d_cosim
-in the loop at tt (same run, schematic):
+in the loop at tt (same run, schematic core):
 
 | Row | Limit | Figure |
 |---|---|---|
-| peak VOUT after leaving the quiescent-current mode | at most 1.32 V | 1.203 V |
-| VOUT change after a TEN reset from the PTAT mode at 50 mA | at most 10 mV | 3.6 mV |
-| tester's Iq reading against the no-load I(VIN) | within 10% | +5.0% |
+| peak VOUT after leaving the quiescent-current mode | at most 1.32 V | 1.200 V |
+| VOUT change after a TEN reset from the PTAT mode at 50 mA | at most 10 mV | 3.1 mV |
+| tester's Iq reading against the no-load I(VIN) | within 10% | +4.0% |
 | wrong TDO and mode-line levels, extra TCK edges included | 0 | 0 |
+
+`signoff/extracted.toml` runs the start-up and load-step benches with ldo_core from its extracted
+layout (capacitance only) at the same three corners. Its figures are from the extracted core.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| start-up to 1.08 V, 50 mA | at most 200 us | 110.3 us | 151.9 us | 78.9 us |
+| peak I(VIN) at start-up, 50 mA | at most 100 mA | 49.8 mA | 51.8 mA | 190.7 mA, missed |
+| undershoot | at most 100 mV | 50.3 mV | 53.0 mV | no value |
+| peak VOUT after the release | at most 1.32 V | 1.273 V | 1.308 V | no value |
+
+At ff_hot VOUT does not settle after the release on the extracted core, so that run gives no value.
+These misses stand in `signoff/pending`. `make montecarlo` (200 samples at VIN 1.62 V, schematic
+core) puts every die inside 1.08 to 1.32 V, with a sigma of about 11 mV (doc/montecarlo.rst).
 
 ![VOUT and load current at tt](doc/transient_tt.png)
 
