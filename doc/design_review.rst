@@ -116,8 +116,9 @@ Review of the first landing
 ---------------------------
 
 The figures of a failing case come from the signoff runs and extra decks of the first landing.
-The figures of a fix come from the whole ``signoff run`` of both configurations on the schematic,
-unless a run is named.
+The figures of a fix come from the whole ``signoff run`` of signoff/gavrefless_ldo.toml and
+signoff/crossings.toml on the schematic core, with wire loads from the extracted layout, unless a
+run is named.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +135,7 @@ unless a run is named.
      - high
      - The error counts from 50 us after VOUT first reaches 1.08 V, with the start-up overshoot
        taken from that crossing. The load step moved from 150 to 300 us because VOUT at ss_cold
-       was still rising at 150 us. Now 11.5 mV at tt and 68.6 mV at ss_cold.
+       was still rising at 150 us. Now 10.5 mV at tt and 68.7 mV at ss_cold.
      - function_typical, function_corners; known-answer tests of ``vout_error``
    * - LR2
      - VOUT sat at 1.221 V at tt and 1.29 V at ss_cold, with 20 mV of margin on the high side.
@@ -162,7 +163,7 @@ unless a run is named.
        140 to 250 mA.
      - high
      - M_PU (20/0.45 um) and the drive clamp M_CL2 hold the pass gate at VIN until bgood, and the
-       rate limit through C_RL holds the rise of VOUT after it. Peak 29 to 62 mA.
+       rate limit through C_RL holds the rise of VOUT after it. Peak 13 to 62.5 mA.
      - startup_inrush; fault rate_cap_on_vss
    * - LR6
      - A DC operating point of dcreg came only through ngspice's transient fallback, with VOUT at
@@ -187,7 +188,7 @@ unless a run is named.
      - low
      - One attempt with 400/8 um multiplier units cut the DC line sensitivity of I_PTAT from 0.69
        to 0.30% but gave 20.8 dB, so it was not kept. The loop gain at 1 kHz limits the row
-       (24.1 dB now).
+       (22.1 dB now).
      - psrr (stretch), listed in signoff/pending
 
 Review of the changed plan
@@ -262,6 +263,6 @@ Review of the changed plan
        degrees at 300 uA, 37 degrees at 100 uA).
      - low
      - None in the circuit. The specification's load range starts at 1 mA, where the margin is
-       56.5 degrees or more, and at no load it is 71 to 90 degrees. The datasheet states the
+       56.1 degrees or more, and at no load it is 71 to 90 degrees. The datasheet states the
        minimum load.
      - phase_margin_light at 1 mA; the datasheet, in signoff/pending
