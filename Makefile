@@ -10,8 +10,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl venv test sim signoff clean layout picture
-all: netlists rtl layout
+.PHONY: all netlists rtl venv test sim signoff clean layout pex picture
+all: netlists rtl layout pex
 
 netlists: $(NETLISTS)
 
@@ -31,7 +31,16 @@ build/gds/ldo_core.gds: layout/ldo_core.tcl layout/resistor_layers.py | $(VENV)/
 	$(PYTHON) layout/resistor_layers.py $@
 
 build/xschem/ldo_core.spice: spice/ldo_core.spice build/xschem/ptat_gen.spice build/xschem/evr_ea.spice
-	cat $^ | grep -v '^Cw' > $@
+	cat $^ > $@
+
+# the netlist that the regulator's benches simulate: Magic's extraction (capacitance only, matched
+# against the schematic by signoff) with the fingers of each transistor merged
+pex: build/pex/ldo_core.spice
+
+build/pex/ldo_core.spice: build/gds/ldo_core.gds build/xschem/ldo_core.spice layout/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract layout/extract.toml ldo_core
+	python3 layout/merge_fingers.py build/extracted/ldo_core.spice $@
 
 picture: doc/ldo_core_layout.png
 
@@ -55,11 +64,11 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole regulator at typical, start-up and load steps, with a plot
-sim: netlists rtl venv
+sim: netlists rtl venv pex
 	signoff sim $(CONFIG) transient --corner tt
 	$(PYTHON) -m meas.plot build/signoff/gavrefless_ldo.sim.transient/spec/transient/tt/tran.txt doc/transient_tt.png
 
-signoff: netlists rtl venv
+signoff: netlists rtl venv pex
 	signoff run $(CONFIG)
 
 clean:
@@ -67,12 +76,12 @@ clean:
 
 # transistor and rhigh corners crossed, also a configuration that CI runs
 .PHONY: crossings
-crossings: netlists rtl venv
+crossings: netlists rtl venv pex
 	signoff run signoff/crossings.toml
 
 # 200-sample Monte Carlo of VOUT at VIN 1.62 V, outside CI; writes doc/montecarlo.rst
 MC_OUT := build/montecarlo
 .PHONY: montecarlo
-montecarlo: netlists rtl venv
+montecarlo: netlists rtl venv pex
 	signoff sim $(CONFIG) dcreg --corner tt --samples 200 --at vdd=1.62 --at temp=-40,27,105 -j 6 --out $(MC_OUT)
 	$(PYTHON) -m meas.montecarlo $(MC_OUT)/spec/values.csv > doc/montecarlo.rst

@@ -118,7 +118,8 @@ Review of the first landing
 The figures of a failing case come from the signoff runs and extra decks of the first landing.
 The figures of a fix come from the whole ``signoff run`` of signoff/gavrefless_ldo.toml and
 signoff/crossings.toml on the schematic core, with wire loads from the extracted layout, unless a
-run is named.
+run is named; that was the last revision before the extracted core entered every row. The same rows
+on the extracted core stand in the README's results table.
 
 .. list-table::
    :header-rows: 1

@@ -276,34 +276,53 @@ Core layout: narrow fingers
    drain bar now lies above the gate pad, reached by Metal2 risers from the drain columns.
 
 Extracted core does not reach a DC operating point in the regulator
-   With ldo_core listed by its layout in benches/blocks.toml (parasitics "c"), dcreg at tt fails its
-   operating point: gmin and source stepping fail, the transient operating point ends with VOUT near
-   0.16 V, and the sweep prints vout_min_v = -0.44 V at 27 C, 1.8 V. With .nodeset values taken from
-   the schematic the same extracted deck settles at VOUT = 1.228663 V, equal to the schematic to six
-   digits, so the extracted circuit is right and only its convergence fails. The extraction leaves
-   the 84 resistor bodies as nodes with capacitance only, tied to ground through 1e15 Ohm. The KLU
-   solver converged at 27 C but not at -40 C, 1.62 V, and neither did rshunt of 1e12 or 1e13 Ohm
-   nor the deck without the body capacitances (hand runs of the dcreg deck, extracted). The
-   regulator rows therefore still run on the schematic leaves with their wire loads. Not fixed yet.
+   With ldo_core listed by its layout, dcreg at tt, 27 C and 1.8 V failed its operating point: gmin
+   and source stepping failed, and the transient operating point ended far from the solution. Seeded
+   with the schematic's node voltages the extracted deck settled at the schematic's VOUT to six
+   digits, so the circuit was right and only the path to it failed. Tried without effect: KLU,
+   rshunt, pivtol of 1e-20, 200 gmin and source steps, itl1 of 1000, gmin of 1e-10 and 1e-15,
+   nodesets on the ports, and the removal of the capacitance-only resistor-body nodes. Hand runs of
+   the operating point at tt then narrowed it down: without any extracted capacitance it still
+   failed, without the junction areas too, and without the shorted dummies too; with the
+   fingers of each transistor merged into one instance (Magic writes each of some 800 fingers as
+   its own instance) it converged at once by gmin stepping, to the same VOUT (1.204588 V) and PTAT
+   current (0.9423 uA) as the schematic. Merging the NMOS fingers of either ptat_gen or evr_ea
+   alone was not enough.
 
-   The same holds for the resized core (runs of dcreg at tt, 27 C and 1.8 V on the extracted core,
-   by hand): the deck with the 84 capacitance-only nodes and their 1e15 Ohm ties removed, with
-   pivtol of 1e-20, with .nodeset values on the core's ports (VOUT, gate, iref, icopy), with rshunt
-   of 1e10 Ohm, and with 200 gmin and source steps all failed at the same point. The start-up
-   transient of the same netlist settles normally, so the DC and AC rows (dcreg, loop, iq, ptatcopy,
-   psrr, tempco) and the Monte Carlo run on the schematic core, whose wire loads on the largest
-   nets (n1, p, q, x, cmp, drv and nb) now take the extracted totals, and the start-up and
-   load-step benches run on the extracted core in signoff/extracted.toml.
+   Fix: ``make pex`` runs Magic's extraction through signoff (layout/extract.toml), and
+   layout/merge_fingers.py merges the fingers that share model, nets, finger W and L into one
+   instance with ng fingers, adding W and the junction areas and perimeters. The cell's extracted
+   key in benches/drawn_core.toml names that netlist, which signoff matches against the schematic.
+   The kit scales each transistor's mismatch with its whole area, so a merged device draws the
+   spread of its fingers' mean. Every row of the regulator now runs on the extracted core.
 
-Extracted core in the start-up and load-step benches
-   signoff/extracted.toml runs the startup and transient benches with ldo_core from its layout, at
-   the three locked corners (signoff run of that configuration). At tt and ss_cold every row holds:
-   VOUT reaches 1.08 V at 110 and 152 us (50 mA), the peak I(VIN) is 49.8 and 51.8 mA, the
-   undershoot is 50.3 and 53.0 mV, and the release peaks are 1.273 and 1.308 V, against 1.249 and
-   1.327 V on the schematic. At ff_hot the peak
-   I(VIN) at 50 mA is 190.7 mA against 62 mA on the schematic, and in the transient bench VOUT does
-   not settle after the release: it wanders by 17 mV peak to peak over the last 50 us, so the
-   measurement of that run fails. The extracted capacitance on the comparator and second-stage
-   nodes (0.84 and 0.78 pF, against the 10 and 20 fF estimates it replaced) and on the multiplier's
-   gate line (2.76 pF) is the first suspect. The loop bench cannot run on the extracted core (no DC
-   operating point), so its margin there is unknown. Not fixed yet.
+Extracted core oscillated at ff_hot
+   With the DC operating point found, the loop bench on the extracted core showed a loop gain whose
+   phase rose from 100 Hz on and crossed unity near 80 kHz at 1 mA and tt (20 kHz on the schematic),
+   and the transient bench at ff_hot oscillated at some 200 kHz with 17 mV at 5 mA and 120 mV at
+   50 mA. The loop with the extracted capacitance to vss and vin only matched the schematic;
+   bisecting the 1140 coupling capacitors by hand runs of the loop at tt, 1 mA, found one: 106 fF
+   between the pass gate and ssl, the soft-start line of the comparator's reference mirror (R_SS of
+   some 9 MOhm, C_SS 1.5 pF), whose Metal5 tracks lay side by side across a channel. The gate's
+   swing reached M_P4's gate through it and closed a second loop around the second stage. Other
+   neighbours of the same kind were drv beside nb (104 fF), drv beside iref (93 fF) and VOUT beside
+   cmp (75 fF).
+
+   Fix: layout/ldo_core.tcl sorts each channel's tracks into quiet nets, nets that hold still in
+   operation, vss, and the nets that swing with the loop (gate, drv, zc, sense, rate, vout), with a
+   vss track the length of the channel between the quiet and the swinging ones, and orders the
+   Metal4 spines the same way. The largest coupling from a swinging net to a quiet one fell to
+   5 fF (gate to n1), leaving cmp to zc (71 fF, beside the 25 pF of C_C). Hand runs of the loop on
+   the new extraction: 61.1 and 50.9 degrees at 1 and 50 mA at tt, 58.9 and 55.6 at ss_cold, 62.6
+   and 48.8 at ff_hot; the ff_hot transient settles.
+
+Extracted core without a DC operating point at ff_hot and -40 C
+   In the whole signoff run on the extracted core, dcreg at ff_hot, -40 C and VIN 1.62 V finds no
+   operating point (gmin, source stepping and the transient operating point fail) and at 1.8 V
+   converges only through the transient fallback, at a VOUT of -1.13 V that is no solution; tempco
+   at ff_hot also needs the fallback, though its row holds. ngspice's singular-matrix warnings name
+   inner nodes of the R_Z (rppd) and R_RLD (rhigh) strings, which the extraction writes as 20
+   stripe instances each, where the schematic has one instance with b = 19. R_Z carries no DC
+   current, so its string hangs from drv with only C_C at its far end. Not fixed yet; the next
+   step is to merge such strings in the same pass as the fingers (one instance with b + 1 stripes)
+   and move their inner capacitance to the ends.

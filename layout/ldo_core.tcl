@@ -390,12 +390,34 @@ proc nets {pins way} {
     return $found
 }
 
+# nets that swing with the loop, and nets that hold still in operation; all others are quiet
+set noisy {gate drv zc sense rate vout}
+set still {iq iqb bgood y chain ns icopy vin}
+proc rank {net} {
+    if {$net in $::noisy} { return 3 }
+    if {$net eq "vss"} { return 2 }
+    if {$net in $::still} { return 1 }
+    return 0
+}
+
+# quiet nets face the quiet side of the next group, noisy nets the rows, with a vss track between them
+proc order {group way} {
+    set ranks [lmap net $group { rank $net }]
+    if {3 in $ranks && ([lsearch -exact $ranks 0] >= 0 || [lsearch -exact $ranks 1] >= 0) && "vss" ni $group} {
+        lappend group vss
+    }
+    set sorted [lsort -stride 2 -index 0 -integer [concat {*}[lmap net $group { list [rank $net] $net }]]]
+    set sorted [lmap {r net} $sorted { set net }]
+    return [expr {$way eq "down" ? $sorted : [lreverse $sorted]}]
+}
+
 # second pass: the core
 load ldo_core
 set rows {}
 set pins {}
 set tracks [dict create]
 set segments [dict create]
+set shields {}
 set inner 0
 set y 0.0
 for {set c 0} {$c <= $nrows} {incr c} {
@@ -403,6 +425,8 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set upper [expr {$c < $nrows ? [nets [lindex $rowpins $c] down] : {}}]
     set y [expr {$y + $margin}]
     foreach group [list $lower $upper] way {up down} {
+        set group [order $group $way]
+        if {"vss" in $group && [llength $group] > 1} { lappend shields $c,$way }
         foreach net $group {
             dict set tracks $c,$way,$net [snap [expr {$y + $track / 2.0}]]
             dict lappend segments $net $c,$way
@@ -419,10 +443,13 @@ for {set c 0} {$c <= $nrows} {incr c} {
 }
 
 # Metal4 spines at the left join the tracks of a net that meets more than one channel
+# quiet spines nearest the core, then nets that hold still, vin and vss, then the noisy ones
 set spine [dict create]
 set k 0
-dict for {net list} $segments {
-    if {[llength $list] > 1} { dict set spine $net [snap [expr {-1.0 - [incr k] * $spinepitch}]] }
+foreach class {0 1 2 3} {
+    dict for {net list} $segments {
+        if {[llength $list] > 1 && [rank $net] == $class} { dict set spine $net [snap [expr {-1.0 - [incr k] * $spinepitch}]] }
+    }
 }
 
 # each pin: vias up to Metal4, then Metal4 to its track
@@ -441,6 +468,13 @@ foreach p $pins {
     } else {
         dict set reach $key [list $x $x]
     }
+}
+
+# a vss track shields the whole length of its group
+foreach group $shields {
+    set ends {}
+    dict for {key span} $reach { if {[string match $group,* $key]} { lappend ends {*}$span } }
+    if {[llength $ends]} { dict set reach $group,vss [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]] }
 }
 
 # tracks on Metal5, out to the spine where there is one

@@ -9,7 +9,6 @@ T {comparator and second stage} 180 -820 0 0 0.3 0.3 {}
 T {compensation} 960 -680 0 0 0.3 0.3 {}
 T {gate switch, clamp and pull-up} 1260 -820 0 0 0.3 0.3 {}
 T {soft start} 1260 -220 0 0 0.3 0.3 {}
-T {wire loads, largest nets from the extracted core} 1260 100 0 0 0.3 0.3 {}
 C {iopin.sym} -800 -700 0 0 {name=p1 lab=vin}
 C {iopin.sym} -800 -660 0 0 {name=p2 lab=vss}
 C {iopin.sym} -800 -620 0 0 {name=p3 lab=vout}
@@ -226,25 +225,4 @@ C {lab_pin.sym} 2650 -410 0 0 {name=l423 lab=rate}
 C {lab_pin.sym} 2650 -350 0 0 {name=l424 lab=vss}
 T {25 pf and 20 units hold the rise of vout near 15 mv/us at tt.
 no dc current reaches cmp} 2750 -620 0 0 0.2 0.2 {}
-C {capa.sym} 1300 200 0 0 {name=Cw1 m=1 value=0.84p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 170 0 0 {name=l91 lab=cmp}
-C {lab_pin.sym} 1300 230 0 0 {name=l92 lab=vss}
-C {capa.sym} 1400 200 0 0 {name=Cw2 m=1 value=0.78p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 170 0 0 {name=l93 lab=drv}
-C {lab_pin.sym} 1400 230 0 0 {name=l94 lab=vss}
-C {capa.sym} 1500 200 0 0 {name=Cw3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 170 0 0 {name=l95 lab=gate}
-C {lab_pin.sym} 1500 230 0 0 {name=l96 lab=vss}
-C {capa.sym} 1600 200 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 170 0 0 {name=l97 lab=fb}
-C {lab_pin.sym} 1600 230 0 0 {name=l98 lab=vss}
-C {capa.sym} 1700 200 0 0 {name=Cw5 m=1 value=0.75p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 170 0 0 {name=l99 lab=nb}
-C {lab_pin.sym} 1700 230 0 0 {name=l100 lab=vss}
-C {capa.sym} 1800 200 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 170 0 0 {name=l101 lab=casc}
-C {lab_pin.sym} 1800 230 0 0 {name=l102 lab=vss}
-C {capa.sym} 1900 200 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 170 0 0 {name=l103 lab=ssl}
-C {lab_pin.sym} 1900 230 0 0 {name=l104 lab=vss}
 

@@ -26,7 +26,6 @@ T {two m1 units on 14 r units trip near i_ptat/2} 3440 260 0 0 0.2 0.2 {}
 T {holds x low while ns is high} 3820 260 0 0 0.2 0.2 {}
 T {long l limits the crowbar} 4040 -40 0 0 0.2 0.2 {}
 T {drives about 30 ff} 4340 -40 0 0 0.2 0.2 {}
-T {wire loads, largest nets from the extracted core} -620 300 0 0 0.4 0.4 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=vin}
 C {iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -540 0 0 {name=p3 lab=iref}
@@ -271,24 +270,3 @@ C {lab_pin.sym} 4280 100 0 0 {name=l120 sig_type=std_logic lab=y}
 C {lab_pin.sym} 4320 100 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4320 130 0 1 {name=l122 sig_type=std_logic lab=vss}
 
-C {capa.sym} -600 400 0 0 {name=Cw1 m=1 value=2.76p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -600 370 0 0 {name=l123 sig_type=std_logic lab=n1}
-C {lab_pin.sym} -600 430 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {capa.sym} -500 400 0 0 {name=Cw2 m=1 value=0.45p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -500 370 0 0 {name=l125 sig_type=std_logic lab=p}
-C {lab_pin.sym} -500 430 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {capa.sym} -400 400 0 0 {name=Cw3 m=1 value=0.95p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -400 370 0 0 {name=l127 sig_type=std_logic lab=q}
-C {lab_pin.sym} -400 430 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {capa.sym} -300 400 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -300 370 0 0 {name=l129 sig_type=std_logic lab=ns}
-C {lab_pin.sym} -300 430 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {capa.sym} -200 400 0 0 {name=Cw5 m=1 value=0.83p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -200 370 0 0 {name=l131 sig_type=std_logic lab=x}
-C {lab_pin.sym} -200 430 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {capa.sym} -100 400 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -100 370 0 0 {name=l133 sig_type=std_logic lab=bias_s}
-C {lab_pin.sym} -100 430 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {capa.sym} 0 400 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 370 0 0 {name=l135 sig_type=std_logic lab=copy_s}
-C {lab_pin.sym} 0 430 0 0 {name=l136 sig_type=std_logic lab=vss}

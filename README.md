@@ -42,77 +42,72 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 ## Results
 
 The first table is the spec table of the whole `signoff run signoff/gavrefless_ldo.toml` of this
-revision (the run that `.ci/run` repeats). Its figures are from the schematic core (ptat_gen and
-evr_ea), whose wire loads on the largest nets take the totals of the extracted layout, because the
-extracted core reaches no DC operating point in the regulator (see `doc/notes.rst`). Corners are
-tt (1.8 V, 27 C), ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs passives, 1.98 V,
-105 C); mismatch rows take 30 fixed-seed samples at tt.
+revision (the run that `.ci/run` repeats). Every figure is from the extracted core: ldo_core as
+drawn, extracted by Magic with capacitance only and its transistor fingers merged (`make pex`), with
+pass_array, test_mux and the level shifters from their schematics. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs passives, 1.98 V, 105 C); mismatch
+rows take 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| lowest VOUT, 1 to 50 mA | at least 1.08 V | 1.132 V | ff_hot, -40 C, 1.62 V |
-| highest VOUT, 1 to 50 mA | at most 1.32 V | 1.275 V | ss_cold, -40 C, 1.98 V |
-| lowest VOUT, mismatch | at least 1.08 V | 1.164 V | tt, 105 C, 1.62 V |
-| highest VOUT, mismatch | at most 1.32 V | 1.228 V | tt, -40 C, 1.98 V |
+| lowest VOUT, 1 to 50 mA | at least 1.08 V | no value | ff_hot, -40 C, 1.62 V: no DC operating point |
+| highest VOUT, 1 to 50 mA | at most 1.32 V | no value | the same run |
+| lowest VOUT, mismatch | at least 1.08 V | 1.162 V | tt, 105 C, 1.62 V |
+| highest VOUT, mismatch | at most 1.32 V | 1.2275 V | tt, -40 C, 1.98 V |
 | load regulation, 1 to 50 mA | at most 20 mV | 10.2 mV | ss_cold |
-| phase margin at 1 mA | at least 45 deg | 56.1 deg | ss_cold |
-| phase margin at 50 mA | at least 45 deg | 52.6 deg | ff_hot |
-| start-up to 1.08 V | at most 200 us | 122.3 us | ss_cold, 50 mA |
-| PTAT bias start-up to 90% | at most 200 us | 12.8 us | ss_cold |
-| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 80.2 mV | ss_cold |
-| VOUT error, whole regulator, tt | at most 120 mV | 10.5 mV | tt |
-| VOUT error, whole regulator, corners | at most 120 mV | 68.7 mV | ss_cold |
-| quiescent current at no load | at most 40 uA | 32.9 uA | tt |
+| phase margin at 1 mA | at least 45 deg | 59.1 deg | ss_cold |
+| phase margin at 50 mA | at least 45 deg | 49.7 deg | ff_hot |
+| start-up to 1.08 V | at most 200 us | 152.2 us | ss_cold, 50 mA |
+| PTAT bias start-up to 90% | at most 200 us | 13.0 us | ss_cold |
+| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 73.7 mV | ss_cold |
+| VOUT error, whole regulator, tt | at most 120 mV | 27.4 mV | tt |
+| VOUT error, whole regulator, corners | at most 120 mV | 69.2 mV | ss_cold |
+| quiescent current at no load | at most 40 uA | 35.3 uA | tt |
 | PTAT copy error | within 5% | -0.36% | ss_cold, 1.98 V |
-| PTAT copy error, mismatch | within 5% | -0.63% | tt, 1.62 V |
-| PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 22.1 dB, missed | tt |
-| temperature coefficient (stretch) | at most 150 ppm/C | 76.9 ppm/C | tt |
-| PTAT current in every DC bench (project rows) | at least 0.3 uA | 0.498 uA | ss_cold, -40 C, 1.62 V |
-| peak I(VIN) at start-up (project row) | at most 100 mA | 62.5 mA | ff_hot, 50 mA |
-| peak VOUT after the 50 to 5 mA release (project row) | at most 1.32 V | 1.327 V, missed | ss_cold |
+| PTAT copy error, mismatch | within 5% | -0.69% | tt, 1.62 V |
+| PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 17.6 dB, missed | tt |
+| temperature coefficient (stretch) | at most 150 ppm/C | 76.8 ppm/C | tt |
+| PTAT current in the DC benches (project rows) | at least 0.3 uA | 0.498 uA | ss_cold, 1.62 V |
+| peak I(VIN) at start-up (project row) | at most 100 mA | 59.4 mA | ff_hot, 50 mA |
+| peak VOUT after the 50 to 5 mA release (project row) | at most 1.32 V | 1.3207 V, missed | ss_cold |
+
+Of the 27 dcreg runs, the one at ff_hot, -40 C and 1.62 V finds no DC operating point on the
+extracted core, and the one at 1.8 V converges only through ngspice's transient fallback with a
+VOUT that is not a settled value, so the two VOUT rows and the PTAT-current row of dcreg give no
+worst figure; the other 25 runs lie from 1.132 to 1.275 V. These rows, the release peak and PSRR
+stand in `signoff/pending`.
 
 The project adds four rows of its own on the test-mode bench, which runs test_ctrl through d_cosim
-in the loop at tt (same run, schematic core):
+in the loop at tt (same run, extracted core):
 
 | Row | Limit | Figure |
 |---|---|---|
 | peak VOUT after leaving the quiescent-current mode | at most 1.32 V | 1.200 V |
-| VOUT change after a TEN reset from the PTAT mode at 50 mA | at most 10 mV | 3.1 mV |
-| tester's Iq reading against the no-load I(VIN) | within 10% | +4.0% |
+| VOUT change after a TEN reset from the PTAT mode at 50 mA | at most 10 mV | 3.0 mV |
+| tester's Iq reading against the no-load I(VIN) | within 10% | -2.1% |
 | wrong TDO and mode-line levels, extra TCK edges included | 0 | 0 |
 
-`signoff/extracted.toml` runs the start-up and load-step benches with ldo_core from its extracted
-layout (capacitance only) at the same three corners. Its figures are from the extracted core.
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| start-up to 1.08 V, 50 mA | at most 200 us | 110.3 us | 151.9 us | 78.9 us |
-| peak I(VIN) at start-up, 50 mA | at most 100 mA | 49.8 mA | 51.8 mA | 190.7 mA, missed |
-| undershoot | at most 100 mV | 50.3 mV | 53.0 mV | no value |
-| peak VOUT after the release | at most 1.32 V | 1.273 V | 1.308 V | no value |
-
-At ff_hot VOUT does not settle after the release on the extracted core, so that run gives no value.
-These misses stand in `signoff/pending`. `make montecarlo` (200 samples at VIN 1.62 V, schematic
-core) puts every die inside 1.08 to 1.32 V, with a sigma of about 11 mV (doc/montecarlo.rst).
+`make montecarlo` (200 samples at VIN 1.62 V, extracted core) is recorded in doc/montecarlo.rst.
 
 ![VOUT and load current at tt](doc/transient_tt.png)
 
-The plot is the transient bench at tt on the schematic (`make sim`): a 10 us VIN ramp, start-up
+The plot is the transient bench at tt (`make sim`, extracted core since this revision; the picture
+itself was made on the schematic core and is not yet renewed): a 10 us VIN ramp, start-up
 under a 5 mA load, and a 45 mA step with 100 ns edges at 300 us and 400 us.
 
 The VOUT error of the two whole-regulator rows is the larger of two figures. The first is the
 largest departure from 1.20 V from 50 us after VOUT first reaches 1.08 V, leaving out 50 us after
 each load-step edge. The second is the start-up overshoot above 1.20 V between that first crossing
-and the first load step. At ss_cold the worst figure is 77.4 mV, most of it the
-process offset of VOUT there (1.267 to 1.275 V in dcreg). The model, logic and layout rows
-are not built yet and stand in `signoff/pending`, which `.ci/run` prints with the wall time of the
-run. The crossings of transistor and resistor corners are a second configuration,
-`signoff/crossings.toml` (`make crossings`), which CI runs as well. ss with low-resistance rhigh
+and the first load step. The model, logic and flow rows are not built yet and stand in
+`signoff/pending`, which `.ci/run` prints with the wall time of the run. The crossings of
+transistor and resistor corners are a second configuration, `signoff/crossings.toml`
+(`make crossings`), which CI runs as well on the extracted core. ss with low-resistance rhigh
 reaches 1.315 V and ff with high-resistance rhigh falls to 1.070 V at 105 C and VIN 1.62 V, below
 the window. That row is listed in `signoff/pending` and described in `doc/notes.rst`.
 
-Junction areas and perimeters come from the kit's MOS subcircuits, which compute them from w and ng
-when a schematic gives none. Wire loads are estimated capacitors (names starting Cw) under the label
+Junction areas and perimeters of the leaves beside the core come from the kit's MOS subcircuits,
+which compute them from w and ng when a schematic gives none; the extracted core carries its own.
+Wire loads of those leaves are estimated capacitors (names starting Cw) under the label
 `wire loads` in each schematic.
 
 ## Use
@@ -123,7 +118,8 @@ Two commands set everything up and run on a fresh machine with the tools below:
     make test    # the measurement tests
 
 `make layout` draws ldo_core into build/gds/ldo_core.gds (Magic, with KLayout's Python module for
-the resistor layers), and `signoff run signoff/ldo_core.toml` checks it (DRC, LVS, extraction, one
+the resistor layers), `make pex` extracts it and merges its fingers into build/pex/ldo_core.spice,
+the netlist that every regulator bench simulates, and `signoff run signoff/ldo_core.toml` checks it (DRC, LVS, extraction, one
 simulated row and the own LU.b and wide-metal rules). `make picture` renews doc/ldo_core_layout.png.
 `make signoff` runs the whole sign-off and `bash .ci/run` is what CI runs. The project needs
 ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv (the
@@ -138,10 +134,10 @@ failed is listed in `signoff/pending`.
 | xschem | leaf schematics |
 | spice | hand-written SPICE levels above the leaves |
 | rtl | test_ctrl |
-| layout | the Magic script of ldo_core, the resistor-layer fix and the picture script |
+| layout | the Magic script of ldo_core, the resistor-layer fix, the finger merge of its extraction and the picture script |
 | benches | ngspice decks, one per bench of the configuration, and their shared parts |
 | meas | Python measurements that the benches' post steps run, and the plot |
-| tests | tests of the measurements |
+| tests | tests of the measurements, the layout rules and the finger merge |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | design review, design notes |
 
@@ -163,15 +159,19 @@ and M_SK, then R_G, R_SS, the interdigitated R_FB and R_REF row and the degenera
 
 | Figure | Value |
 |---|---|
-| bounding box | 641.8 x 382.6 um (0.2455 mm2) |
-| wiring capacitance | 13.7 pF in all, largest on n1 (2.76 pF, 1.84 pF of it to VSS) |
+| bounding box | 641.8 x 383.2 um (0.2458 mm2) |
+| wiring capacitance | 14.0 pF in all, largest on n1 (2.77 pF, 1.75 pF of it to VSS) |
 | DRC, LVS | no violation, 103 devices and 9 ports match |
 | LU.b, wide-metal spacing | 0 and 0 (worst distance to a substrate tie 5.44 um) |
-| core_bias, extracted | 1.358 uA (tt), 0.844 uA (ss_cold), 1.933 uA (ff_hot) |
+| core_bias, extracted | 0.942 uA (tt), 0.498 uA (ss_cold), 1.933 uA (ff_hot) |
 
-At tt and ss_cold the corebias operating point of the extracted core converged only through
-ngspice's transient fallback. The same decks with .nodeset values from the schematic give
-0.9423 and 0.4980 uA, equal to the schematic, so those two figures are not settled values.
+The figures are from `signoff run signoff/ldo_core.toml` of this revision; the corebias operating
+points converge directly on the merged-finger netlist and equal the schematic's.
+
+In each routing channel the tracks of the nets that swing with the loop (gate, drv, zc, sense,
+rate, vout) lie on the row side, the quiet nets on the other, with a vss track between them, and
+the Metal4 spines at the left follow the same order (see the design notes on the oscillation at
+ff_hot that this cured).
 
 | Change | Edit in layout/ldo_core.tcl |
 |---|---|
