@@ -323,6 +323,11 @@ Extracted core without a DC operating point at ff_hot and -40 C
    at ff_hot also needs the fallback, though its row holds. ngspice's singular-matrix warnings name
    inner nodes of the R_Z (rppd) and R_RLD (rhigh) strings, which the extraction writes as 20
    stripe instances each, where the schematic has one instance with b = 19. R_Z carries no DC
-   current, so its string hangs from drv with only C_C at its far end. Not fixed yet; the next
-   step is to merge such strings in the same pass as the fingers (one instance with b + 1 stripes)
-   and move their inner capacitance to the ends.
+   current, so its string hangs from drv with only C_C at its far end. In a hand run of that deck,
+   every string of equal stripes joined into one instance with b + 1 stripes (inner capacitance
+   moved to the ends) converged at once, at VOUT of 1.1321 to 1.1407 V, while joining R_Z alone did
+   not. That netlist was not kept: signoff's size match reads a joined string 2 w + 0.18 um longer
+   for each bend, and the kit's model adds only 2 / kappa * weff + ps, so no stripe length satisfies
+   both (shortening to pass the match leaves R_FB 3.4% and R_REF 2.4% low in the model). Not fixed
+   yet; the next step is to draw R_Z, R_RLD and R_SS as the kit's bent resistors (one device with
+   b = 19), so that the extraction itself writes one instance for each.
