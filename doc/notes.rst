@@ -331,3 +331,7 @@ Extracted core without a DC operating point at ff_hot and -40 C
    both (shortening to pass the match leaves R_FB 3.4% and R_REF 2.4% low in the model). Not fixed
    yet; the next step is to draw R_Z, R_RLD and R_SS as the kit's bent resistors (one device with
    b = 19), so that the extraction itself writes one instance for each.
+
+   ``make montecarlo`` on the extracted core met the same failure in 2 of its 600 runs (tt, VIN
+   1.62 V: sample 139 at 27 C and sample 49 at 105 C), so it wrote no record; at -40 C its 200
+   samples lay within 1.169 to 1.2274 V with a sigma of 10.4 mV.

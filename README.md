@@ -87,7 +87,10 @@ in the loop at tt (same run, extracted core):
 | tester's Iq reading against the no-load I(VIN) | within 10% | -2.1% |
 | wrong TDO and mode-line levels, extra TCK edges included | 0 | 0 |
 
-`make montecarlo` (200 samples at VIN 1.62 V, extracted core) is recorded in doc/montecarlo.rst.
+`make montecarlo` (200 samples at VIN 1.62 V) ran on the extracted core but found no DC operating
+point in 2 of its 600 runs, so it wrote no record; doc/montecarlo.rst still holds the earlier run on
+the schematic core (every die inside 1.08 to 1.32 V, sigma about 11 mV), and the row stands in
+`signoff/pending`.
 
 ![VOUT and load current at tt](doc/transient_tt.png)
 
