@@ -84,4 +84,5 @@ MC_OUT := build/montecarlo
 .PHONY: montecarlo
 montecarlo: netlists rtl venv pex
 	signoff sim $(CONFIG) dcreg --corner tt --samples 200 --at vdd=1.62 --at temp=-40,27,105 -j 6 --out $(MC_OUT)
-	$(PYTHON) -m meas.montecarlo $(MC_OUT)/spec/values.csv > doc/montecarlo.rst
+	$(PYTHON) -m meas.montecarlo $(MC_OUT)/spec/values.csv \
+		--netlist "ldo_core extracted with capacitance (make pex), pass_array, test_mux and level_shifter from their schematics" > doc/montecarlo.rst

@@ -316,7 +316,7 @@ Extracted core oscillated at ff_hot
    the new extraction: 61.1 and 50.9 degrees at 1 and 50 mA at tt, 58.9 and 55.6 at ss_cold, 62.6
    and 48.8 at ff_hot; the ff_hot transient settles.
 
-Extracted core without a DC operating point at ff_hot and -40 C
+Extracted core without a DC operating point at ff and -40 C
    In the whole signoff run on the extracted core, dcreg at ff_hot, -40 C and VIN 1.62 V finds no
    operating point (gmin, source stepping and the transient operating point fail) and at 1.8 V
    converges only through the transient fallback, at a VOUT of -1.13 V that is no solution; tempco
@@ -328,10 +328,25 @@ Extracted core without a DC operating point at ff_hot and -40 C
    moved to the ends) converged at once, at VOUT of 1.1321 to 1.1407 V, while joining R_Z alone did
    not. That netlist was not kept: signoff's size match reads a joined string 2 w + 0.18 um longer
    for each bend, and the kit's model adds only 2 / kappa * weff + ps, so no stripe length satisfies
-   both (shortening to pass the match leaves R_FB 3.4% and R_REF 2.4% low in the model). Not fixed
-   yet; the next step is to draw R_Z, R_RLD and R_SS as the kit's bent resistors (one device with
-   b = 19), so that the extraction itself writes one instance for each.
+   both (shortening to pass the match leaves R_FB 3.4% and R_REF 2.4% low in the model).
 
    ``make montecarlo`` on the extracted core met the same failure in 2 of its 600 runs (tt, VIN
    1.62 V: sample 139 at 27 C and sample 49 at 105 C), so it wrote no record; at -40 C its 200
    samples lay within 1.169 to 1.2274 V with a sigma of 10.4 mV.
+
+   Drawing the strings as the kit's bent resistors was tried next and dropped: Magic's rhigh
+   generator with ``snake 1`` (w 0.5, l 37, 20 fingers) draws a body that its own extraction
+   writes as one device with both ends on the same net (l = 1.5 mm, w = 1.73 um). The singular
+   matrix is already there at the first Newton step, with all nodes at zero, before any stepping;
+   no net of the extracted core is joined by capacitors alone (checked on the netlist), so the
+   matrix is ill-conditioned rather than structurally singular. The transient fallback ends after
+   its default 10 us, long before the regulator starts (some 150 us), which is how it gave -1.13 V
+   at 1.8 V; the second point of that sweep already finds the right solution (1.1432 V).
+
+   Fix: the benches that simulate the drawn core set ``rshunt=1e15`` (benches/drawn_core.toml), a
+   1e15 Ohm conductance from every node to ground, 1 fA at 1 V. Dynamic gmin stepping then
+   converges at every point. In hand runs of the failing deck, a ``.nodeset`` of VOUT alone gave
+   the same solution to five digits (1.13232 to 1.14098 V, PTAT current 0.844 uA at 1.62 V), so the
+   shunt moves no figure. dcreg over all 27 points converges (1.1323 to 1.2752 V, bias 0.498 to
+   1.933 uA; ``signoff sim`` of dcreg on this revision), and ``make montecarlo`` ran all 600 of its
+   runs, with every die inside 1.08 to 1.32 V (doc/montecarlo.rst).

@@ -71,6 +71,7 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=1.32)
     parser.add_argument("--vin", type=float, default=1.62)
     parser.add_argument("--run", default="make montecarlo")
+    parser.add_argument("--netlist", help="what the netlist holds, in place of the table's label")
     args = parser.parse_args(argv)
     try:
         values, netlists = read(args.values)
@@ -90,7 +91,7 @@ def main(argv=None):
     print(f"dcreg at tt, VIN {args.vin:g} V, loads of 1 to 50 mA, one mismatch draw per sample with fixed seeds "
           f"(`{args.run}`).")
     print()
-    print(f"Netlist: {', '.join(sorted(netlists))}. Samples: {count}. "
+    print(f"Netlist: {args.netlist or ', '.join(sorted(netlists))}. Samples: {count}. "
           f"Dies within {args.low:.2f} to {args.high:.2f} V at every temperature: {good} "
           f"({100 * good / count:.1f}%).")
     print()

@@ -20,7 +20,7 @@ def main(table, image):
     lower.plot(t, column(data, "i(vload)", table) * 1e3, color="tab:red")
     lower.set_ylabel("load (mA)")
     lower.set_xlabel("time (us)")
-    upper.set_title("gavrefless_ldo, schematic, tt 1.8 V 27 C")
+    upper.set_title("gavrefless_ldo, extracted core, tt 1.8 V 27 C")
     figure.tight_layout()
     figure.savefig(image, dpi=90)
 

@@ -47,6 +47,14 @@ def test_command_prints_yield(tmp_path, capsys):
     assert "Samples: 2. Dies within 1.08 to 1.32 V at every temperature: 1 (50.0%)." in capsys.readouterr().out
 
 
+def test_netlist_label(tmp_path, capsys):
+    path = _table(tmp_path / "values.csv", {27.0: [1.24]}, {27.0: [1.20]}, netlist="schematic")
+    assert main([str(path)]) == 0
+    assert "Netlist: schematic. Samples: 1." in capsys.readouterr().out
+    assert main([str(path), "--netlist", "ldo_core extracted"]) == 0
+    assert "Netlist: ldo_core extracted. Samples: 1." in capsys.readouterr().out
+
+
 def test_missing_garbled_or_uneven_tables_fail(tmp_path):
     assert main([str(tmp_path / "none.csv")]) == 1
     garbled = tmp_path / "garbled.csv"

@@ -50,8 +50,8 @@ rows take 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| lowest VOUT, 1 to 50 mA | at least 1.08 V | no value | ff_hot, -40 C, 1.62 V: no DC operating point |
-| highest VOUT, 1 to 50 mA | at most 1.32 V | no value | the same run |
+| lowest VOUT, 1 to 50 mA | at least 1.08 V | 1.1323 V | ff_hot, -40 C, 1.62 V, 50 mA |
+| highest VOUT, 1 to 50 mA | at most 1.32 V | 1.2752 V | ss_cold, -40 C, 1.98 V, 1 mA |
 | lowest VOUT, mismatch | at least 1.08 V | 1.162 V | tt, 105 C, 1.62 V |
 | highest VOUT, mismatch | at most 1.32 V | 1.2275 V | tt, -40 C, 1.98 V |
 | load regulation, 1 to 50 mA | at most 20 mV | 10.2 mV | ss_cold |
@@ -71,11 +71,9 @@ rows take 30 fixed-seed samples at tt.
 | peak I(VIN) at start-up (project row) | at most 100 mA | 59.4 mA | ff_hot, 50 mA |
 | peak VOUT after the 50 to 5 mA release (project row) | at most 1.32 V | 1.3207 V, missed | ss_cold |
 
-Of the 27 dcreg runs, the one at ff_hot, -40 C and 1.62 V finds no DC operating point on the
-extracted core, and the one at 1.8 V converges only through ngspice's transient fallback with a
-VOUT that is not a settled value, so the two VOUT rows and the PTAT-current row of dcreg give no
-worst figure; the other 25 runs lie from 1.132 to 1.275 V. These rows, the release peak and PSRR
-stand in `signoff/pending`.
+The benches that simulate the drawn core set ngspice's `rshunt=1e15` (1 fA at 1 V from every
+node to ground), without which dcreg at ff, -40 C and 1.62 V finds no DC operating point on the
+extracted core (see the design notes). The release peak and PSRR stand in `signoff/pending`.
 
 The project adds four rows of its own on the test-mode bench, which runs test_ctrl through d_cosim
 in the loop at tt (same run, extracted core):
@@ -87,15 +85,14 @@ in the loop at tt (same run, extracted core):
 | tester's Iq reading against the no-load I(VIN) | within 10% | -2.1% |
 | wrong TDO and mode-line levels, extra TCK edges included | 0 | 0 |
 
-`make montecarlo` (200 samples at VIN 1.62 V) ran on the extracted core but found no DC operating
-point in 2 of its 600 runs, so it wrote no record; doc/montecarlo.rst still holds the earlier run on
-the schematic core (every die inside 1.08 to 1.32 V, sigma about 11 mV), and the row stands in
-`signoff/pending`.
+`make montecarlo` (200 fixed-seed samples at VIN 1.62 V and -40, 27 and 105 C, loads of 1 to
+50 mA, extracted core, run of this revision) finds every die inside 1.08 to 1.32 V at every
+temperature. VOUT lies within 1.1504 and 1.2274 V, with a sigma of 10.4 to 11.2 mV; the whole
+record is in doc/montecarlo.rst.
 
 ![VOUT and load current at tt](doc/transient_tt.png)
 
-The plot is the transient bench at tt (`make sim`, extracted core since this revision; the picture
-itself was made on the schematic core and is not yet renewed): a 10 us VIN ramp, start-up
+The plot is the transient bench at tt (`make sim` of this revision, extracted core): a 10 us VIN ramp, start-up
 under a 5 mA load, and a 45 mA step with 100 ns edges at 300 us and 400 us.
 
 The VOUT error of the two whole-regulator rows is the larger of two figures. The first is the
