@@ -117,9 +117,8 @@ Review of the first landing
 
 The figures of a failing case come from the signoff runs and extra decks of the first landing.
 The figures of a fix come from the whole ``signoff run`` of signoff/gavrefless_ldo.toml and
-signoff/crossings.toml on the schematic core, with wire loads from the extracted layout, unless a
-run is named; that was the last revision before the extracted core entered every row. The same rows
-on the extracted core stand in the README's results table.
+signoff/crossings.toml on the extracted core (the CI run of the revision that set rshunt in the drawn
+core's benches), unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +135,7 @@ on the extracted core stand in the README's results table.
      - high
      - The error counts from 50 us after VOUT first reaches 1.08 V, with the start-up overshoot
        taken from that crossing. The load step moved from 150 to 300 us because VOUT at ss_cold
-       was still rising at 150 us. Now 10.5 mV at tt and 68.7 mV at ss_cold.
+       was still rising at 150 us. Now 27.4 mV at tt and 69.2 mV at ss_cold.
      - function_typical, function_corners; known-answer tests of ``vout_error``
    * - LR2
      - VOUT sat at 1.221 V at tt and 1.29 V at ss_cold, with 20 mV of margin on the high side.
@@ -156,15 +155,15 @@ on the extracted core stand in the README's results table.
      - The 50 to 5 mA release lifted VOUT to 1.332 V at ss_cold inside the blank window, and the
        R_Z C_C doublet took 70 us to settle within 2 mV.
      - high
-     - C_C halved to 25 pF, so the recovery takes 27 to 45 us. The peak is still 1.327 V at
-       ss_cold, about 60 mV above VOUT of 1.267 V there (open, in signoff/pending).
+     - C_C halved to 25 pF, so the recovery takes 32 to 47 us. The peak is still 1.3207 V at
+       ss_cold, about 55 mV above VOUT of 1.267 V there (open, in signoff/pending).
      - release_peak; transient.release_settle_us printed at every corner
    * - LR5
      - The pass array conducted before the bias was good, and the peak I(VIN) at start-up was
        140 to 250 mA.
      - high
      - M_PU (20/0.45 um) and the drive clamp M_CL2 hold the pass gate at VIN until bgood, and the
-       rate limit through C_RL holds the rise of VOUT after it. Peak 13 to 62.5 mA.
+       rate limit through C_RL holds the rise of VOUT after it. Peak 12.9 to 59.4 mA.
      - startup_inrush; fault rate_cap_on_vss
    * - LR6
      - A DC operating point of dcreg came only through ngspice's transient fallback, with VOUT at
@@ -172,7 +171,9 @@ on the extracted core stand in the README's results table.
      - high
      - Not reproduced. With the multiplier held off, the diode chain lifts the start node to
        1.53 V (ss, wcs, -40 C, 1.62 V). The start-node sink MSM is 8/2 um, and every DC bench
-       prints the PTAT current read at the core's ports.
+       prints the PTAT current read at the core's ports. On the extracted core dcreg at ff, -40 C
+       and 1.62 V found no operating point at all, a numerical failure of ngspice (see the design
+       notes), until the drawn core's benches set rshunt=1e15; the bias then reads 0.844 uA there.
      - bias_dcreg, bias_ptatcopy, bias_tempco, bias_psrr, bias_biasstart (at least 0.3 uA at
        every corner); bias_on and bias_startup_dc in signoff/crossings.toml
    * - LR7
@@ -189,7 +190,7 @@ on the extracted core stand in the README's results table.
      - low
      - One attempt with 400/8 um multiplier units cut the DC line sensitivity of I_PTAT from 0.69
        to 0.30% but gave 20.8 dB, so it was not kept. The loop gain at 1 kHz limits the row
-       (22.1 dB now).
+       (17.6 dB now).
      - psrr (stretch), listed in signoff/pending
 
 Review of the changed plan
