@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter
+LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter ten_pulldown
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/gavrefless_ldo.toml
 VENV := build/venv
@@ -52,6 +52,14 @@ rtl: build/rtl/test_ctrl.vvp
 build/rtl/test_ctrl.vvp: rtl/test_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# test_ctrl: self-checking bench and reset test in Icarus, and the stock OpenROAD flow
+.PHONY: logic flow
+logic: rtl
+	bash tests/logic/run.sh
+
+flow:
+	bash flow/run.sh
 
 venv: $(VENV)/.done
 
