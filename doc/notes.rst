@@ -350,3 +350,11 @@ Extracted core without a DC operating point at ff and -40 C
    shunt moves no figure. dcreg over all 27 points converges (1.1323 to 1.2752 V, bias 0.498 to
    1.933 uA; ``signoff sim`` of dcreg on this revision), and ``make montecarlo`` ran all 600 of its
    runs, with every die inside 1.08 to 1.32 V (doc/montecarlo.rst).
+
+test_ctrl unknown with TEN low from time zero
+   In Icarus, a TEN that is low from the start of a simulation and never falls leaves every
+   register of test_ctrl unknown until the first TCK edge, because the RTL resets on the falling
+   edge of TEN. The sg13g2_dfrbpq_1 cells of the routed netlist reset on the level of RESET_B, so
+   the layout is not affected. The testbenches start TEN unknown and then drive it low or release
+   it to the pull-down, as the pin comes up with DVDD, and the reset test counts unknown outputs
+   from then on.
