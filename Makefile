@@ -10,8 +10,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl venv test sim signoff clean layout pex picture
-all: netlists rtl layout pex
+.PHONY: all netlists rtl venv test sim signoff clean layout pex picture model
+all: netlists rtl layout pex model
 
 netlists: $(NETLISTS)
 
@@ -47,6 +47,13 @@ picture: doc/ldo_core_layout.png
 doc/ldo_core_layout.png: build/gds/ldo_core.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
+# behavioural model, loaded by the modelcheck bench
+model: build/model/gavrefless_ldo.osdi
+
+build/model/gavrefless_ldo.osdi: model/gavrefless_ldo.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 rtl: build/rtl/test_ctrl.vvp
 
 build/rtl/test_ctrl.vvp: rtl/test_ctrl.sv
@@ -68,7 +75,7 @@ sim: netlists rtl venv pex
 	signoff sim $(CONFIG) transient --corner tt
 	$(PYTHON) -m meas.plot build/signoff/gavrefless_ldo.sim.transient/spec/transient/tt/tran.txt doc/transient_tt.png
 
-signoff: netlists rtl venv pex
+signoff: netlists rtl venv pex model
 	signoff run $(CONFIG)
 
 clean:
@@ -86,3 +93,12 @@ montecarlo: netlists rtl venv pex
 	signoff sim $(CONFIG) dcreg --corner tt --samples 200 --at vdd=1.62 --at temp=-40,27,105 -j 6 --out $(MC_OUT)
 	$(PYTHON) -m meas.montecarlo $(MC_OUT)/spec/values.csv \
 		--netlist "ldo_core extracted with capacitance (make pex), pass_array, test_mux and level_shifter from their schematics" > doc/montecarlo.rst
+
+# model records outside CI: VOUT in 5 C steps and the R_FB trim at every corner; writes doc/model_records.rst
+RECORDS_OUT := build/model_records
+.PHONY: model-records
+model-records: netlists venv pex model
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim $(CONFIG) modelcheck --corner $$corner --out $(RECORDS_OUT)/$$corner || exit 1; \
+	done
+	$(PYTHON) -m meas.modelrecords $(RECORDS_OUT) > doc/model_records.rst

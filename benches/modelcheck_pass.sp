@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vdrain) v(tnode)
-dc vsg 0.2 1.2 2m temp ${temperatures}
+dc vsg 0.2 ${vin} 2m temp ${temperatures}
 wrdata ${folder}/pass.txt i(vdrain) v(tnode)
 .endc
 .end

@@ -278,7 +278,7 @@ def fit(folder, header, netlist, vin):
     """Run the pass and core benches in folder and return the model's parameters."""
     temps = temperature_grid(*TEMPERATURES)
     deck = write_deck(ROOT / "benches" / "modelcheck_pass.sp", folder / "pass.sp", header=header, netlist=netlist,
-                      vout_nominal=VOUT_NOMINAL, temperatures=sweep_text(*TEMPERATURES), folder=folder)
+                      vin=f"{vin:g}", vout_nominal=VOUT_NOMINAL, temperatures=sweep_text(*TEMPERATURES), folder=folder)
     run_deck(deck, folder)
     source_gate = pass_source_gate(folder / "pass.txt", temps, (FIT_LOAD_A, HEAVY_LOAD_A))
 

@@ -65,7 +65,7 @@ module gavrefless_ldo(vin, vout, vss);
 
         vcore = vgs_na + vgs_boost + i_na * r_fb + line_v_per_v * (V(vin, vss) - fit_vin_v);
 
-        // the pass device's current comes from vin, so the load current returns to vin
+        // output stage: the load current is drawn from vin, as through the pass array
         I(vin, vout) <+ (vcore + output_ohm * fit_load_a - V(vout, vss)) / output_ohm;
     end
 endmodule
