@@ -152,7 +152,7 @@ def fit_core(path, temps):
     params["diode_load_tc2_a_per_k2"] = diode[2]
 
     # stack devices near their own balanced current
-    rows_near, dts, logs = [], [], []
+    rows_near = []
     for rows, target, step in zip(groups, balanced, dt):
         near = rows[(current[rows] > target / STACK_SPAN) & (current[rows] < target * STACK_SPAN)]
         if near.size < 3:
@@ -274,7 +274,7 @@ def read_parameters(path):
     return params
 
 
-def fit(folder, header, netlist, vin):
+def fit(folder, header, netlist, vin, temp_c):
     """Run the pass and core benches in folder and return the model's parameters."""
     temps = temperature_grid(*TEMPERATURES)
     deck = write_deck(ROOT / "benches" / "modelcheck_pass.sp", folder / "pass.sp", header=header, netlist=netlist,
@@ -286,7 +286,7 @@ def fit(folder, header, netlist, vin):
     dt = temps - TNOM_C
     light = polynomial(dt, source_gate[FIT_LOAD_A], 3)
     heavy = polynomial(dt, source_gate[HEAVY_LOAD_A], 3)
-    here = float(os.environ.get("SIGNOFF_TEMP", TNOM_C)) - TNOM_C
+    here = temp_c - TNOM_C
     shift = np.polynomial.polynomial.polyval(here, heavy) - np.polynomial.polynomial.polyval(here, light)
     expression = " + ".join(f"({c:.10g})*pow(temper-{TNOM_C:g},{k})" for k, c in enumerate(light))
     line_vin = 1.62 if vin > 1.8 else 1.98
@@ -300,8 +300,7 @@ def fit(folder, header, netlist, vin):
     params["fit_vin_v"] = vin
 
     # load and line terms from the stack voltage at balance, at the corner's temperature
-    here_c = here + TNOM_C
-    base = float(np.interp(here_c, temps, points["vout"]))
+    base = float(np.interp(temp_c, temps, points["vout"]))
     params["output_ohm"] = max(1e-3, (base - stack_voltage_at_balance(folder / "heavy.txt")) / (HEAVY_LOAD_A - FIT_LOAD_A))
     params["line_v_per_v"] = (stack_voltage_at_balance(folder / "line.txt") - base) / (line_vin - vin)
     return params, points
@@ -316,13 +315,14 @@ def main(argv=None):
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vin = float(os.environ["SIGNOFF_VDD"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as error:
         print(f"modelcheck: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
         if not Path(args.osdi).is_file():
             raise MeasureError(f"{args.osdi}: no compiled model (make model)")
-        params, _ = fit(folder, header, netlist, vin)
+        params, _ = fit(folder, header, netlist, vin, temp_c)
         write_parameters(params, folder / "model_params.txt")
         temps = temperature_grid(*TEMPERATURES)
 
