@@ -119,3 +119,15 @@ def test_bad_parameter_file_fails(name):
 def test_balance_without_crossing_fails():
     with pytest.raises(MeasureError):
         modelcheck.balance([1e-6, 2e-6, 3e-6], [-3e-5, -2e-5, -1e-5])
+
+
+def test_records_read_the_agreement_of_their_own_corner(tmp_path):
+    from meas.modelrecords import agreement
+    folder = tmp_path / "ss_cold" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                       "model_agreement,tt,2.4,mV,schematic\n"
+                                       "model_agreement,ss_cold,2.705,mV,schematic\n")
+    assert agreement(tmp_path, "ss_cold") == pytest.approx(2.705)
+    with pytest.raises(MeasureError):
+        agreement(tmp_path, "ff_hot")
