@@ -112,6 +112,10 @@ def load_text(load):
     return load.replace("ma", " mA")
 
 
+def listing(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def record(by_corner, limit, nominal, netlist):
     axes = None
     for corner, (margins, corner_axes) in by_corner.items():
@@ -128,7 +132,7 @@ def record(by_corner, limit, nominal, netlist):
         "Output capacitor and ESR",
         "========================",
         "",
-        f"The loop_cout bench was run at {', '.join(by_corner)} with loads of "
+        f"The loop_cout bench was run at {listing(list(by_corner))} with loads of "
         f"{' and '.join(load_text(load) for load in loads)} and 1 nH ESL (`make cout-sweep`), and the phase "
         "margin was taken by Tian's method at the pass gate.",
         "",

@@ -17,17 +17,22 @@ from .cout import tian_gain
 from .table import column, read
 
 CORNERS = {
-    "tt": "tt, VIN 1.8 V, 27 C",
-    "ss_cold": "ss, VIN 1.62 V, -40 C",
-    "ff_hot": "ff, VIN 1.98 V, 105 C",
+    "tt": ("", 1.8, 27),
+    "ss_cold": ("ss, wcs", 1.62, -40),
+    "ff_hot": ("ff, bcs", 1.98, 105),
 }
 WINDOW = (1.08, 1.32)
 
 
-def corner_text(corner):
+def corner_text(corner, with_temperature=True):
     if corner not in CORNERS:
         raise MeasureError(f"unknown corner {corner}")
-    return CORNERS[corner]
+    process, vin, temperature = CORNERS[corner]
+    parts = [process] if process else []
+    parts.append(f"VIN {vin:g} V")
+    if with_temperature:
+        parts.append(f"{temperature} C")
+    return f"{corner} ({', '.join(parts)})"
 
 
 def labelled(pairs):
@@ -95,7 +100,7 @@ def draw_tempco(args):
     corners = []
     for corner, folder in labelled(args.run):
         temps, vout = tempco_curve(folder)
-        axes.plot(temps, vout, marker="o", markersize=3, label=corner_text(corner))
+        axes.plot(temps, vout, marker="o", markersize=3, label=corner_text(corner, with_temperature=False))
         corners.append(corner)
     window_lines(axes)
     axes.set_xlabel("temperature (C)")

@@ -1,0 +1,483 @@
+gavrefless_ldo datasheet
+========================
+
+Description
+-----------
+
+gavrefless_ldo is a low-dropout regulator hard macro on IHP SG13G2 that needs no bandgap. It
+supplies a 1.20 V rail to one logic island from VIN of 1.62 to 1.98 V, with 1 to 50 mA into an
+off-chip 1 uF capacitor, and holds VOUT within 1.08 to 1.32 V from -40 to 105 C without trim.
+
+The reference is part of the error amplifier. A beta multiplier in weak inversion makes a PTAT
+current from an rhigh resistor R_REF. The error amplifier is a current comparator that balances
+K_P times that current against K_N times the current of a feedback stack hung from VOUT. The stack
+holds R_FB (rhigh, interdigitated with R_REF), the diode-connected lv M_BOOST and the
+diode-connected hv M_NA. In regulation
+
+    VOUT = V_GS,NA + V_GS,BOOST + I_NA R_FB,  with I_NA = 2.39 I_PTAT
+
+The two gate-source voltages fall with temperature and the drop across R_FB rises, because
+I_PTAT R_REF = n U_T ln K and R_FB and R_REF are the same resistor type. A second stage on VIN
+drives the gate of a 5 mm sg13_hv PMOS pass array, with Miller compensation by C_C and R_Z. A
+locked test mode lets a production tester read the quiescent current and a 1:1 copy of the PTAT
+bias.
+
+Block diagram
+-------------
+
+::
+
+           VIN ───────┬──────────────────┬───────────────────┐
+                      │                  │                   │
+           ┌──────────┴──────────┐ gate ┌┴───────────┐  ┌────┴─────┐
+           │ ldo_core            ├──────┤ pass_array │  │ test_mux ├─── TEST
+           │ ptat_gen, evr_ea    │      └┬───────────┘  │          │
+           │                     ├ copy ─┼──────────────┤          │
+           └──────────┬──────────┘       │              └────┬─────┘
+                      └────── sense ─────┴──── VOUT          │
+                                                  ┌──────────┴────┐
+                                                  │ level_shifter │ x2
+                                                  └──────────┬────┘
+                                                             │ iq_mode, ptat_mode
+           TEN, TCK, TDI ──────────────► test_ctrl (DVDD) ───┘
+                                              └──────────────────────── TDO
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - ptat_gen
+     - weak-inversion beta multiplier with diode-chain start-up, bias-good flag and the PTAT copy
+   * - evr_ea
+     - current comparator, feedback stack, second stage, C_C and R_Z, soft start and gate pull-up
+   * - pass_array
+     - sg13_hv PMOS units with a common gate, source on VIN and drain on VOUT
+   * - test_mux
+     - transmission gate from the PTAT copy to TEST, and the switch that pulls the pass gate to VIN
+   * - level_shifter
+     - DVDD to VIN shifter for each mode line, inactive whenever DVDD is absent
+   * - test_ctrl
+     - serial key and mode register on DVDD
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Domain
+     - Function
+   * - VIN
+     - supply
+     - 1.62 to 1.98 V
+     - regulator input
+   * - VOUT
+     - output
+     - 1.20 V
+     - regulated output, external capacitor to VSS
+   * - VSS
+     - ground
+     -
+     - common ground of both domains
+   * - DVDD
+     - supply
+     - 1.08 to 1.32 V
+     - always-on supply of test_ctrl and the low side of the level shifters
+   * - TEN
+     - input, internal pull-down
+     - DVDD
+     - test enable, held low or left floating for normal operation
+   * - TCK
+     - input
+     - DVDD
+     - test clock
+   * - TDI
+     - input
+     - DVDD
+     - key and mode bits, sampled on the rising edge of TCK
+   * - TDO
+     - output
+     - DVDD
+     - high while the test mode is unlocked
+   * - TEST
+     - analog
+     - 0 to VIN
+     - PTAT copy in the PTAT-copy mode, isolated otherwise
+
+DVDD is a separate supply so that test_ctrl keeps its state while the quiescent-current mode
+turns the pass array off. VIN and DVDD may come up in either order.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VIN
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - DVDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     -
+     - 105
+     - C
+   * - load current
+     - 1
+     -
+     - 50
+     - mA
+   * - output capacitance
+     - 1
+     - 1
+     - 2.2
+     - uF
+   * - ESR of the output capacitor
+     - 0.005
+     - 0.02
+     - 0.5
+     - Ohm
+   * - TCK frequency
+     -
+     -
+     - 10
+     - MHz
+
+The load must not fall below 1 mA. Under about 300 uA the phase margin drops below 45 degrees
+(design review, AR8), although at no load it is 73 to 92 degrees again (run S1). A system that can
+leave VOUT with less than 1 mA must provide a bleed load.
+
+The capacitor range comes from the loop bench swept over C of 0.47 to 4.7 uF and ESR of 5 mOhm to
+0.5 Ohm with 1 nH ESL, at tt, ss_cold and ff_hot and at 1 and 50 mA (run S3 below). The phase
+margin stays at or above 45 degrees at every corner and both loads for C from 1 to 2.2 uF over the
+whole ESR range. Below 1 uF the margin at 50 mA falls under 45 degrees first (ff_hot), and above
+2.2 uF the margin at 1 mA does (ss_cold), except with the higher ESR values. Note that the nominal part of 1 uF sits at
+the lower edge, so its tolerance and DC-bias derating must keep the effective capacitance at or
+above 1 uF. The grid and every figure are in doc/cout_sweep.rst.
+
+Electrical characteristics
+--------------------------
+
+Corners are tt (VIN 1.8 V, 27 C), ss_cold (ss transistors, wcs passives, VIN 1.62 V, -40 C) and
+ff_hot (ff transistors, bcs passives, VIN 1.98 V, 105 C). The DC rows sweep VIN over 1.62, 1.8 and
+1.98 V and the temperature over -40, 27 and 105 C at each corner. Typical is tt at 27 C and 1.8 V,
+and minimum and maximum are the extremes over the corners and conditions of the row. Every figure
+is from the extracted core, that is ldo_core as drawn and extracted with capacitance only
+(``make pex``), with pass_array, test_mux and the level shifters from their schematics. The Run
+column names the run in the table that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 8 8 8 7 7
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - output voltage
+     - 1 to 50 mA, every corner, VIN and temperature
+     - 1.1323
+     - 1.1951 to 1.2046
+     - 1.2752
+     - V
+     - S1
+   * - output voltage, mismatch
+     - tt, 30 samples, VIN 1.62 and 1.98 V, -40 and 105 C
+     - 1.162
+     -
+     - 1.2275
+     - V
+     - S1
+   * - load regulation
+     - 1 to 50 mA
+     - 9.5
+     - 9.5
+     - 10.2
+     - mV
+     - S1
+   * - line regulation
+     - VIN 1.62 to 1.98 V, 1 and 50 mA
+     - 5.6
+     - 5.6 (1 mA), 6.9 (50 mA)
+     - 7.8
+     - mV
+     - S1
+   * - VOUT span, -40 to 105 C
+     - 1 mA
+     - 5.4
+     - 13.4
+     - 24.3
+     - mV
+     - S1
+   * - temperature coefficient, box method
+     - 1 mA, -40 to 105 C
+     - 32.1
+     - 76.8
+     - 132.8
+     - ppm/C
+     - S1
+   * - phase margin
+     - 1 mA, 1 uF, 20 mOhm, 1 nH
+     - 59.1
+     - 61.4
+     - 62.8
+     - deg
+     - S1
+   * - phase margin
+     - 50 mA, 1 uF, 20 mOhm, 1 nH
+     - 49.7
+     - 51.5
+     - 56.1
+     - deg
+     - S1
+   * - unity-gain frequency
+     - 1 mA
+     - 19.3
+     - 22.3
+     - 26.1
+     - kHz
+     - S1
+   * - unity-gain frequency
+     - 50 mA
+     - 129
+     - 178
+     - 227
+     - kHz
+     - S1
+   * - PSRR
+     - 1 kHz, 1 mA
+     -
+     - 17.6
+     -
+     - dB
+     - S1
+   * - quiescent current
+     - no load, I(VIN)
+     -
+     - 35.3
+     -
+     - uA
+     - S1
+   * - start-up time to 1.08 V
+     - 10 us VIN ramp, 1 mA
+     - 75.1
+     - 107.8
+     - 146.8
+     - us
+     - S1
+   * - start-up time to 1.08 V
+     - 10 us VIN ramp, 50 mA
+     - 79.0
+     - 111.7
+     - 152.2
+     - us
+     - S1
+   * - peak I(VIN) at start-up
+     - 1 and 50 mA
+     - 12.9
+     - 33.5 (1 mA), 49.8 (50 mA)
+     - 59.4
+     - mA
+     - S1
+   * - PTAT bias start-up to 90%
+     - 10 us VIN ramp
+     - 8.5
+     - 10.2
+     - 13.0
+     - us
+     - S1
+   * - undershoot
+     - 5 to 50 mA, 100 ns edges
+     - 49.5
+     - 60.6
+     - 73.8
+     - mV
+     - S1
+   * - peak VOUT after load release
+     - 50 to 5 mA, 100 ns edges
+     - 1.1808
+     - 1.2462
+     - 1.3207
+     - V
+     - S1
+   * - PTAT bias current
+     - every corner, VIN and temperature
+     - 0.498
+     - 0.942
+     - 1.933
+     - uA
+     - S1
+   * - PTAT copy error
+     - TEST at 0.6 V, VIN 1.62 to 1.98 V
+     - -0.36
+     - -0.20
+     - -0.07
+     - %
+     - S1
+   * - PTAT copy error, mismatch
+     - tt, 30 samples, VIN 1.62 V
+     - -0.69
+     -
+     - 0.40
+     - %
+     - S1
+
+Quiescent current and PSRR are simulated at tt only. The release peak at ss_cold is 0.7 mV above
+the project's limit of 1.32 V, and PSRR misses the specification's stretch goal of 45 dB. Both are
+open and are described in the design notes. The typical span of VOUT over temperature is plotted
+below. VOUT against temperature in 5 C steps from the model, and the trim table, are in
+doc/model_records.rst. The 200-sample Monte Carlo of VOUT at VIN 1.62 V is in doc/montecarlo.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Command and revision
+   * - S1
+     - ``signoff run signoff/gavrefless_ldo.toml``, the whole sign-off run of revision b43a50b
+       (spec/table.md and spec/values.csv)
+   * - S2
+     - ``make plots``, the tempco, transient, startup, loop and psrr_curve benches through
+       ``signoff sim`` on the circuits of the same revision
+   * - S3
+     - ``make cout-sweep``, the loop_cout bench at the three corners through ``signoff sim`` on the
+       circuits of the same revision
+
+Typical curves
+--------------
+
+The curves are from run S2 on the extracted core, and each title names its corner.
+
+.. figure:: vout_temperature.png
+
+   VOUT against temperature at 1 mA at tt, ss_cold and ff_hot (tempco bench).
+
+.. figure:: load_step_tt.png
+
+   Load step from 5 to 50 mA at 300 us and back at 400 us, at tt (transient bench).
+
+.. figure:: startup_tt.png
+
+   Start-up after a 10 us VIN ramp at 1 and 50 mA, at tt (startup bench).
+
+.. figure:: loop_tt.png
+
+   Loop gain and phase at 1 and 50 mA with 1 uF, 20 mOhm and 1 nH, at tt (loop bench).
+
+.. figure:: psrr_tt.png
+
+   PSRR at 1 mA, at tt (psrr_curve bench).
+
+.. figure:: ldo_core_layout.png
+
+   Layout of ldo_core, 641.8 x 383.2 um (``make picture``).
+
+Test mode
+---------
+
+test_ctrl holds the test mode locked and the regulator in normal operation while TEN is low. TEN
+has an internal pull-down, so a floating TEN also keeps the macro in normal operation. After TEN
+rises, every rising edge of TCK samples TDI. The first eight bits are the key (B2 hex, 1011 0010),
+MSB first. On the eighth rising edge TDO goes high if the key matches. A wrong key leaves the
+controller locked, and it ignores TCK until TEN falls. After a correct key, two mode bits follow,
+MSB first, and the mode is latched on the tenth rising edge. Later TCK edges are ignored until TEN
+falls. Falling TEN resets the controller asynchronously, with TDO and both mode lines low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode bits
+     - Mode
+     - Analog part
+   * - 00, 11
+     - normal
+     - loop closed, TEST isolated
+   * - 01
+     - quiescent current
+     - series gate switch open, pass gate pulled to VIN, second stage clamped so that it carries its
+       bias, soft start reset
+   * - 10
+     - PTAT copy
+     - the 1:1 copy of the error-amplifier bias sinks current from TEST
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - TCK frequency
+     - 10 MHz at most
+   * - TDI change
+     - on the falling edge of TCK, so that it is stable half a period either side of the rising edge
+   * - first rising TCK edge
+     - one TCK period or more after TEN rises
+   * - TDO valid
+     - after the eighth rising TCK edge
+   * - mode valid
+     - after the tenth rising TCK edge
+   * - reset
+     - TEN low, asynchronous
+
+The testmode bench runs test_ctrl in the loop through d_cosim at tt with a 1 MHz TCK, 5 ns edges
+and 50 Ohm tester drivers, with six extra TCK edges after the mode bits. Setup and hold times of
+the placed controller are not characterised yet, because its OpenROAD flow is not built.
+
+Tester procedure
+----------------
+
+Power-up
+   Apply VIN of 1.80 V and DVDD of 1.20 V in either order, with TEN, TCK and TDI low and TEST held
+   at 0.6 V. VOUT reaches 1.08 V within 200 us of the start of a 10 us VIN ramp (152.2 us at the
+   slowest corner), and the readings below may start after that.
+
+Unlock
+   Raise TEN, then clock in the key B2 hex and the two mode bits, MSB first, as in the test-mode
+   timing above. TDO must be high after the eighth bit, or the die has failed the key sequence.
+   Each mode needs its own unlock, because the mode is held until TEN falls.
+
+Quiescent-current reading
+   Before unlocking, hold VOUT at 1.20 V from a low-impedance tester supply. This supply then
+   feeds the logic island and the feedback stack, so I(VIN) contains neither. Unlock with mode
+   bits 01, wait 20 us and average I(VIN). Leave the VOUT supply connected until TEN has fallen.
+   The quiescent current is
+
+       Iq = I(VIN) + 2.39 I_TEST
+
+   where I_TEST is the PTAT-copy reading below and 2.39 is the stack current per unit of PTAT
+   current. The term adds the feedback stack, which the tester supply feeds in this mode. The
+   limit is 40 uA at typical. In the testmode bench (run S1) I(VIN) is 31.88 uA in the mode and
+   I_TEST is 0.950 uA, so the reading is 34.15 uA against 34.86 uA of normal no-load I(VIN), an
+   error of -2.05% (project limit within 10%).
+
+PTAT-copy reading
+   Hold TEST at 0.6 V, unlock with mode bits 10, wait 5 us and average the current that TEST
+   sinks. The copy matches the error-amplifier bias within 5% at every corner and VIN (-0.36 to
+   -0.07% at the corners and -0.69 to +0.40% over 30 mismatch samples, run S1), so the reading
+   stands for the internal bias. At 27 C the bias is 0.942 uA at tt, 0.749 uA at ss with wcs
+   passives and 1.268 uA at ff with bcs passives (dcreg, run S1), and it rises with temperature
+   to 1.933 uA at ff_hot and 105 C. The reading also sets the term of the Iq calculation.
+
+Return to normal operation
+   Drive TEN low. test_ctrl resets, TDO and both mode lines fall, and the loop closes again. After
+   the quiescent-current mode the soft start restarts, so VOUT comes back without overshoot (peak
+   1.200 V in the 150 us after the exit). A TEN reset from the PTAT-copy mode leaves the soft start
+   alone and moves VOUT by 3.0 mV at most under a 50 mA load. Both figures are from the testmode
+   bench of run S1. The VOUT hold may be released once TEN is low.
