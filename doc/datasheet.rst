@@ -12,7 +12,7 @@ The reference is part of the error amplifier. A beta multiplier in weak inversio
 current from an rhigh resistor R_REF. The error amplifier is a current comparator that balances
 K_P times that current against K_N times the current of a feedback stack hung from VOUT. The stack
 holds R_FB (rhigh, interdigitated with R_REF), the diode-connected lv M_BOOST and the
-diode-connected hv M_NA. In regulation
+diode-connected hv M_NA. In regulation::
 
     VOUT = V_GS,NA + V_GS,BOOST + I_NA R_FB,  with I_NA = 2.39 I_PTAT
 
@@ -445,8 +445,8 @@ Tester procedure
 
 Power-up
    Apply VIN of 1.80 V and DVDD of 1.20 V in either order, with TEN, TCK and TDI low and TEST held
-   at 0.6 V. VOUT reaches 1.08 V within 200 us of the start of a 10 us VIN ramp (152.2 us at the
-   slowest corner), and the readings below may start after that.
+   at 0.6 V. VOUT reaches 1.08 V within 200 us of the start of a 10 us VIN ramp at every corner,
+   and the readings below may start after that.
 
 Unlock
    Raise TEN, then clock in the key B2 hex and the two mode bits, MSB first, as in the test-mode
@@ -457,23 +457,23 @@ Quiescent-current reading
    Before unlocking, hold VOUT at 1.20 V from a low-impedance tester supply. This supply then
    feeds the logic island and the feedback stack, so I(VIN) contains neither. Unlock with mode
    bits 01, wait 20 us and average I(VIN). Leave the VOUT supply connected until TEN has fallen.
-   The quiescent current is
+   The quiescent current is::
 
        Iq = I(VIN) + 2.39 I_TEST
 
-   where I_TEST is the PTAT-copy reading below and 2.39 is the stack current per unit of PTAT
-   current. The term adds the feedback stack, which the tester supply feeds in this mode. The
-   limit is 40 uA at typical. In the testmode bench (run S1) I(VIN) is 31.88 uA in the mode and
+   where I_TEST is the PTAT-copy reading below. The second term puts back the feedback-stack
+   current, which VIN carries in normal operation, and 2.39 is the stack current per unit of PTAT
+   current on the schematic at tt from -40 to 105 C. The limit is 40 uA at typical. In the testmode bench (run S1) I(VIN) is 31.88 uA in the mode and
    I_TEST is 0.950 uA, so the reading is 34.15 uA against 34.86 uA of normal no-load I(VIN), an
    error of -2.05% (project limit within 10%).
 
 PTAT-copy reading
    Hold TEST at 0.6 V, unlock with mode bits 10, wait 5 us and average the current that TEST
-   sinks. The copy matches the error-amplifier bias within 5% at every corner and VIN (-0.36 to
-   -0.07% at the corners and -0.69 to +0.40% over 30 mismatch samples, run S1), so the reading
-   stands for the internal bias. At 27 C the bias is 0.942 uA at tt, 0.749 uA at ss with wcs
-   passives and 1.268 uA at ff with bcs passives (dcreg, run S1), and it rises with temperature
-   to 1.933 uA at ff_hot and 105 C. The reading also sets the term of the Iq calculation.
+   sinks. The copy matches the error-amplifier bias within 5% at every corner and VIN, and within
+   0.7% in the simulations (PTAT copy error above), so the reading stands for the internal bias.
+   At 27 C the bias is 0.942 uA at tt, 0.749 uA at ss with wcs passives and 1.268 uA at ff with
+   bcs passives (dcreg, run S1), and it rises with temperature to 1.933 uA at ff_hot and 105 C.
+   The reading also gives I_TEST for the Iq calculation.
 
 Return to normal operation
    Drive TEN low. test_ctrl resets, TDO and both mode lines fall, and the loop closes again. After

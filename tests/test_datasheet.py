@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import MeasureError, cout, datasheet
+from meas import MeasureError, cout, datasheet, figures
 
 
 def _complex_rows(f, *vectors):
@@ -29,7 +29,7 @@ def test_loop_gain_known_answer(tmp_path):
     f, truth = _probe(tmp_path, "loop_1ma", 2e5)
     frequency, gain, margin = datasheet.loop_gain(tmp_path, "1ma")
     assert np.allclose(gain, truth, rtol=1e-6)
-    assert margin == pytest.approx(cout.figures.phase_margin(f, truth), abs=0.01)
+    assert margin == pytest.approx(figures.phase_margin(f, truth), abs=0.01)
 
 
 def test_psrr_known_answer(tmp_path):
@@ -77,7 +77,7 @@ def _grid(folder, poles):
     truth = {}
     for (cap, esr, load), pole in poles.items():
         f, gain = _probe(folder, f"loop_{cap}_{esr}_{load}", pole)
-        truth[(cap, esr, load)] = cout.figures.phase_margin(f, gain)
+        truth[(cap, esr, load)] = figures.phase_margin(f, gain)
     return truth
 
 
