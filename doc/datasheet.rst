@@ -151,23 +151,19 @@ Operating conditions
      - 0.02
      - 0.5
      - Ohm
-   * - TCK frequency
-     -
-     -
-     - 10
-     - MHz
 
 The load must not fall below 1 mA. Under about 300 uA the phase margin drops below 45 degrees
 (design review, AR8), although at no load it is 73 to 92 degrees again (run S1). A system that can
 leave VOUT with less than 1 mA must provide a bleed load.
 
-The capacitor range comes from the loop bench swept over C of 0.47 to 4.7 uF and ESR of 5 mOhm to
-0.5 Ohm with 1 nH ESL, at tt, ss_cold and ff_hot and at 1 and 50 mA (run S3 below). The phase
-margin stays at or above 45 degrees at every corner and both loads for C from 1 to 2.2 uF over the
-whole ESR range. Below 1 uF the margin at 50 mA falls under 45 degrees first (ff_hot), and above
-2.2 uF the margin at 1 mA does (ss_cold), except with the higher ESR values. Note that the nominal part of 1 uF sits at
-the lower edge, so its tolerance and DC-bias derating must keep the effective capacitance at or
-above 1 uF. The grid and every figure are in doc/cout_sweep.rst.
+The capacitor range comes from the loop_cout bench, the loop bench with the board capacitor and
+its ESR altered in place, over C of 0.47 to 4.7 uF and ESR of 5 mOhm to 0.5 Ohm with 1 nH ESL, at
+tt, ss_cold and ff_hot and at 1 and 50 mA (run S3 below). The phase margin stays at or above 45
+degrees at every corner and both loads for C from 1 to 2.2 uF over the whole ESR range. Below
+1 uF the margin at 50 mA falls under 45 degrees first (ff_hot), and above 2.2 uF the margin at
+1 mA does (ss_cold), except with the higher ESR values. Note that the nominal 1 uF part sits at the
+lower edge, so its tolerance and DC-bias derating must keep the effective capacitance at or above
+1 uF. The grid and every figure are in doc/cout_sweep.rst.
 
 Electrical characteristics
 --------------------------
