@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter ten_pulldown
+LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter pin_pulldown
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/gavrefless_ldo.toml
 VENV := build/venv

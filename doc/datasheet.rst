@@ -91,11 +91,11 @@ Pins
      - DVDD
      - test enable, held low or left floating for normal operation
    * - TCK
-     - input
+     - input, internal pull-down
      - DVDD
      - test clock
    * - TDI
-     - input
+     - input, internal pull-down
      - DVDD
      - key and mode bits, sampled on the rising edge of TCK
    * - TDO
@@ -440,9 +440,13 @@ Tester procedure
 ----------------
 
 Power-up
-   Apply VIN of 1.80 V and DVDD of 1.20 V in either order, with TEN, TCK and TDI low and TEST held
-   at 0.6 V. VOUT reaches 1.08 V within 200 us of the start of a 10 us VIN ramp at every corner,
-   and the readings below may start after that.
+   Apply VIN of 1.80 V and DVDD of 1.20 V in either order, with TEN, TCK and TDI driven low and
+   TEST held at 0.6 V. TEN must be driven low until DVDD has settled, because a TEN already high
+   while DVDD rises gives test_ctrl no reset. Every session starts and ends with TEN driven low.
+   TEN is never released to its pull-down during a test, which would give the asynchronous reset a
+   slow edge (about 20 us into an assumed 50 pF tester channel at ss and 105 C, a hand estimate).
+   VOUT reaches 1.08 V within 200 us of the start of a 10 us VIN ramp at every corner, and the
+   readings below may start after that.
 
 Unlock
    Raise TEN, then clock in the key B2 hex and the two mode bits, MSB first, as in the test-mode

@@ -96,7 +96,7 @@ of the design names its run and comes from the schematic netlists.
      - high
      - The tester reads I(VIN) in the quiescent-current mode and adds the stack current,
        calculated from the PTAT-copy reading.
-     - testmode_iq_reading row; the datasheet's tester procedure, listed in signoff/pending
+     - testmode_iq_reading row; the tester procedure in doc/datasheet.rst
    * - SR3
      - Opposed transistor and resistor corners (ss with low rhigh, ff with high rhigh) add
        instead of cancel, and can leave the window.
@@ -267,4 +267,50 @@ Review of the changed plan
      - None in the circuit. The specification's load range starts at 1 mA, where the margin is
        56.1 degrees or more, and at no load it is 71 to 90 degrees. The datasheet states the
        minimum load.
-     - phase_margin_light at 1 mA; the datasheet, in signoff/pending
+     - phase_margin_light at 1 mA; the minimum load in doc/datasheet.rst
+
+Review of the test-pin change
+-----------------------------
+
+A pull-down on TEN was added to the macro, so that a floating pin holds test_ctrl in reset. The
+changed plan was reviewed against the specification alone, with DC runs of the pull-down device
+at five process corners, -40 to 105 C and DVDD of 1.08 to 1.32 V (2.34 to 7.98 uA with TEN at
+DVDD, 1.54 uA at 0.3 DVDD at ss and 105 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR1
+     - The application case, TEN open, ran only at tt, where the test-mode bench runs, and the
+       Icarus reset test models a pull-down of its own.
+     - medium
+     - A bench with TEN, TCK and TDI left open, DVDD rising 20 us after VIN and test_ctrl in the
+       loop, at every corner and at DVDD of 1.08 and 1.32 V.
+     - tenopen (open_pins_level, open_pins_modes, open_pins_vout_low, open_pins_vout_high)
+   * - TR2
+     - TCK and TDI float in the application too. An input near mid-rail draws 13.6 uA from DVDD
+       at tt and 47 uA at ff and 105 C through one sg13g2_inv_1.
+     - low
+     - The same pull-down leaf (pin_pulldown) is placed on TCK and TDI.
+     - tenopen (open_pins_level)
+   * - TR3
+     - The lv pull-down sees DVDD while VIN is absent, against the plan's rule that sg13_lv sits
+       only below VOUT.
+     - low
+     - None in the circuit. Devices of the DVDD domain are sg13_lv, as test_ctrl's cells and the
+       shifters' low side are, because DVDD never exceeds 1.32 V. The rule on VOUT covers the
+       analog path from VIN.
+     - not covered by a row; stated in doc/test_ctrl.rst
+   * - TR4
+     - A TEN already high while DVDD rises gives test_ctrl no reset, and a TEN released to the
+       pull-down falls in some 20 us into a 50 pF tester channel.
+     - low
+     - The tester holds TEN low until DVDD has settled, and starts and ends every session by
+       driving TEN low, never by releasing it.
+     - the tester procedure in doc/datasheet.rst

@@ -12,8 +12,8 @@ edge is ignored until TEN falls.
 Port         Direction Function
 ============ ========= =========================================================
 ten          input     reset while low, pulled down inside the macro
-tck          input     test clock, 10 MHz at most
-tdi          input     key and mode, sampled on the rising edge of tck
+tck          input     test clock, 10 MHz at most, pulled down inside the macro
+tdi          input     key and mode, sampled on rising tck, pulled down inside
 tdo          output    high while unlocked
 iq_mode      output    quiescent-current mode, registered
 ptat_mode    output    PTAT-copy mode, registered
@@ -22,15 +22,19 @@ ptat_mode    output    PTAT-copy mode, registered
 The mode lines are one-hot and both are low in reset. They reach the analog part through the
 level shifters.
 
-TEN pull-down
--------------
+Pin pull-downs
+--------------
 
-TEN must have a defined level in the application, where no tester drives it. The leaf
-xschem/ten_pulldown.sch holds the pin low with a 0.15/5 um sg13_lv NMOS whose gate is on DVDD,
-instanced at the top level (the ``ten`` port of spice/gavrefless_ldo.spice). With TEN driven to
-DVDD it draws 2.3 to 8.0 uA over tt, ss and ff, DVDD of 1.08 to 1.32 V and -40 to 105 C (a DC
-sweep of the device alone, run by hand), so a tester pin with 50 Ohm of source impedance loses
-less than 1 mV. While DVDD is absent the pull-down is off, and so is the controller.
+TEN, TCK and TDI must have a defined level in the application, where no tester drives them. The leaf
+xschem/pin_pulldown.sch holds a pin low with a 0.15/5 um sg13_lv NMOS whose gate is on DVDD, and the
+top level (spice/gavrefless_ldo.spice) places one on each of the three pins. A low TEN holds the
+controller in reset, and low TCK and TDI keep the input gates out of their crossover current, which
+reaches some 47 uA from DVDD at ff and 105 C for an input left near mid-rail (a DC sweep of one
+sg13g2_inv_1 input, run by hand). The device is sg13_lv, like the controller's cells and the
+shifters' low side, because DVDD never exceeds 1.32 V, even while VIN is absent. With TEN driven to
+DVDD it draws 2.3 to 8.0 uA over tt, ss and ff, DVDD of 1.08 to 1.32 V and -40 to 105 C (a DC sweep
+of the device alone, run by hand), so a tester pin with 50 Ohm of source impedance loses less than 1
+mV. While DVDD is absent the pull-down is off, and so is the controller.
 
 Verification
 ------------
@@ -61,6 +65,12 @@ and prints ``unknown_outputs = N``. It runs two controllers side by side. The TE
 is driven by the tester. The TEN pin of the second carries a pull-down and is released to it at
 power-up and again after the tester has taken it into every mode and into the middle of the key.
 TCK and TDI are also left floating or unknown while TEN is low.
+
+The pull-down in that test is the testbench's own. The transistor-level pull-downs are covered by
+the bench tenopen, which starts the regulator with TEN, TCK and TDI left open, DVDD rising 20 us
+after VIN and test_ctrl in the loop through d_cosim, at every corner and at DVDD of 1.08 and 1.32 V.
+In ``signoff sim`` of this revision the open pins stay below 0.51 mV, the mode lines and TDO below
+10 uV, and VOUT lies within 1.149 to 1.257 V from 250 to 300 us (extracted core).
 
 ====================== ====== ==============================================
 Figure                 Result Run

@@ -1,11 +1,13 @@
 * gavrefless_ldo: analog top, driven by test_ctrl through iq_mode and ptat_mode
 .include ldo_core.spice
 
-.subckt gavrefless_ldo vin vout vss dvdd iq_mode ptat_mode test ten
+.subckt gavrefless_ldo vin vout vss dvdd iq_mode ptat_mode test ten tck tdi
 xcore vin vss vout gate icopy iq iqb iref iref ldo_core
 xpass vin gate vout pass_array
 xmux vin vss gate icopy test ptat ptatb iq iqb test_mux
 xshift_iq vin dvdd vss iq_mode iq iqb level_shifter
 xshift_ptat vin dvdd vss ptat_mode ptat ptatb level_shifter
-xten ten dvdd vss ten_pulldown
+xten ten dvdd vss pin_pulldown
+xtck tck dvdd vss pin_pulldown
+xtdi tdi dvdd vss pin_pulldown
 .ends gavrefless_ldo

@@ -40,7 +40,7 @@ C {lab_pin.sym} -100 -290 0 0 {name=l106 lab=rfb6}
 C {sg13g2_pr/rhigh.sym} -100 -400 0 0 {name=R_FB7 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -430 0 0 {name=l107 lab=rfb6}
 C {lab_pin.sym} -100 -370 0 0 {name=l108 lab=fb}
-T {seven r_ref units centre vout at 1.2 v at tt} 40 -440 0 0 0.2 0.2 {}
+T {seven r_fb units centre vout at 1.2 v at tt} 40 -440 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -120 0 0 {name=M_BOOST l=4u w=112u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -120 0 0 {name=l13 lab=fb}

@@ -35,9 +35,11 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 | pass_array | xschem leaf, written by xschem/pass_array.py | xschem/pass_array.sch |
 | test_mux | xschem leaf | xschem/test_mux.sch |
 | level_shifter | xschem leaf | xschem/level_shifter.sch |
+| pin_pulldown | xschem leaf, on TEN, TCK and TDI | xschem/pin_pulldown.sch |
 | ldo_core | SPICE, drawn in Magic | spice/ldo_core.spice, layout/ldo_core.tcl |
 | gavrefless_ldo | SPICE, the analog top | spice/gavrefless_ldo.spice |
 | test_ctrl | SystemVerilog | rtl/test_ctrl.sv |
+| model | Verilog-A, compiled by OpenVAF | model/gavrefless_ldo.va |
 
 ## Results
 
@@ -85,6 +87,32 @@ in the loop at tt (same run, extracted core):
 | tester's Iq reading against the no-load I(VIN) | within 10% | -2.1% |
 | wrong TDO and mode-line levels, extra TCK edges included | 0 | 0 |
 
+The model, the controller and its flow (same run; the model against the extracted core, the logic
+rows on the RTL, the flow on the routed controller):
+
+| Row | Limit | Worst |
+|---|---|---|
+| Verilog-A model against the transistors, -40 to 105 C at 1 mA | at most 5 mV | 2.71 mV (ss_cold) |
+| failed checks of the self-checking testbench | 0 | 0 of 11653 |
+| unknown outputs after reset, in Icarus | 0 | 0 of 1158 |
+| setup slack, slow and fast corners, 5% derate | at least 0 ns | 13.05 and 13.93 ns |
+| hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.66 and 0.22 ns |
+| route violations | 0 | 0 |
+
+The model is described in doc/model.rst and its records (VOUT in 5 C steps, the R_FB trim) are in
+doc/model_records.rst. The controller, its testbenches and its flow are described in
+doc/test_ctrl.rst, and the datasheet with the tester procedure is doc/datasheet.rst.
+
+The project adds four rows for the application with TEN, TCK and TDI left open (bench tenopen, at
+every corner and DVDD of 1.08 and 1.32 V, DVDD rising 20 us after VIN, test_ctrl in the loop):
+
+| Row | Limit | Worst |
+|---|---|---|
+| highest level of the open pins | at most 0.3 V | 0.51 mV (ff_hot, 1.32 V) |
+| highest level of TDO and the mode lines | at most 0.1 V | 9.8 uV (ff_hot, 1.08 V) |
+| lowest VOUT from 250 to 300 us, 1 mA | at least 1.08 V | 1.1491 V (ff_hot) |
+| highest VOUT from 250 to 300 us, 1 mA | at most 1.32 V | 1.2573 V (ss_cold) |
+
 `make montecarlo` (200 fixed-seed samples at VIN 1.62 V and -40, 27 and 105 C, loads of 1 to
 50 mA, extracted core, run of this revision) finds every die inside 1.08 to 1.32 V at every
 temperature. VOUT lies within 1.1504 and 1.2274 V, with a sigma of 10.4 to 11.2 mV; the whole
@@ -98,8 +126,8 @@ under a 5 mA load, and a 45 mA step with 100 ns edges at 300 us and 400 us.
 The VOUT error of the two whole-regulator rows is the larger of two figures. The first is the
 largest departure from 1.20 V from 50 us after VOUT first reaches 1.08 V, leaving out 50 us after
 each load-step edge. The second is the start-up overshoot above 1.20 V between that first crossing
-and the first load step. The model, logic and flow rows are not built yet and stand in
-`signoff/pending`, which `.ci/run` prints with the wall time of the run. The crossings of
+and the first load step. `signoff/pending`, which `.ci/run` prints with the wall time of the run,
+lists what is unmet. The crossings of
 transistor and resistor corners are a second configuration, `signoff/crossings.toml`
 (`make crossings`), which CI runs as well on the extracted core. ss with low-resistance rhigh
 reaches 1.315 V and ff with high-resistance rhigh falls to 1.070 V at 105 C and VIN 1.62 V, below
@@ -121,8 +149,13 @@ Two commands set everything up and run on a fresh machine with the tools below:
 the resistor layers), `make pex` extracts it and merges its fingers into build/pex/ldo_core.spice,
 the netlist that every regulator bench simulates, and `signoff run signoff/ldo_core.toml` checks it (DRC, LVS, extraction, one
 simulated row and the own LU.b and wide-metal rules). `make picture` renews doc/ldo_core_layout.png.
+`make model` compiles the Verilog-A model with OpenVAF, and `make model-records` writes
+doc/model_records.rst. `make logic` runs the controller's testbenches in Icarus and `make flow` the
+stock OpenROAD flow on it. `make plots` renews the datasheet's plots and `make cout-sweep` (outside
+CI) writes doc/cout_sweep.rst, the phase margin over output capacitance and ESR at every corner.
 `make signoff` runs the whole sign-off and `bash .ci/run` is what CI runs. The project needs
-ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv (the
+ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, OpenVAF, Yosys, OpenROAD with ORFS in
+`$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv (the
 Python packages come from `requirements.txt`), and `signoff`, the project's sign-off tool. Only a
 last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
@@ -134,12 +167,14 @@ failed is listed in `signoff/pending`.
 | xschem | leaf schematics |
 | spice | hand-written SPICE levels above the leaves |
 | rtl | test_ctrl |
+| model | the Verilog-A model and its deck |
+| flow | the OpenROAD flow script of test_ctrl, its configuration and constraints |
 | layout | the Magic script of ldo_core, the resistor-layer fix, the finger merge of its extraction and the picture script |
 | benches | ngspice decks, one per bench of the configuration, and their shared parts |
 | meas | Python measurements that the benches' post steps run, and the plot |
-| tests | tests of the measurements, the layout rules and the finger merge |
+| tests | tests of the measurements, the layout rules and the finger merge, the controller's testbenches, planted faults |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | design review, design notes |
+| doc | datasheet, design review, design notes, model, controller, Monte Carlo and capacitor records |
 
 ## Core layout
 
