@@ -26,8 +26,10 @@ ctdi_gate tdi dvdd 2f
 * test_ctrl through d_cosim
 abridge_in [ten tck tdi] [ten_d tck_d tdi_d] pad_in
 .model pad_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p
+* 1 ns output delay, about a register and a buffer; at 300 ps the cosimulation fell a few fs
+* behind ngspice after an output edge and stopped with a time reversal
 actrl [ten_d tck_d tdi_d] [tdo_d iq_d ptat_d] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"] delay=300p
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"] delay=1n
 abridge_out [tdo_d iq_d ptat_d] [tdo_r iq_r ptat_r] cell_out
 .model cell_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=200p t_fall=200p
 xbuf_tdo tdo tdo_r dvdd 0 sg13g2_buf_1

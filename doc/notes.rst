@@ -358,3 +358,12 @@ test_ctrl unknown with TEN low from time zero
    the layout is not affected. The testbenches start TEN unknown and then drive it low or release
    it to the pull-down, as the pin comes up with DVDD, and the reset test counts unknown outputs
    from then on.
+
+Time reversal in the test-mode cosimulation
+   With pull-downs added on TCK and TDI, the testmode bench at tt stopped with "time reversal in
+   Icarus Shim VPI" at 508, 510, 738 and 740 us, a few ns after the TCK edges that change TDO and
+   the mode lines: ngspice's time had fallen some 3 fs behind the cosimulation's after an output
+   edge. The same deck without the two pull-downs ran clean, as did the deck with the pull-downs
+   and an output delay of 1 ns in place of 300 ps (both with the same figures: -2.05%, 1.200 V,
+   3.019 mV, no mode error; hand runs of the CI deck). Fix: the d_cosim output delay of testmode
+   and tenopen is 1 ns, about one register and one buffer of the kit's cells.
