@@ -59,6 +59,8 @@ Block diagram
      - DVDD to VIN shifter for each mode line, inactive whenever DVDD is absent
    * - test_ctrl
      - serial key and mode register on DVDD
+   * - pin_pulldown
+     - weak sg13_lv NMOS to VSS on each of TEN, TCK and TDI, gate on DVDD
 
 Pins
 ----
