@@ -11,7 +11,7 @@ import numpy as np
 
 from . import MeasureError
 from . import figures
-from .table import column, read
+from .table import column, read, tian_gain
 
 
 def _edges(t, load):
@@ -109,16 +109,7 @@ def iq(folder, args):
 
 def loop(folder, args):
     for load in args.loads:
-        paths = [folder / f"loop_{load}_{kind}.txt" for kind in ("v", "i")]
-        voltage, current = (read(path) for path in paths)
-        f = np.real(column(voltage, "frequency", paths[0]))
-        tv = -column(voltage, "v(x)", paths[0]) / column(voltage, "v(y)", paths[0])
-        # current run: i(vinj) flows from y through the probe to x
-        into_load = -column(current, "i(vinj)", paths[1])
-        # the deck injects 1 A of AC current into x
-        from_driver = into_load - 1.0
-        ti = -from_driver / into_load
-        gain = figures.tian_loop_gain(tv, ti)
+        f, gain = tian_gain(folder / f"loop_{load}_v.txt", folder / f"loop_{load}_i.txt")
         margin = figures.phase_margin(f, gain)
         unity = figures.unity_frequency(f, gain)
         print(f"pm_{load}_deg = {margin:.2f}")

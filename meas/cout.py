@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, figures
-from .table import column, read
+from .table import tian_gain
 
 NAME = re.compile(r"^loop_(?P<cap>[^_]+)_(?P<esr>[^_]+)_(?P<load>\d+ma)_v\.txt$")
 NUMBER = re.compile(r"^(?P<mantissa>[0-9.]+(?:e[-+]?\d+)?)(?P<suffix>meg|[fpnumk]?)$", re.IGNORECASE)
@@ -26,20 +26,6 @@ def spice_number(text):
     if not match:
         raise MeasureError(f"cannot read {text!r} as a number")
     return float(match["mantissa"]) * SCALE[match["suffix"].lower()]
-
-
-def tian_gain(voltage_path, current_path):
-    """Frequency and loop gain from the voltage and current injections of one Tian probe."""
-    voltage, current = read(voltage_path), read(current_path)
-    f = np.real(column(voltage, "frequency", voltage_path))
-    tv = -column(voltage, "v(x)", voltage_path) / column(voltage, "v(y)", voltage_path)
-
-    # the deck injects 1 A into x, and i(vinj) flows from y through the probe to x
-    into_load = -column(current, "i(vinj)", current_path)
-    if len(into_load) != len(f):
-        raise MeasureError(f"{current_path}: {len(into_load)} frequencies against {len(f)}")
-    ti = -(into_load - 1.0) / into_load
-    return f, figures.tian_loop_gain(tv, ti)
 
 
 def loop_margin(voltage_path, current_path):

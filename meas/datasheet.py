@@ -13,8 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import MeasureError, figures
-from .cout import tian_gain
-from .table import column, read
+from .table import column, read, tian_gain
 
 CORNERS = {
     "tt": ("", 1.8, 27),

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, figures
 
 
 def read(path):
@@ -51,3 +51,17 @@ def column(columns, name, path="table"):
     if name not in columns:
         raise MeasureError(f"{path}: no column {name} (has {', '.join(columns)})")
     return columns[name]
+
+
+def tian_gain(voltage_path, current_path):
+    """Frequency and loop gain from the voltage and current injections of one Tian probe."""
+    voltage, current = read(voltage_path), read(current_path)
+    f = np.real(column(voltage, "frequency", voltage_path))
+    tv = -column(voltage, "v(x)", voltage_path) / column(voltage, "v(y)", voltage_path)
+
+    # the deck injects 1 A into x, and i(vinj) flows from y through the probe to x
+    into_load = -column(current, "i(vinj)", current_path)
+    if len(into_load) != len(f):
+        raise MeasureError(f"{current_path}: {len(into_load)} frequencies against {len(f)}")
+    ti = -(into_load - 1.0) / into_load
+    return f, figures.tian_loop_gain(tv, ti)

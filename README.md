@@ -104,7 +104,8 @@ doc/model_records.rst. The controller, its testbenches and its flow are describe
 doc/test_ctrl.rst, and the datasheet with the tester procedure is doc/datasheet.rst.
 
 The project adds four rows for the application with TEN, TCK and TDI left open (bench tenopen, at
-every corner and DVDD of 1.08 and 1.32 V, DVDD rising 20 us after VIN, test_ctrl in the loop):
+every corner and DVDD of 1.08 and 1.32 V, DVDD rising 20 us after VIN, test_ctrl in the loop; same
+run, extracted core):
 
 | Row | Limit | Worst |
 |---|---|---|
