@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter pin_pulldown
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/gavrefless_ldo.toml
+NETLIST_TEXT := ldo_core extracted with capacitance (make pex), pass_array, test_mux and level_shifter from their schematics
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -81,7 +82,8 @@ test: venv
 # main job: the whole regulator at typical, start-up and load steps, with a plot
 sim: netlists rtl venv pex
 	signoff sim $(CONFIG) transient --corner tt
-	$(PYTHON) -m meas.plot build/signoff/gavrefless_ldo.sim.transient/spec/transient/tt/tran.txt doc/transient_tt.png
+	$(PYTHON) -m meas.datasheet loadstep doc/transient_tt.png build/signoff/gavrefless_ldo.sim.transient/spec/transient/tt \
+		--start 0 --stop 500
 
 signoff: netlists rtl venv pex model
 	signoff run $(CONFIG)
@@ -100,7 +102,7 @@ MC_OUT := build/montecarlo
 montecarlo: netlists rtl venv pex
 	signoff sim $(CONFIG) dcreg --corner tt --samples 200 --at vdd=1.62 --at temp=-40,27,105 -j 6 --out $(MC_OUT)
 	$(PYTHON) -m meas.montecarlo $(MC_OUT)/spec/values.csv \
-		--netlist "ldo_core extracted with capacitance (make pex), pass_array, test_mux and level_shifter from their schematics" > doc/montecarlo.rst
+		--netlist "$(NETLIST_TEXT)" > doc/montecarlo.rst
 
 # model records outside CI: VOUT in 5 C steps and the R_FB trim at every corner; writes doc/model_records.rst
 RECORDS_OUT := build/model_records
@@ -131,4 +133,4 @@ COUT_OUT := build/cout
 cout-sweep: netlists rtl venv pex
 	signoff sim $(CONFIG) loop_cout --corner tt,ss_cold,ff_hot -j 2 --out $(COUT_OUT)
 	$(PYTHON) -m meas.cout record $(COUT_OUT)/spec/loop_cout \
-		--netlist "ldo_core extracted with capacitance (make pex), pass_array, test_mux and level_shifter from their schematics" > doc/cout_sweep.rst
+		--netlist "$(NETLIST_TEXT)" > doc/cout_sweep.rst

@@ -172,7 +172,7 @@ failed is listed in `signoff/pending`.
 | flow | the OpenROAD flow script of test_ctrl, its configuration and constraints |
 | layout | the Magic script of ldo_core, the resistor-layer fix, the finger merge of its extraction and the picture script |
 | benches | ngspice decks, one per bench of the configuration, and their shared parts |
-| meas | Python measurements that the benches' post steps run, and the plot |
+| meas | Python measurements that the benches' post steps run, the Monte Carlo, capacitor and model records, and the datasheet plots |
 | tests | tests of the measurements, the layout rules and the finger merge, the controller's testbenches, planted faults |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | datasheet, design review, design notes, model, controller, Monte Carlo and capacitor records |
