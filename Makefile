@@ -118,14 +118,14 @@ PLOTS_OUT := build/plots
 .PHONY: plots
 plots: netlists rtl venv pex picture
 	signoff sim $(CONFIG) tempco --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS_OUT)/tempco
-	signoff sim $(CONFIG) transient startup loop psrr_curve --corner tt -j 2 --out $(PLOTS_OUT)/tt
+	signoff sim $(CONFIG) transient startup loop psrr --corner tt -j 2 --out $(PLOTS_OUT)/tt
 	$(PYTHON) -m meas.datasheet tempco doc/vout_temperature.png \
 		--run $(foreach corner,tt ss_cold ff_hot,$(corner)=$(PLOTS_OUT)/tempco/spec/tempco/$(corner))
 	$(PYTHON) -m meas.datasheet loadstep doc/load_step_tt.png $(PLOTS_OUT)/tt/spec/transient/tt
 	$(PYTHON) -m meas.datasheet startup doc/startup_tt.png \
 		--run "1 mA=$(PLOTS_OUT)/tt/spec/startup/tt_iload_0.001" "50 mA=$(PLOTS_OUT)/tt/spec/startup/tt_iload_0.05"
 	$(PYTHON) -m meas.datasheet loop doc/loop_tt.png $(PLOTS_OUT)/tt/spec/loop/tt
-	$(PYTHON) -m meas.datasheet psrr doc/psrr_tt.png $(PLOTS_OUT)/tt/spec/psrr_curve/tt
+	$(PYTHON) -m meas.datasheet psrr doc/psrr_tt.png $(PLOTS_OUT)/tt/spec/psrr/tt
 
 # phase margin over a grid of output capacitance and ESR at every corner, outside CI; writes doc/cout_sweep.rst
 COUT_OUT := build/cout

@@ -13,6 +13,8 @@ iload vout 0 1m
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vout) i(vbias)
 op
 let iptat = i(vbias) * 1e6
@@ -21,5 +23,6 @@ ac dec 10 10 10meg
 meas ac gain_1k find vdb(vout) at=1e3
 let psrr = -gain_1k
 echo "psrr_1khz_db = $&psrr"
+wrdata psrr.txt v(vout)
 .endc
 .end

@@ -353,7 +353,7 @@ doc/model_records.rst. The 200-sample Monte Carlo of VOUT at VIN 1.62 V is in do
      - ``signoff run signoff/gavrefless_ldo.toml``, the whole sign-off run of revision b43a50b
        (spec/table.md and spec/values.csv)
    * - S2
-     - ``make plots``, the tempco, transient, startup, loop and psrr_curve benches through
+     - ``make plots``, the tempco, transient, startup, loop and psrr benches through
        ``signoff sim`` on the circuits of the same revision
    * - S3
      - ``make cout-sweep``, the loop_cout bench at the three corners through ``signoff sim`` on the
@@ -382,7 +382,7 @@ The curves are from run S2 on the extracted core, and each title names its corne
 
 .. figure:: psrr_tt.png
 
-   PSRR at 1 mA, at tt (psrr_curve bench).
+   PSRR at 1 mA, at tt (psrr bench).
 
 .. figure:: ldo_core_layout.png
 

@@ -1,25 +1,0 @@
-psrr_curve: VIN to VOUT transfer from 10 Hz to 10 MHz at 1 mA
-.include $ROOT/spice/gavrefless_ldo.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/benches/board.inc
-.include $ROOT/benches/normal_mode.inc
-
-* supply with a small-signal source
-vvin vsupply 0 dc {vdd} ac 1
-rvin vsupply vin 0.1
-
-.include $ROOT/benches/bias_meter.inc
-iload vout 0 1m
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(vout)
-ac dec 20 10 10meg
-meas ac gain_1k find vdb(vout) at=1e3
-let psrr = -gain_1k
-echo "psrr_1khz_db = $&psrr"
-wrdata psrr.txt v(vout)
-.endc
-.end
