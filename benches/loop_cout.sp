@@ -9,13 +9,13 @@ vvin vsupply 0 {vdd}
 rvin vsupply vin 0.1
 
 * the top level, opened at the pass gate for the probe
-xcore vin 0 vout x icopy iq iqb iref iref ldo_core
+xcore pvin pvss pvout x icopy iq iqb iref iref ldo_core
 vinj y x dc 0 ac 1
 iinj 0 x dc 0 ac 0
-xpass vin y vout pass_array
-xmux vin 0 y icopy test ptat ptatb iq iqb test_mux
-xshift_iq vin dvdd 0 iq_mode iq iqb level_shifter
-xshift_ptat vin dvdd 0 ptat_mode ptat ptatb level_shifter
+xpass pvin y pvout pass_array
+xmux pvin pvss y icopy test ptat ptatb iq iqb test_mux
+xshift_iq pvin dvdd pvss iq_mode iq iqb level_shifter
+xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 
 * load
 vload vout nload 0

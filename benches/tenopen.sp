@@ -15,6 +15,8 @@ resr cesl cesr 20m
 cout cesr 0 1u
 rload vout 0 1.2k
 
+.include $ROOT/benches/package.inc
+
 * open pins: pad capacitance, and the input gate's overlap to DVDD
 cten ten 0 2p
 ctck tck 0 2p
@@ -37,7 +39,7 @@ xbuf_iq iq_mode iq_r dvdd 0 sg13g2_buf_1
 xbuf_ptat ptat_mode ptat_r dvdd 0 sg13g2_buf_1
 ctdo tdo 0 50f
 
-xldo vin vout 0 dvdd iq_mode ptat_mode test ten tck tdi gavrefless_ldo
+xldo pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi gavrefless_ldo
 
 .control
 set num_threads=1
