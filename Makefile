@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter pin_pulldown
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/gavrefless_ldo.toml
-NETLIST_TEXT := ldo_core extracted with capacitance (make pex), pass_array, test_mux and level_shifter from their schematics
+NETLIST_TEXT := ldo_core extracted with capacitance (make pex), test_mux and level_shifter extracted by signoff, pass_array from its schematic
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -21,15 +21,22 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# the drawn core, its schematic and a picture of it
+# the drawn core, its schematic and a picture of it; the drawn leaves
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/gds/ldo_core.gds build/xschem/ldo_core.spice
+DRAWN_LEAVES := test_mux level_shifter pin_pulldown
+layout: build/gds/ldo_core.gds build/xschem/ldo_core.spice $(DRAWN_LEAVES:%=build/gds/%.gds)
 
 build/gds/ldo_core.gds: layout/ldo_core.tcl layout/resistor_layers.py | $(VENV)/.done
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl > build/gds/ldo_core.log 2>&1 || { tail -20 build/gds/ldo_core.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/ldo_core.log; exit 1; }
 	$(PYTHON) layout/resistor_layers.py $@
+
+# a leaf has no resistor, so its GDS needs no resistor layers
+$(DRAWN_LEAVES:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/leaf.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
 
 build/xschem/ldo_core.spice: spice/ldo_core.spice build/xschem/ptat_gen.spice build/xschem/evr_ea.spice
 	cat $^ > $@

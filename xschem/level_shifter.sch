@@ -117,17 +117,3 @@ C {lab_pin.sym} 520 320 0 1 {name=p57 lab=vin}
 C {lab_pin.sym} 520 380 0 1 {name=p58 lab=nodvdd}
 N 520 320 520 350 {lab=vin}
 T {weak keeper, pulls nodvdd to vin} 560 340 0 0 0.25 0.25 {}
-
-T {wire loads} -260 620 0 0 0.4 0.4 {}
-C {devices/capa.sym} -200 700 0 0 {name=Cw1 m=1 value=2f}
-C {lab_pin.sym} -200 670 0 0 {name=p59 lab=latch}
-C {lab_pin.sym} -200 730 0 0 {name=p60 lab=vss}
-C {devices/capa.sym} -100 700 0 0 {name=Cw2 m=1 value=2f}
-C {lab_pin.sym} -100 670 0 0 {name=p61 lab=latchb}
-C {lab_pin.sym} -100 730 0 0 {name=p62 lab=vss}
-C {devices/capa.sym} 0 700 0 0 {name=Cw3 m=1 value=2f}
-C {lab_pin.sym} 0 670 0 0 {name=p63 lab=nodvdd}
-C {lab_pin.sym} 0 730 0 0 {name=p64 lab=vss}
-C {devices/capa.sym} 100 700 0 0 {name=Cw4 m=1 value=2f}
-C {lab_pin.sym} 100 670 0 0 {name=p65 lab=inb}
-C {lab_pin.sym} 100 730 0 0 {name=p66 lab=vss}

@@ -14,8 +14,3 @@ C {lab_pin.sym} -180 -30 0 1 {name=p5 lab=pin}
 C {lab_pin.sym} -180 30 0 1 {name=p6 lab=vss}
 N -180 0 -180 30 {lab=vss}
 T {about 2 to 8 uA with the pin driven to dvdd, so a 50 Ohm tester pin drops under 1 mV} -150 60 0 0 0.25 0.25 {}
-
-T {wire loads} -260 220 0 0 0.4 0.4 {}
-C {devices/capa.sym} -200 300 0 0 {name=Cw1 m=1 value=2f}
-C {lab_pin.sym} -200 270 0 0 {name=p7 lab=pin}
-C {lab_pin.sym} -200 330 0 0 {name=p8 lab=vss}

@@ -49,23 +49,3 @@ C {lab_pin.sym} 320 -90 0 1 {name=p19 lab=vin}
 C {lab_pin.sym} 320 -30 0 1 {name=p20 lab=gate}
 N 320 -90 320 -60 {lab=vin}
 T {lifts the 10 pF pass gate to within 10 mV of vin in under 50 ns} 370 -70 0 0 0.25 0.25 {}
-
-T {wire loads} -260 200 0 0 0.4 0.4 {}
-C {devices/capa.sym} -200 280 0 0 {name=Cw1 m=1 value=2f}
-C {lab_pin.sym} -200 250 0 0 {name=p21 lab=icopy}
-C {lab_pin.sym} -200 310 0 0 {name=p22 lab=vss}
-C {devices/capa.sym} -100 280 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} -100 250 0 0 {name=p23 lab=gate}
-C {lab_pin.sym} -100 310 0 0 {name=p24 lab=vss}
-C {devices/capa.sym} 0 280 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 0 250 0 0 {name=p25 lab=ptat}
-C {lab_pin.sym} 0 310 0 0 {name=p26 lab=vss}
-C {devices/capa.sym} 100 280 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 100 250 0 0 {name=p27 lab=ptatb}
-C {lab_pin.sym} 100 310 0 0 {name=p28 lab=vss}
-C {devices/capa.sym} 200 280 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 200 250 0 0 {name=p29 lab=iq}
-C {lab_pin.sym} 200 310 0 0 {name=p30 lab=vss}
-C {devices/capa.sym} 300 280 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 300 250 0 0 {name=p31 lab=iqb}
-C {lab_pin.sym} 300 310 0 0 {name=p32 lab=vss}
