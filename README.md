@@ -33,9 +33,9 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 | ptat_gen | xschem leaf | xschem/ptat_gen.sch |
 | evr_ea | xschem leaf | xschem/evr_ea.sch |
 | pass_array | xschem leaf, written by xschem/pass_array.py | xschem/pass_array.sch |
-| test_mux | xschem leaf | xschem/test_mux.sch |
-| level_shifter | xschem leaf | xschem/level_shifter.sch |
-| pin_pulldown | xschem leaf, on TEN, TCK and TDI | xschem/pin_pulldown.sch |
+| test_mux | xschem leaf, drawn in Magic | xschem/test_mux.sch, layout/test_mux.tcl |
+| level_shifter | xschem leaf, drawn in Magic | xschem/level_shifter.sch, layout/level_shifter.tcl |
+| pin_pulldown | xschem leaf, drawn in Magic, on TEN, TCK and TDI | xschem/pin_pulldown.sch, layout/pin_pulldown.tcl |
 | ldo_core | SPICE, drawn in Magic | spice/ldo_core.spice, layout/ldo_core.tcl |
 | gavrefless_ldo | SPICE, the analog top | spice/gavrefless_ldo.spice |
 | test_ctrl | SystemVerilog | rtl/test_ctrl.sv |
@@ -170,7 +170,7 @@ failed is listed in `signoff/pending`.
 | rtl | test_ctrl |
 | model | the Verilog-A model and its deck |
 | flow | the OpenROAD flow script of test_ctrl, its configuration and constraints |
-| layout | the Magic script of ldo_core, the resistor-layer fix, the finger merge of its extraction and the picture script |
+| layout | the Magic scripts of ldo_core and of the three drawn leaves (with their shared procs, layout/leaf.tcl), the resistor-layer fix, the finger merge of its extraction and the picture script |
 | benches | ngspice decks, one per bench of the configuration, and their shared parts |
 | meas | Python measurements that the benches' post steps run, the Monte Carlo, capacitor and model records, and the datasheet plots |
 | tests | tests of the measurements, the layout rules and the finger merge, the controller's testbenches, planted faults |
@@ -223,3 +223,11 @@ The widest row sets the width of the cell, and the tallest device of a row its h
 that grows is moved to a row with room of the same height.
 After an edit, `make netlists layout` and `signoff run signoff/ldo_core.toml` must show DRC and LVS
 passing, since LVS holds the layout to the schematics.
+
+layout/test_mux.tcl, layout/level_shifter.tcl and layout/pin_pulldown.tcl draw the three leaves the
+same way, with the procs of layout/leaf.tcl: one row of test_mux's five devices; the level
+shifter in three rows, the latch's two halves in mirror order (M3, M4, M6, M5) in the middle
+one; and the single pull-down. `make layout` builds them, and the regulator benches simulate
+their extraction by signoff. Bounding boxes, from `make layout` and `signoff run
+signoff/CELL.toml` of this revision (DRC and LVS clean; LU.b worst 0.8 um by `python3 -m
+meas.rules`): test_mux 27.9 x 16.7 um, level_shifter 51.7 x 38.1 um, pin_pulldown 10.9 x 6.2 um.
