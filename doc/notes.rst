@@ -367,3 +367,16 @@ Time reversal in the test-mode cosimulation
    and an output delay of 1 ns in place of 300 ps (both with the same figures: -2.05%, 1.200 V,
    3.019 mV, no mode error; hand runs of the CI deck). Fix: the d_cosim output delay of testmode
    and tenopen is 1 ns, about one register and one buffer of the kit's cells.
+
+Leaf layouts: generator traps
+   Drawing test_mux, level_shifter and pin_pulldown (layout/leaf.tcl) met four more traps of the
+   kit's Magic generators on the way to a clean DRC and LVS in their own configurations. On gates
+   of 0.4 um the via pad of the gate came 0.19 um from the drain column's Metal2 (0.21 um needed),
+   so the gate and body stacks are raised by 0.21 um. On fingers under 0.35 um (the 0.15 um
+   pull-down, the 0.3 um shifter devices) the generator's gate bar and full-length gate contact
+   came within 0.12 um of the drain and source pads, so such fingers are drawn with
+   ``conn_gates 0 polycov 50``. Dropping the spare bottom gate contact of M13 (w 0.3, l 1) with
+   ``botc 0`` alone pulled the guard ring in and broke the pSD enclosure, so ``botc 0`` goes with
+   ``set_y_to_guard 0.6``. The drain and source columns of the two 0.13 um lv devices sit 0.255 um
+   from the gate contact, so their gate pad rises above the contact and their drain and source
+   pads sit below the columns' middle.
