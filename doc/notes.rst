@@ -380,3 +380,9 @@ Leaf layouts: generator traps
    ``set_y_to_guard 0.6``. The drain and source columns of the two 0.13 um lv devices sit 0.255 um
    from the gate contact, so their gate pad rises above the contact and their drain and source
    pads sit below the columns' middle.
+
+Model fit lost the package include
+   Once board.inc included benches/package.inc through $ROOT, the modelcheck bench stopped with
+   "Cannot read environmental variable ROOT", because meas/modelcheck.py runs its own decks in
+   ngspice and signoff sets ROOT only for the decks that it runs. meas/modelcheck.py now sets ROOT
+   for its ngspice runs (2.45 mV at tt on the extracted core, ``signoff sim`` of modelcheck).

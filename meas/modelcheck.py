@@ -232,7 +232,10 @@ def write_deck(template, path, **fields):
 def run_deck(path, folder):
     log = path.with_suffix(".log")
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        # the shared board parts include their neighbours through $ROOT, as in signoff's own runs
+        environment = {**os.environ, "ROOT": str(ROOT)}
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                env=environment)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "Error" in text or "aborted" in text or "Timestep too small" in text:
         lines = [line for line in text.splitlines() if "rror" in line or "abort" in line]
