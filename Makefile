@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter pin_pulldown
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/gavrefless_ldo.toml
-NETLIST_TEXT := ldo_core extracted with capacitance (make pex), test_mux and level_shifter extracted by signoff, pass_array from its schematic
+NETLIST_TEXT := ldo_core and pass_array extracted with capacitance and their fingers merged (make pex), test_mux and level_shifter extracted by signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # the drawn core, its schematic and a picture of it; the drawn leaves
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN_LEAVES := test_mux level_shifter pin_pulldown
+DRAWN_LEAVES := test_mux level_shifter pin_pulldown pass_array
 layout: build/gds/ldo_core.gds build/xschem/ldo_core.spice $(DRAWN_LEAVES:%=build/gds/%.gds)
 
 build/gds/ldo_core.gds: layout/ldo_core.tcl layout/resistor_layers.py | $(VENV)/.done
@@ -41,18 +41,18 @@ $(DRAWN_LEAVES:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/leaf.tcl
 build/xschem/ldo_core.spice: spice/ldo_core.spice build/xschem/ptat_gen.spice build/xschem/evr_ea.spice
 	cat $^ > $@
 
-# the netlist that the regulator's benches simulate: Magic's extraction (capacitance only, matched
+# the netlists that the regulator's benches simulate: Magic's extraction (capacitance only, matched
 # against the schematic by signoff) with the fingers of each transistor merged
-pex: build/pex/ldo_core.spice
+pex: build/pex/ldo_core.spice build/pex/pass_array.spice
 
-build/pex/ldo_core.spice: build/gds/ldo_core.gds build/xschem/ldo_core.spice layout/merge_fingers.py
+build/pex/%.spice: build/gds/%.gds build/xschem/%.spice layout/merge_fingers.py
 	@mkdir -p build/pex
-	signoff extract layout/extract.toml ldo_core
-	python3 layout/merge_fingers.py build/extracted/ldo_core.spice $@
+	signoff extract layout/extract.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
-picture: doc/ldo_core_layout.png
+picture: doc/ldo_core_layout.png doc/pass_array_layout.png
 
-doc/ldo_core_layout.png: build/gds/ldo_core.gds layout/plot.py
+doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 # behavioural model, loaded by the modelcheck bench

@@ -3,6 +3,7 @@
 # to a Metal5 track of its net in the channel below the row (drain, source) or above it (gate, body),
 # and a Metal4 spine at the left joining the tracks of a net that meets several channels.
 # A script sets mos, gap, matchgap and plan, sources this file and calls leaf.
+# pass_array.tcl uses the drawing and placement procs alone.
 
 set track 0.55
 set margin 0.6
@@ -68,6 +69,20 @@ proc pick {found layers} {
     return [lsort -real -index 0 $all]
 }
 
+# a kit device with its lower left corner at (x, y): its shapes, their shift into the top cell and its bounding box
+proc place {name model params x y} {
+    box $x $y $x $y
+    magic::gencell sg13g2::$model $name {*}$params
+    select cell $name
+    set found [shapes [instance list celldef]]
+    lassign [dict get $found fixed] fx fy
+    lassign [box values] x1 y1
+    move to $x $y
+    set dx [expr {2 * $x - $x1 - $fx}]
+    set dy [expr {2 * $y - $y1 - $fy}]
+    return [list $found $dx $dy {*}[box values]]
+}
+
 # a pin is a net, the channel side it goes to (up or down), its place and the metal it starts on
 proc pin {net way x y metal} { lappend ::pins [list $net $way [snap $x] [snap $y] $metal $::row] }
 
@@ -80,7 +95,6 @@ proc transistor {name model key d g s body {space -1}} {
     # gates stay on Metal1, because the generator's Metal2 gate bars lie 0.15 um from the drain stripes
     set x [snap [expr {$::cursor + $space}]]
     set y $::rowbase
-    box $x $y $x $y
     set params [list w $finger l $l nf $nf guard 1 conn_gates 1 viagate 0]
     # on a finger under 0.35 um the gate contacts come within 0.12 um of the drain and source pads: half the gate's
     # length; a thin gate's contact lies 0.255 um from the drain and source columns: room for the gate's pad above it
@@ -89,15 +103,7 @@ proc transistor {name model key d g s body {space -1}} {
     set thin [expr {$l < 0.4}]
     if {$finger < 0.35} { lappend params conn_gates 0 polycov 50 }
     if {$finger < 0.35 || $thin} { lappend params botc 0 set_y_to_guard 0.6 }
-    magic::gencell sg13g2::$model $name {*}$params
-    select cell $name
-    set found [shapes [instance list celldef]]
-    lassign [dict get $found fixed] fx fy
-    lassign [box values] x1 y1
-    move to $x $y
-    set dx [expr {2 * $x - $x1 - $fx}]
-    set dy [expr {2 * $y - $y1 - $fy}]
-    lassign [box values] x1 y1 x2 y2
+    lassign [place $name $model $params $x $y] found dx dy x1 y1 x2 y2
     set ::cursor $x2
     set ::rowtop [expr {max($::rowtop, $y2)}]
 
