@@ -12,7 +12,7 @@ rvin vsupply vin 0.1
 xcore pvin pvss pvout x icopy iq iqb iref iref ldo_core
 vinj y x dc 0 ac 1
 iinj 0 x dc 0 ac 0
-xpass pvin y pvout pass_array
+xpass pvin y pvout sense pass_array
 xmux pvin pvss y icopy test ptat ptatb iq iqb test_mux
 xshift_iq pvin dvdd pvss iq_mode iq iqb level_shifter
 xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter

@@ -3,7 +3,7 @@
 
 .subckt gavrefless_ldo vin vout vss dvdd iq_mode ptat_mode test ten tck tdi
 xcore vin vss vout gate icopy iq iqb iref iref ldo_core
-xpass vin gate vout pass_array
+xpass vin gate vout sense pass_array
 xmux vin vss gate icopy test ptat ptatb iq iqb test_mux
 xshift_iq vin dvdd vss iq_mode iq iqb level_shifter
 xshift_ptat vin dvdd vss ptat_mode ptat ptatb level_shifter
