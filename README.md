@@ -32,7 +32,7 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 |---|---|---|
 | ptat_gen | xschem leaf | xschem/ptat_gen.sch |
 | evr_ea | xschem leaf | xschem/evr_ea.sch |
-| pass_array | xschem leaf, written by xschem/pass_array.py | xschem/pass_array.sch |
+| pass_array | xschem leaf, written by xschem/pass_array.py, drawn in Magic | xschem/pass_array.sch, layout/pass_array.tcl |
 | test_mux | xschem leaf, drawn in Magic | xschem/test_mux.sch, layout/test_mux.tcl |
 | level_shifter | xschem leaf, drawn in Magic | xschem/level_shifter.sch, layout/level_shifter.tcl |
 | pin_pulldown | xschem leaf, drawn in Magic, on TEN, TCK and TDI | xschem/pin_pulldown.sch, layout/pin_pulldown.tcl |
@@ -231,3 +231,27 @@ one; and the single pull-down. `make layout` builds them, and the regulator benc
 their extraction by signoff. Bounding boxes, from `make layout` and `signoff run
 signoff/CELL.toml` of this revision (DRC and LVS clean; LU.b worst 0.8 um by `python3 -m
 meas.rules`): test_mux 27.9 x 16.7 um, level_shifter 51.7 x 38.1 um, pin_pulldown 10.9 x 6.2 um.
+
+layout/pass_array.tcl draws pass_array in five rows of shared-diffusion fingers, each row one kit
+device of 100 fingers of 10/0.45 um (five units) in its own nwell ring. The middle row has two
+more, the sense slice, which is the pair of fingers around the one drain column that is joined to
+sense. It lies at the centroid of the array with fifty pass fingers on each side, and like every
+pass pair its two fingers face opposite ways, so it shares the gradients, gate bar and
+surroundings of the pass fingers and none of the row ends. Each row has the vin straps over one
+half and the vout straps over the other, swapped from row to row so that the facing halves of
+two rows share one band of Metal3 to TopMetal1 joined by via arrays, 11.08 um wide (5.54 um at
+the two outer edges). The vout bands also rise onto TopMetal2. vin leaves on a TopMetal1 pin and
+vout on a TopMetal2 pin, both 12 x 63.6 um along the right side, and gate (Metal1) and sense
+(Metal2) are narrow pins at the left. The cell is 104.2 x 63.6 um (`make layout`, picture in
+doc/pass_array_layout.png with the top metals hidden). `signoff run signoff/pass_array.toml` of
+this revision finds no DRC error, matches 27 devices and 4 ports, finds no LU.b or wide-metal
+violation and needs 1.249 V of source-gate voltage for 50 mA at ss_cold with VIN at 1.62 V
+(1.161 V at tt, 1.064 V at ff_hot), against 1.47 V. Its straps bench (`python3 -m meas.straps
+build/gds/pass_array.gds`) estimates the straps alone at 33.2 mOhm from the vin pin to the
+sources and 26.7 mOhm from the drains to the vout pin at typical sheet resistance (46.5 and
+43.2 mOhm at maximum), a drop of 3.0 mV at 50 mA and 9.0 mV at the 150 mA of a short (4.5 and
+13.5 mV at maximum), with the pins joined along their outer edge. At 150 mA no stripe, pin or via
+level carries more than 36% of the kit's limit for 105 C. The metal figures are at room
+temperature and rise by about 30% at 105 C. The regulator benches simulate the array's extraction
+with its fingers merged (`make pex`), and its sense port stays on a net of its own in the top
+level until the current limit joins it.
