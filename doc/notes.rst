@@ -386,3 +386,13 @@ Model fit lost the package include
    "Cannot read environmental variable ROOT", because meas/modelcheck.py runs its own decks in
    ngspice and signoff sets ROOT only for the decks that it runs. meas/modelcheck.py now sets ROOT
    for its ngspice runs (2.45 mV at tt on the extracted core, ``signoff sim`` of modelcheck).
+
+Pass array layout
+   Three traps were met while drawing pass_array (layout/pass_array.tcl). With the lower gate bar
+   of a row removed, pSD no longer enclosed the gates by 0.4 um (502 errors of pSD.i and pSD.i1),
+   because the generator extends pSD only around a gate bar, so both bars are kept. Magic spreads
+   the cuts of a via over the whole via area, so Metal2 that ended with the via area left almost
+   no end margin on the ring ties (M2.c1, V2.c1), and the Metal1 and Metal2 pads now reach 0.05 um
+   past it. A Metal2 gate line cannot cross the drain and source columns, which end 0.17 um below
+   the gate bar, so the top side of each ring is drawn without contacts and the gate leaves on
+   Metal1 over it.
