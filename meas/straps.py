@@ -4,7 +4,9 @@ An estimate of the straps alone, since the extraction is capacitance only. Sheet
 those of the SG13G2 Process Specification (sections 2.13 and 2.14), the current-density limits those of its
 section 2.15 (11 years at 105 C). The wiring of the transistors below the contacts is left out.
 
-Run as `python3 -m meas.straps LAYOUT.gds [--cell NAME] [--net vin vout] [--current 0.05 0.15]`.
+Run as `python3 -m meas.straps LAYOUT.gds [--cell NAME] [--net vin vout] [--current 0.05 0.15]`. With
+`--block NAME` the straps are those of the block NAME placed in the layout's top cell, and the top cell's own metal
+from each of its pins to the block's pin is counted too, so that the drop is that from pin to pin of the macro.
 """
 import argparse
 import sys
@@ -136,6 +138,41 @@ def strap(layout, name):
     return net.pin, side, parts
 
 
+def path(layout, name, block):
+    """Resistance of the top cell's own metal that carries the pin NAME to the pin of the instance of BLOCK that it
+    abuts, at typical and maximum sheet resistance, crossed from its outer edge, with the width that the
+    current-density limit applies to."""
+    pin, point = _label(layout, name)
+    metal = next(layer for metal, layer, *_ in METALS if metal == pin)
+    index = layout.layout.find_layer(*metal)
+    own = kdb.Region(layout.top.shapes(index))
+    own.merge()
+    piece = own.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+    if piece.is_empty():
+        raise MeasureError(f"label {name} lies on no {pin} of the top cell")
+    found = [inst for inst in layout.top.each_inst() if inst.cell.name == block]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} instances of {block} in the top cell")
+    bbox = found[0].bbox()
+
+    turn = kdb.Trans(TURNS[_side(bbox, point)], False, 0, 0)
+    outline = turn * bbox
+    piece = piece.transformed(turn)
+    reach = piece.bbox()
+    if reach.left > outline.right:
+        raise MeasureError(f"the {pin} of {name} does not reach {block}")
+    # only the metal in front of the block carries its current
+    beyond = piece & kdb.Region(kdb.Box(outline.right, outline.bottom, reach.right, outline.top))
+    grid = layout.grid
+    length = (reach.right - outline.right) * grid
+    area = beyond.area() * grid * grid
+    if length <= 0 or area <= 0:
+        raise MeasureError(f"the {pin} of {name} has no length beyond {block}")
+    _, _, typical, maximum, limit = next(layer for layer in STACK if layer[0] == pin)
+    squares = length * length / area
+    return pin, [("path", typical * squares, maximum * squares, [(1.0, area / length, limit)])]
+
+
 def _side(array, point):
     if array.contains(point):
         raise MeasureError("the pin lies over the array, not at one side of it")
@@ -159,10 +196,13 @@ def main(argv=None):
     parser.add_argument("--cell")
     parser.add_argument("--net", nargs="+", default=["vin", "vout"])
     parser.add_argument("--current", nargs="+", type=float, default=[0.05, 0.15], help="A")
+    parser.add_argument("--block", help="the block whose straps are measured, placed in the top cell")
     args = parser.parse_args(argv)
     try:
         layout = Layout(args.layout, args.cell)
-        nets = {name: strap(layout, name) for name in args.net}
+        block = Layout(args.layout, args.block) if args.block else layout
+        nets = {name: strap(block, name) for name in args.net}
+        paths = {name: path(layout, name, args.block)[1] for name in args.net} if args.block else {}
     except MeasureError as error:
         print(f"meas.straps: {error}", file=sys.stderr)
         return 1
@@ -183,6 +223,20 @@ def main(argv=None):
     for current in args.current:
         for corner, value in resistance.items():
             print(f"strap_drop_{current * 1e3:g}ma_{corner}_mv = {value * current * 1e3:.2f}")
+
+    # the macro's own metal from its pins to the block's
+    if paths:
+        for name, parts in paths.items():
+            _, low, high, _ = parts[0]
+            resistance["typ"] += low
+            resistance["max"] += high
+            print(f"{name}_path_mohm = {low * 1e3:.3f}")
+            print(f"{name}_path_max_mohm = {high * 1e3:.3f}")
+            print(f"{name}_path_limit_use_pct = {use(parts, max(args.current)) * 100:.1f}")
+            worst = max(worst, use(parts, max(args.current)))
+        for current in args.current:
+            for corner, value in resistance.items():
+                print(f"pin_drop_{current * 1e3:g}ma_{corner}_mv = {value * current * 1e3:.2f}")
     print(f"limit_use_pct = {worst * 100:.1f}")
     return 0
 

@@ -5,9 +5,10 @@ import pytest
 
 from meas import MeasureError
 from meas.rules import Layout
-from meas.straps import main, strap, use
+from meas.straps import main, path, strap, use
 
 CASE = Path(__file__).parent / "cases" / "straps" / "two_stripes.txt"
+MACRO = Path(__file__).parent / "cases" / "straps" / "macro_pin.txt"
 
 # two TopMetal1 stripes of 40 x 4 um over the array, fed by 3 and 1 TopVia1 cuts, a pin of 15 um beyond it
 # (360 um2), two contacts and one or two cuts on each via level
@@ -23,13 +24,10 @@ EXPECTED = {
 }
 
 
-def _gds(tmp_path, mirror=False, keep=lambda line: True):
-    """Write the case's boxes (layer/datatype x1 y1 x2 y2, in um) and texts as a one-cell GDS."""
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("top")
-    sign = -1 if mirror else 1
-    for line in filter(keep, CASE.read_text().splitlines()):
+def _draw(layout, cell, case, sign, keep=lambda line: True):
+    """Draw a case's boxes (layer/datatype x1 y1 x2 y2, in um) and texts into a cell, mirrored if sign is -1."""
+    top = cell
+    for line in filter(keep, case.read_text().splitlines()):
         fields = line.split()
         if fields[0] == "text":
             number, datatype = (int(part) for part in fields[1].split("/"))
@@ -39,7 +37,32 @@ def _gds(tmp_path, mirror=False, keep=lambda line: True):
         number, datatype = (int(part) for part in fields[0].split("/"))
         x1, y1, x2, y2 = (float(value) for value in fields[1:])
         top.shapes(layout.layer(number, datatype)).insert(kdb.DBox(sign * x1, y1, sign * x2, y2))
+
+
+def _gds(tmp_path, mirror=False, keep=lambda line: True):
+    """Write the straps case as a one-cell GDS."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    _draw(layout, layout.create_cell("top"), CASE, -1 if mirror else 1, keep)
     path = tmp_path / "case.gds"
+    layout.write(str(path))
+    return path
+
+
+def _macro(tmp_path, mirror=False, shift=0.0, tab=False):
+    """Write the straps case as a block placed in a top cell with a TopMetal1 pin of its own beside the block's
+    (15 um beyond it, 32 um wide), moved away from the block by shift, with a tab beyond the block's top if asked."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    sign = -1 if mirror else 1
+    block = layout.create_cell("block")
+    _draw(layout, block, CASE, sign)
+    top = layout.create_cell("macro")
+    top.insert(kdb.DCellInstArray(block.cell_index(), kdb.DTrans(sign * shift, 0)))
+    _draw(layout, top, MACRO, sign)
+    if tab:
+        top.shapes(layout.layer(126, 0)).insert(kdb.DBox(sign * 67, 22, sign * 70, 40))
+    path = tmp_path / "macro.gds"
     layout.write(str(path))
     return path
 
@@ -97,3 +120,40 @@ def test_command_missing_or_garbled_layout_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x00\x03not a layout")
     assert main([str(garbled)]) == 1
+
+
+# the macro's own pin: 15 um across 32 um of TopMetal1, 150 mA on 32 um against 15 mA/um
+PATH = 0.018 * 15 / 32
+
+
+@pytest.mark.parametrize("mirror, tab", [(False, False), (True, False), (False, True)])
+def test_known_path(tmp_path, mirror, tab):
+    # a tab beyond the block's side carries none of its current
+    pin, parts = path(Layout(_macro(tmp_path, mirror, tab=tab)), "vin", "block")
+    assert pin == "topmetal1"
+    [(name, low, high, paths)] = parts
+    assert name == "path"
+    assert low == pytest.approx(PATH, rel=1e-3)
+    assert high == pytest.approx(PATH * 0.021 / 0.018, rel=1e-3)
+    assert use(parts, 0.15) == pytest.approx(150 / 32 / 15, rel=1e-3)
+
+
+def test_command_prints_pin_drop(tmp_path, capsys):
+    assert main([str(_macro(tmp_path)), "--block", "block", "--net", "vin", "--current", "0.05", "0.15"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    block = sum(EXPECTED.values())
+    assert float(out["vin_strap_mohm"]) == pytest.approx(block * 1e3, rel=1e-3)
+    assert float(out["vin_path_mohm"]) == pytest.approx(PATH * 1e3, rel=1e-3)
+    assert float(out["strap_drop_50ma_typ_mv"]) == pytest.approx(block * 50, rel=1e-3)
+    assert float(out["pin_drop_50ma_typ_mv"]) == pytest.approx((block + PATH) * 50, rel=1e-3)
+    assert float(out["pin_drop_150ma_typ_mv"]) == pytest.approx((block + PATH) * 150, rel=1e-3)
+
+
+def test_path_apart_or_missing_block_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        path(Layout(_macro(tmp_path, shift=-3.0)), "vin", "block")
+    with pytest.raises(MeasureError):
+        path(Layout(_macro(tmp_path)), "vin", "pass_array")
+    with pytest.raises(MeasureError):
+        path(Layout(_macro(tmp_path)), "vout", "block")
+    assert main([str(_macro(tmp_path)), "--block", "pass_array", "--net", "vin"]) == 1
