@@ -24,7 +24,8 @@ build/xschem/%.spice: xschem/%.sch
 # the drawn core, its schematic and a picture of it; the drawn leaves
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN_LEAVES := test_mux level_shifter pin_pulldown pass_array
-layout: build/gds/ldo_core.gds build/xschem/ldo_core.spice $(DRAWN_LEAVES:%=build/gds/%.gds)
+layout: build/gds/ldo_core.gds build/xschem/ldo_core.spice $(DRAWN_LEAVES:%=build/gds/%.gds) \
+	build/gds/gavrefless_ldo.gds build/xschem/gavrefless_ldo.spice
 
 build/gds/ldo_core.gds: layout/ldo_core.tcl layout/resistor_layers.py | $(VENV)/.done
 	@mkdir -p build/gds
@@ -41,16 +42,27 @@ $(DRAWN_LEAVES:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/leaf.tcl
 build/xschem/ldo_core.spice: spice/ldo_core.spice build/xschem/ptat_gen.spice build/xschem/evr_ea.spice
 	cat $^ > $@
 
+# the analog top reads every block's GDS as a subcell and also writes its abstract, build/lef/gavrefless_ldo.lef;
+# its schematic is the top level with every block's netlist, the include of ldo_core left out
+TOP_BLOCKS := ldo_core $(DRAWN_LEAVES)
+build/gds/gavrefless_ldo.gds: layout/gavrefless_ldo.tcl layout/leaf.tcl layout/resistor_layers.py $(TOP_BLOCKS:%=build/gds/%.gds) | $(VENV)/.done
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/gavrefless_ldo.log 2>&1 || { tail -20 build/gds/gavrefless_ldo.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/gavrefless_ldo.log; exit 1; }
+	$(PYTHON) layout/resistor_layers.py $@
+
+build/xschem/gavrefless_ldo.spice: spice/gavrefless_ldo.spice build/xschem/ldo_core.spice $(DRAWN_LEAVES:%=build/xschem/%.spice)
+	{ sed '/^\.include/d' $<; cat $(filter-out $<,$^); } > $@
+
 # the netlists that the regulator's benches simulate: Magic's extraction (capacitance only, matched
 # against the schematic by signoff) with the fingers of each transistor merged
-pex: build/pex/ldo_core.spice build/pex/pass_array.spice
+pex: build/pex/ldo_core.spice build/pex/pass_array.spice build/pex/gavrefless_ldo.spice
 
 build/pex/%.spice: build/gds/%.gds build/xschem/%.spice layout/merge_fingers.py
 	@mkdir -p build/pex
 	signoff extract layout/extract.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
-picture: doc/ldo_core_layout.png doc/pass_array_layout.png
+picture: doc/ldo_core_layout.png doc/pass_array_layout.png doc/gavrefless_ldo_layout.png
 
 doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
