@@ -37,7 +37,7 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 | level_shifter | xschem leaf, drawn in Magic | xschem/level_shifter.sch, layout/level_shifter.tcl |
 | pin_pulldown | xschem leaf, drawn in Magic, on TEN, TCK and TDI | xschem/pin_pulldown.sch, layout/pin_pulldown.tcl |
 | ldo_core | SPICE, drawn in Magic | spice/ldo_core.spice, layout/ldo_core.tcl |
-| gavrefless_ldo | SPICE, the analog top | spice/gavrefless_ldo.spice |
+| gavrefless_ldo | SPICE, the analog top, drawn in Magic | spice/gavrefless_ldo.spice, layout/gavrefless_ldo.tcl |
 | test_ctrl | SystemVerilog | rtl/test_ctrl.sv |
 | model | Verilog-A, compiled by OpenVAF | model/gavrefless_ldo.va |
 
@@ -255,3 +255,28 @@ level carries more than 36% of the kit's limit for 105 C. The metal figures are 
 temperature and rise by about 30% at 105 C. The regulator benches simulate the array's extraction
 with its fingers merged (`make pex`), and its sense port stays on a net of its own in the top
 level until the current limit joins it.
+
+layout/gavrefless_ldo.tcl draws the analog top. It reads the blocks' GDS as subcells, takes their
+sizes and port places from them, and joins the ports with typed Metal4 and Metal5 wires. The core
+sits at the left, and its ports leave along their own tracks to seven Metal4 columns at its right
+(icopy, vin, iq, iqb, vss, gate and vout, the quiet nets nearest the core and vss between them and
+the two nets that swing with the loop). Further right, along the bottom, lie a 50 x 48 um place
+kept for the current limit and the pass array, whose gate pin is level with the core's gate port.
+test_mux, the two level shifters and the three pull-downs are stacked above them, with the signal
+pins at the right edge. Where a quiet wire would run within 3 um of the gate or vout wire, a vss
+wire lies between them, and the join of ibias and iref at the left of the core is kept from the
+core's noisy spines by a vss wire. The vin and vout pins (TopMetal1 and TopMetal2, 8 x 63.6 um, one
+above the other at the right edge) abut the pass array's own pins, so 150 mA crosses 63.6 um of
+metal at 2.4 mA/um, 16% and 15% of the kit's limits for 105 C. The vss pin runs along the bottom
+on TopMetal1. The core senses VOUT at the outer edge of the vout pin, through a TopMetal2 tab and a
+Metal5 and Metal4 wire that carries no load current, so the loop corrects the strap drop. The
+straps bench of `signoff run signoff/gavrefless_ldo_top.toml` (`python3 -m meas.straps
+build/gds/gavrefless_ldo.gds --block pass_array`, straps alone) gives a drop from the vin pin to the
+vout pin of 3.2 mV at 50 mA and 9.5 mV at 150 mA at typical sheet resistance (4.7 and 14.1 mV at
+maximum). The same run finds the cell 823.0 x 385.2 um (0.317 mm2) with no DRC error, 172 devices
+and 10 ports matched, no LU.b or wide-metal violation, and VOUT at 1 and 50 mA through the package
+between 1.1367 V (ff_hot, 50 mA) and 1.2694 V (ss_cold, 1 mA) on the extracted top with its
+fingers merged (bench topdc). `make layout` also writes the abstract, build/lef/gavrefless_ldo.lef,
+which that run checks. The picture is doc/gavrefless_ldo_layout.png, with the top metals hidden.
+
+![gavrefless_ldo layout](doc/gavrefless_ldo_layout.png)
