@@ -396,3 +396,14 @@ Pass array layout
    past it. A Metal2 gate line cannot cross the drain and source columns, which end 0.17 um below
    the gate bar, so the top side of each ring is drawn without contacts and the gate leaves on
    Metal1 over it.
+
+Top cell: generator names and batch Magic
+   The kit's generator names each generated cell by a short hash, and blocks drawn in separate
+   runs hold different devices under one name (sg13_hv_pmos_PWA6UQ is one device in test_mux and
+   another in level_shifter). Read read-only into the top cell, the last block's device replaced
+   the other's and LVS failed on test_mux. layout/gavrefless_ldo.tcl reads the blocks with
+   ``gds unique yes`` and without read-only, and layout/resistor_layers.py then runs on the top's
+   GDS as on the core's. ``findlabel`` needs a window and fails in batch Magic, so ports and
+   bounding boxes are read from a scratch .mag of each block. ``property FIXED_BBOX`` takes
+   microns in this Magic and, set before ``gds write``, drew a boundary shape over the whole
+   macro, so it is set after the GDS is written and used only for the abstract.
