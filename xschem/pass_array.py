@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write pass_array.sch, a row of identical sg13_hv_pmos pass units."""
+"""Write pass_array.sch, a row of identical sg13_hv_pmos pass units and the sense slice."""
 
 from pathlib import Path
 
@@ -8,6 +8,7 @@ WIDTH_UM = 200
 FINGERS = 20
 LENGTH_UM = 0.45
 PITCH = 160
+SLICE = 2
 
 
 def unit(index, x):
@@ -18,6 +19,19 @@ def unit(index, x):
         f"C {{lab_pin.sym}} {x - 20} 0 0 0 {{name=p{3 * index + 4} lab=gate}}",
         f"C {{lab_pin.sym}} {x + 20} -30 0 1 {{name=p{3 * index + 5} lab=vin}}",
         f"C {{lab_pin.sym}} {x + 20} 30 0 1 {{name=p{3 * index + 6} lab=vout}}",
+        f"N {x + 20} -30 {x + 20} 0 {{lab=vin}}",
+    ]
+
+
+def slice_finger(index, x):
+    """One finger of the unit with its drain on sense."""
+    name = f"MS{index + 1}"
+    return [
+        f"C {{sg13g2_pr/sg13_hv_pmos.sym}} {x} 0 0 0 {{name={name} l={LENGTH_UM}u w={WIDTH_UM // FINGERS}u "
+        f"ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}}",
+        f"C {{lab_pin.sym}} {x - 20} 0 0 0 {{name=p{300 + 3 * index} lab=gate}}",
+        f"C {{lab_pin.sym}} {x + 20} -30 0 1 {{name=p{301 + 3 * index} lab=vin}}",
+        f"C {{lab_pin.sym}} {x + 20} 30 0 1 {{name=p{302 + 3 * index} lab=sense}}",
         f"N {x + 20} -30 {x + 20} 0 {{lab=vin}}",
     ]
 
@@ -38,9 +52,20 @@ def schematic():
         "C {iopin.sym} -200 -120 0 0 {name=p1 lab=vin}",
         "C {ipin.sym} -200 -90 0 0 {name=p2 lab=gate}",
         "C {iopin.sym} -200 -60 0 0 {name=p3 lab=vout}",
+        "C {iopin.sym} -200 -30 0 0 {name=p9 lab=sense}",
     ]
     for index in range(UNITS):
         lines += unit(index, index * PITCH)
+
+    # sense slice: the current limit holds its drain at vout, so it carries the array's current
+    # divided by the finger ratio, 250 with 2 of 500 fingers
+    x0 = UNITS * PITCH
+    lines.append(
+        f"T {{sense slice, {SLICE} fingers of the unit: about 360 uA at the 90 mA limit, well above the "
+        f"limit's own bias, and nothing at no load}} {x0 - 20} -120 0 0 0.25 0.25 {{}}"
+    )
+    for index in range(SLICE):
+        lines += slice_finger(index, x0 + index * PITCH)
 
     # gate bus runs the length of the row over the vin straps
     lines += [
@@ -48,6 +73,9 @@ def schematic():
         "C {devices/capa.sym} -180 150 0 0 {name=Cw1 m=1 value=40f}",
         "C {lab_pin.sym} -180 120 0 0 {name=p200 lab=gate}",
         "C {lab_pin.sym} -180 180 0 0 {name=p201 lab=vin}",
+        "C {devices/capa.sym} -60 150 0 0 {name=Cw2 m=1 value=20f}",
+        "C {lab_pin.sym} -60 120 0 0 {name=p202 lab=sense}",
+        "C {lab_pin.sym} -60 180 0 0 {name=p203 lab=vin}",
     ]
     return "\n".join(lines) + "\n"
 
