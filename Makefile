@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter pin_pulldown
+LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter pin_pulldown ilimit
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/gavrefless_ldo.toml
 NETLIST_TEXT := ldo_core extracted with capacitance (make pex), pass_array, test_mux and level_shifter from their schematics
@@ -23,12 +23,19 @@ build/xschem/%.spice: xschem/%.sch
 
 # the drawn core, its schematic and a picture of it
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/gds/ldo_core.gds build/xschem/ldo_core.spice
+layout: build/gds/ldo_core.gds build/xschem/ldo_core.spice build/gds/ilimit.gds
 
 build/gds/ldo_core.gds: layout/ldo_core.tcl layout/resistor_layers.py | $(VENV)/.done
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl > build/gds/ldo_core.log 2>&1 || { tail -20 build/gds/ldo_core.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/ldo_core.log; exit 1; }
+	$(PYTHON) layout/resistor_layers.py $@
+
+# the current limit, drawn on its own
+build/gds/ilimit.gds: layout/ilimit.tcl layout/resistor_layers.py | $(VENV)/.done
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ilimit.tcl > build/gds/ilimit.log 2>&1 || { tail -20 build/gds/ilimit.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/ilimit.log; exit 1; }
 	$(PYTHON) layout/resistor_layers.py $@
 
 build/xschem/ldo_core.spice: spice/ldo_core.spice build/xschem/ptat_gen.spice build/xschem/evr_ea.spice
