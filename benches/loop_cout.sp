@@ -12,10 +12,13 @@ rvin vsupply vin 0.1
 xcore pvin pvss pvout x icopy iq iqb iref iref ldo_core
 vinj y x dc 0 ac 1
 iinj 0 x dc 0 ac 0
-xpass pvin y pvout pass_array
+xpass pvin y pvout sense pass_array
+* the limit drives the core's side, so that its loop passes the probe as well
+xlimit pvin pvss pvout x sense limbias ilimit
 xmux pvin pvss y icopy test ptat ptatb iq iqb test_mux
 xshift_iq pvin dvdd pvss iq_mode iq iqb level_shifter
 xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
+.include $ROOT/benches/limbias.inc
 
 * load
 vload vout nload 0

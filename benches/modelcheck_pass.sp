@@ -4,8 +4,10 @@ modelcheck pass: source-gate voltage of the pass array against its current and t
 
 vvin vin 0 {vdd}
 vsg vin gate 0.7
-xpass vin gate drain pass_array
+xpass vin gate drain sense pass_array
 vdrain drain 0 ${vout_nominal}
+* the sense slice's current goes to the limit, not to vout
+vsense sense 0 ${vout_nominal}
 btemp tnode 0 v = temper
 
 .control

@@ -8,7 +8,8 @@ startup: VOUT after a 10 us VIN ramp, at the load {iload}
 vvin vsupply 0 pwl(0 0 1u 0 11u {vdd})
 rvin vsupply vin 0.1
 
-xldo pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi gavrefless_ldo
+xldo pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi limbias gavrefless_ldo
+.include $ROOT/benches/limbias.inc
 
 * resistive load, so that it draws nothing before VOUT rises
 rload vout 0 {1.2/iload}

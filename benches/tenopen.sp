@@ -39,7 +39,8 @@ xbuf_iq iq_mode iq_r dvdd 0 sg13g2_buf_1
 xbuf_ptat ptat_mode ptat_r dvdd 0 sg13g2_buf_1
 ctdo tdo 0 50f
 
-xldo pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi gavrefless_ldo
+xldo pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi limbias gavrefless_ldo
+.include $ROOT/benches/limbias.inc
 
 .control
 set num_threads=1

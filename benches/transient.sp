@@ -8,7 +8,8 @@ transient: start-up, then 5 to 50 to 5 mA with 100 ns edges
 vvin vsupply 0 pwl(0 0 1u 0 11u {vdd})
 rvin vsupply vin 0.1
 
-xldo pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi gavrefless_ldo
+xldo pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi limbias gavrefless_ldo
+.include $ROOT/benches/limbias.inc
 
 * 5 mA base load and a 45 mA step, once the slowest corner has settled from its start-up
 vload vout nload 0

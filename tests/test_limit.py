@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from meas import MeasureError
+from meas.limit import main, threshold
+
+
+def _sweep(limit, dip=None):
+    """Load line of a regulator at 1.2 V with 0.2 V/A of load regulation and a flat limit."""
+    resistance = np.arange(30.0, 0.1, -0.125)
+    regulated = 1.2 - 0.2 * (np.minimum(1.2 / resistance, limit) - 0.05)
+    current = np.minimum(regulated / resistance, limit)
+    if dip is not None:
+        where, depth = dip
+        current = np.where((resistance < where + 0.6) & (resistance > where - 0.6), current - depth, current)
+    vout = np.minimum(regulated, current * resistance)
+    return resistance, current, vout
+
+
+def _write(folder, name, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[key] for key in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n"
+    (folder / name).write_text(text)
+
+
+def _figures(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+@pytest.mark.parametrize("limit", [0.08, 0.16])
+def test_threshold_follows_the_limit(limit):
+    _, current, vout = _sweep(limit)
+    value, regulated, _ = threshold(current, vout, 0.05, 0.05)
+    assert regulated == pytest.approx(1.2, abs=1e-6)
+    # VOUT is 1.15 V in limit where 1.15 / R = limit
+    assert value == pytest.approx(limit, rel=0.01)
+
+
+def test_threshold_needs_the_reference():
+    _, current, vout = _sweep(0.09)
+    with pytest.raises(MeasureError):
+        threshold(current, vout, 0.2, 0.05)
+
+
+def test_threshold_fails_without_a_fall():
+    _, current, vout = _sweep(1.0)
+    with pytest.raises(MeasureError):
+        threshold(current[:40], vout[:40], 0.04, 0.05)
+
+
+@pytest.mark.parametrize("where, floor", [(2.0, 0.07), (8.0, 0.075)])
+def test_floor_is_the_lowest_current_in_limit(tmp_path, capsys, where, floor):
+    _, current, vout = _sweep(0.09, dip=(where, 0.09 - floor))
+    _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout, "i(vvin)": -current})
+    assert main(["limit", "--dir", str(tmp_path)]) == 0
+    got = _figures(capsys)
+    assert got["threshold_ma"] == pytest.approx(90, rel=0.01)
+    assert got["floor_ma"] == pytest.approx(floor * 1e3, rel=1e-6)
+
+
+def test_limit_out_of_regulation_fails(tmp_path):
+    _, current, vout = _sweep(0.09)
+    _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout - 0.3, "i(vvin)": -current})
+    assert main(["limit", "--dir", str(tmp_path)]) == 1
+
+
+def test_limit_missing_column_fails(tmp_path):
+    _, current, vout = _sweep(0.09)
+    _write(tmp_path, "limit.txt", {"i(vload)": current, "v(out)": vout})
+    assert main(["limit", "--dir", str(tmp_path)]) == 1
+
+
+def test_limit_garbled_table_fails(tmp_path):
+    (tmp_path / "limit.txt").write_text("i(vload) v(vout) i(vvin)\n1 2\n3 4 5\n")
+    assert main(["limit", "--dir", str(tmp_path)]) == 1
+
+
+def _short_run(recovery, current):
+    """VOUT at 1.2 V, shorted from 40 to 90 us, then back along a ramp that reaches 1.08 V after recovery."""
+    t = np.linspace(0, 300e-6, 30001)
+    short = np.where((t >= 40e-6) & (t < 90e-6), 1.0, 0.0)
+    ramp = np.clip((t - 90e-6) / recovery * 1.08, 0, 1.2)
+    vout = np.where(t < 40e-6, 1.2, np.where(t < 90e-6, 0.0, ramp))
+    supply = np.where(short > 0, current, 0.05)
+    supply = supply + np.where((t > 40e-6) & (t < 41e-6), 0.1, 0.0)
+    return {"v(vout)": vout, "i(vvin)": -supply, "v(short)": short}, t
+
+
+@pytest.mark.parametrize("recovery, current", [(20e-6, 0.1), (60e-6, 0.13)])
+def test_shortrelease(tmp_path, capsys, recovery, current):
+    columns, t = _short_run(recovery, current)
+    _write(tmp_path, "shortrelease.txt", {"time": t, **columns})
+    assert main(["shortrelease", "--dir", str(tmp_path)]) == 0
+    got = _figures(capsys)
+    assert got["recovery_us"] == pytest.approx(recovery * 1e6, rel=0.01)
+    assert got["short_ma"] == pytest.approx(current * 1e3, rel=1e-3)
+    assert got["short_peak_ma"] == pytest.approx(current * 1e3 + 100, rel=1e-3)
+
+
+def test_shortrelease_without_recovery_fails(tmp_path):
+    columns, t = _short_run(20e-6, 0.1)
+    columns["v(vout)"] = np.where(t < 40e-6, 1.2, 0.5)
+    _write(tmp_path, "shortrelease.txt", {"time": t, **columns})
+    assert main(["shortrelease", "--dir", str(tmp_path)]) == 1
+
+
+def test_shortrelease_out_of_regulation_before_fails(tmp_path):
+    columns, t = _short_run(20e-6, 0.1)
+    columns["v(vout)"] = columns["v(vout)"] - 1.5
+    _write(tmp_path, "shortrelease.txt", {"time": t, **columns})
+    assert main(["shortrelease", "--dir", str(tmp_path)]) == 1
+
+
+def test_limitiq_adds_the_pins(tmp_path, capsys):
+    t = np.linspace(0, 400e-6, 4001)
+    _write(tmp_path, "limitiq.txt", {"time": t, "v(vout)": np.full_like(t, 1.2), "i(vlimit_vin)": np.full_like(t, 1.5e-6),
+                                     "i(vlimit_vout)": np.full_like(t, 0.3e-6), "i(vlimit_sense)": np.full_like(t, 0.01e-6)})
+    assert main(["limitiq", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys)["iq_ua"] == pytest.approx(1.81, rel=1e-4)
+
+
+def test_limitiq_missing_pin_fails(tmp_path):
+    t = np.linspace(0, 400e-6, 4001)
+    _write(tmp_path, "limitiq.txt", {"time": t, "v(vout)": np.full_like(t, 1.2), "i(vlimit_vin)": np.full_like(t, 1.5e-6)})
+    assert main(["limitiq", "--dir", str(tmp_path)]) == 1
