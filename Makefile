@@ -32,23 +32,28 @@ build/gds/ldo_core.gds: layout/ldo_core.tcl layout/resistor_layers.py | $(VENV)/
 	$(PYTHON) layout/resistor_layers.py $@
 
 # the current limit, drawn on its own
-build/gds/ilimit.gds: layout/ilimit.tcl layout/resistor_layers.py | $(VENV)/.done
+build/gds/ilimit.gds: layout/ilimit.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ilimit.tcl > build/gds/ilimit.log 2>&1 || { tail -20 build/gds/ilimit.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/ilimit.log; exit 1; }
-	$(PYTHON) layout/resistor_layers.py $@
 
 build/xschem/ldo_core.spice: spice/ldo_core.spice build/xschem/ptat_gen.spice build/xschem/evr_ea.spice
 	cat $^ > $@
 
 # the netlist that the regulator's benches simulate: Magic's extraction (capacitance only, matched
 # against the schematic by signoff) with the fingers of each transistor merged
-pex: build/pex/ldo_core.spice
+pex: build/pex/ldo_core.spice build/pex/ilimit.spice
 
 build/pex/ldo_core.spice: build/gds/ldo_core.gds build/xschem/ldo_core.spice layout/merge_fingers.py
 	@mkdir -p build/pex
 	signoff extract layout/extract.toml ldo_core
 	python3 layout/merge_fingers.py build/extracted/ldo_core.spice $@
+
+# the current limit's extraction, fingers merged for the same reason
+build/pex/ilimit.spice: build/gds/ilimit.gds build/xschem/ilimit.spice layout/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract signoff/ilimit.toml ilimit
+	python3 layout/merge_fingers.py build/extracted/ilimit.spice $@
 
 picture: doc/ldo_core_layout.png
 

@@ -6,7 +6,7 @@ set mos {
     PC {20 0.5 5}   PR {20 0.5 1}   N1 {20 1 10}    NR {20 1 2}
 }
 # resistors: w and l of one stripe, stripes in series (the kit's b + 1)
-set res {RS {2 40 1} RH {0.5 46 4} RL {0.5 36 2}}
+set res {RS {2 40 1}}
 
 set gap 2.0
 set matchgap 1.0
@@ -208,8 +208,6 @@ set plan {
         transistor XMN2 sg13_hv_nmos NR hold drn r vss $matchgap
         transistor XMN1_2 sg13_hv_nmos N1 drn drn r vss $matchgap
         resistor XRS rsil RS r vss
-        resistor XRH rhigh RH hold vss
-        resistor XRL rhigh RL sense r
     }
 }
 proc row {body} {

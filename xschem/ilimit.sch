@@ -86,18 +86,6 @@ C {lab_pin.sym} 620 230 0 1 {name=l66 lab=r}
 C {lab_pin.sym} 620 200 0 1 {name=l67 lab=vss}
 T {a tenth of mn1 feeds mr at the density of mc} 550 260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=RH w=0.5e-6 l=46e-6 model=rhigh body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 800 170 0 0 {name=l210 lab=hold}
-C {lab_pin.sym} 800 230 0 0 {name=l211 lab=vss}
-T {about 550 kohm: keeps hold defined while mr carries nothing, without which the dc solver
-misses the operating point of the regulator; about 1 ua, against 36 ua in mr at the limit} 750 260 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/rhigh.sym} 950 200 0 0 {name=RL w=0.5e-6 l=36e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
-C {lab_pin.sym} 950 170 0 0 {name=l212 lab=sense}
-C {lab_pin.sym} 950 230 0 0 {name=l213 lab=r}
-T {about 200 kohm: ties sense to r while the slice carries nothing, for the dc solver as rh;
-6 ua of 360 at the limit, counted in rs} 900 400 0 0 0.2 0.2 {}
-
 C {sg13g2_pr/rsil.sym} 1150 200 0 0 {name=RS w=2e-6 l=40e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 170 0 0 {name=l200 lab=r}
 C {lab_pin.sym} 1150 230 0 0 {name=l201 lab=vss}
