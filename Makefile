@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter pin_pulldown
+LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter pin_pulldown ilimit
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/gavrefless_ldo.toml
 NETLIST_TEXT := ldo_core and pass_array extracted with capacitance and their fingers merged (make pex), test_mux and level_shifter extracted by signoff
@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # the drawn core, its schematic and a picture of it; the drawn leaves
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN_LEAVES := test_mux level_shifter pin_pulldown pass_array
+DRAWN_LEAVES := test_mux level_shifter pin_pulldown pass_array ilimit
 layout: build/gds/ldo_core.gds build/xschem/ldo_core.spice $(DRAWN_LEAVES:%=build/gds/%.gds) \
 	build/gds/gavrefless_ldo.gds build/xschem/gavrefless_ldo.spice
 
@@ -55,7 +55,7 @@ build/xschem/gavrefless_ldo.spice: spice/gavrefless_ldo.spice build/xschem/ldo_c
 
 # the netlists that the regulator's benches simulate: Magic's extraction (capacitance only, matched
 # against the schematic by signoff) with the fingers of each transistor merged
-pex: build/pex/ldo_core.spice build/pex/pass_array.spice build/pex/gavrefless_ldo.spice
+pex: build/pex/ldo_core.spice build/pex/pass_array.spice build/pex/ilimit.spice build/pex/gavrefless_ldo.spice
 
 build/pex/%.spice: build/gds/%.gds build/xschem/%.spice layout/merge_fingers.py
 	@mkdir -p build/pex

@@ -6,6 +6,8 @@ vvin vin 0 {vdd}
 vsg vin gate 0.7
 xpass vin gate drain sense pass_array
 vdrain drain 0 ${vout_nominal}
+* the sense slice's current goes to the limit, not to vout
+vsense sense 0 ${vout_nominal}
 btemp tnode 0 v = temper
 
 .control
