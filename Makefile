@@ -55,7 +55,7 @@ build/xschem/gavrefless_ldo.spice: spice/gavrefless_ldo.spice build/xschem/ldo_c
 
 # the netlists that the regulator's benches simulate: Magic's extraction (capacitance only, matched
 # against the schematic by signoff) with the fingers of each transistor merged
-pex: build/pex/ldo_core.spice build/pex/pass_array.spice build/pex/ilimit.spice
+pex: build/pex/ldo_core.spice build/pex/pass_array.spice build/pex/ilimit.spice build/pex/gavrefless_ldo.spice
 
 build/pex/%.spice: build/gds/%.gds build/xschem/%.spice layout/merge_fingers.py
 	@mkdir -p build/pex

@@ -1,9 +1,10 @@
-topdc: VOUT of the drawn macro at 1 and 50 mA, through the package, with the test pins open
+topdc: VOUT of the drawn macro over loads of 1 to 50 mA, through the package, with the test pins open
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/board.inc
 .include $ROOT/benches/normal_mode.inc
 
-xdut pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi gavrefless_ldo
+xdut pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi limbias gavrefless_ldo
+.include $ROOT/benches/limbias.inc
 
 * supply
 vvin vsupply 0 {vdd}
@@ -13,12 +14,14 @@ rvin vsupply vin 0.1
 vload vout nload 0
 iload nload 0 1m
 
+* one step from 1 to 50 mA finds no operating point at tt on the extracted macro, so the load rises by 1 mA
 .control
 set num_threads=1
 save v(vout)
-dc iload 1m 50m 49m
+dc iload 1m 50m 1m
+let last = length(v(vout)) - 1
 let vout_1ma = v(vout)[0]
-let vout_50ma = v(vout)[1]
+let vout_50ma = v(vout)[last]
 let error = vecmax(abs(v(vout) - 1.2)) * 1000
 echo "vout_1ma_v = $&vout_1ma"
 echo "vout_50ma_v = $&vout_50ma"

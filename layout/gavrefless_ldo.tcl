@@ -1,6 +1,6 @@
 # gavrefless_ldo: the drawn blocks read from their GDS, placed around ldo_core and joined by typed wires
 
-set blocks {ldo_core pass_array test_mux level_shifter pin_pulldown}
+set blocks {ldo_core pass_array ilimit test_mux level_shifter pin_pulldown}
 
 # wires (um): width of a line, of a stub continuing a block's drop, pitch of the columns, space between blocks
 set line 0.3
@@ -12,8 +12,8 @@ set edge 1.0
 # a quiet line and a noisy one closer than this get a vss line between them
 set guard 3.0
 
-# the current limit goes here, at the left of the pass array's gate and sense pins: width and height (um)
-set ilimit {50 48}
+# space between the current limit and the pass array, for the sense and vout drops
+set limitgap 4.0
 
 # power pins: depth of vin (TopMetal1) and vout (TopMetal2) past the pass array, height of vss (TopMetal1)
 set pindepth 8.0
@@ -127,6 +127,12 @@ proc v {x y1 y2 {w 0}} {
     rect metal4 [expr {$x - $w / 2}] [expr {min($y1, $y2) - 0.25}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + 0.25}]
 }
 
+# two vias side by side, for the lines that carry the slice current (up to 0.6 mA in a short)
+proc vias {k x y} {
+    via $k [expr {$x - 0.21}] $y
+    via $k [expr {$x + 0.21}] $y
+}
+
 # a horizontal from a point to a column, whose vertical is drawn at the end over all the points that reach it
 proc tap {side net y x} {
     set column [dict get $::columns $side,$net]
@@ -143,8 +149,8 @@ proc stub {point y} {
     via 4 $x $y
 }
 
-# placement: the core at the left, the columns at its right, then the current limit's place and the pass array
-# along the bottom, with the leaves stacked above them and their pins at the right edge
+# placement: the core at the left, the columns at its right, then the current limit and the pass array along the
+# bottom, with the leaves stacked above them and their pins at the right edge
 set core [bbox ldo_core]
 put xcore ldo_core [expr {$edge + $line / 2 + 2 * $pitch}] $edge
 lassign [corners xcore] corex1 corey1 corex2 corey2
@@ -159,19 +165,22 @@ lassign [dict get $blocks_found pass_array ports gate] gx gy
 lassign [bbox pass_array] pa pb pc pd
 set gatey [lindex [at xcore gate] 1]
 set passy [expr {max($gatey - ($gy - $pb), $vssheight + 2.0)}]
-set passx [expr {$xcol + [lindex $ilimit 0] + $gap}]
+set passx [expr {$xcol + [width ilimit] + $limitgap}]
 put xpass pass_array $passx $passy
 lassign [corners xpass] passx1 passy1 passx2 passy2
 set pingate [list [expr {$passx + $gx - $pa}] [expr {$passy + $gy - $pb}]]
-set limit [list $xcol [expr {[lindex $pingate 1] + $gap}] [expr {$xcol + [lindex $ilimit 0]}] \
-    [expr {[lindex $pingate 1] + $gap + [lindex $ilimit 1]}]]
 set xright [expr {$passx2 + $pindepth}]
 
-# lines between the pass array and the leaves, bottom up: the vout sense, vss, vin, and test_mux's icopy
+# the current limit mirrored, so that sense and vout face the pass array and gate, vin and limbias the columns
+put xlimit ilimit $xcol [expr {[lindex $pingate 1] + $gap}] 1
+set limit [corners xlimit]
+
+# lines between the pass array and the leaves, bottom up: the vout sense, vss, vin, limbias and test_mux's icopy
 set ysense [expr {max($passy2, [lindex $limit 3]) + 4.0}]
 set yrail [expr {$ysense + 2.0}]
 set yvin [expr {$yrail + 1.5}]
-set ycopy [expr {$yvin + 1.5}]
+set ylimbias [expr {$yvin + 1.5}]
+set ycopy [expr {$ylimbias + 1.5}]
 
 # leaves: test_mux mirrored, so that its gate, vin and iqb leave on the core's side
 set y [expr {$ycopy + 1.5}]
@@ -235,7 +244,7 @@ h $yv $xguard $xv
 v $xguard $yv [expr {max($yb, $yr) + 1.0}]
 via 4 $xguard $yv
 
-# pass gate: on along the bottom of the current limit's place, down to the pin's Metal1 beside the array
+# pass gate: on along the bottom of the current limit, down to the pin's Metal1 beside the array
 lassign $pingate px py
 set xstack [expr {$passx1 - 1.0}]
 tap left gate $py $xstack
@@ -260,6 +269,58 @@ v $xv $yv $yvin
 via 4 $xv $yvin
 tap left vin $yvin $xv
 
+# current limit: gate and vin to their columns
+foreach net {gate vin} {
+    lassign [leave xlimit $net left] x y
+    tap left $net $y $x
+}
+
+# vss straight down from the limit's bottom track to the vss pin, past the track's end to make room for a second via
+leave xlimit vss left
+lassign [leave xlimit vss down] x y
+set xo [expr {$x - 0.21}]
+set yo [expr {$vssheight / 2}]
+h $y $x [expr {$xo - 0.21}]
+vias 4 $xo $y
+v $xo $y $yo 0.8
+vias 4 $xo $yo
+rect metal5 [expr {$xo - 0.6}] [expr {$yo - 0.6}] [expr {$xo + 0.6}] [expr {$yo + 0.6}]
+rect via5 [expr {$xo - 0.45}] [expr {$yo - 0.45}] [expr {$xo + 0.45}] [expr {$yo + 0.45}]
+
+# sense across the gap and down to the pass array's sense pin on Metal2
+lassign [leave xlimit sense right] x y
+lassign [at xpass sense] px py
+set xd [expr {[lindex $limit 2] + 1.0}]
+h $y $x [expr {$xd + 0.21}]
+vias 4 $xd $y
+v $xd $y $py 0.8
+vias 3 $xd $py
+rect metal3 [expr {$xd - 0.4}] [expr {$py - 0.36}] [expr {$xd + 0.4}] [expr {$py + 0.36}]
+vias 2 $xd $py
+rect metal2 [expr {$xd - 0.4}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+
+# the limit's vout reference on a line of its own from the vout tab, so that its current stays off the core's sense
+lassign [leave xlimit vout right] x y
+set xd [expr {[lindex $limit 2] + 2.2}]
+set ylimit [expr {$passy2 + 4.0}]
+h $y $x $xd
+via 4 $xd $y
+v $xd $y $ylimit
+via 4 $xd $ylimit
+h $ylimit $xd $xs
+rect metal6 [expr {$xs - 1.5}] [expr {$ylimit - 1.5}] $xright [expr {$ylimit + 1.5}]
+rect via6 [expr {$xs - 0.95}] [expr {$ylimit - 0.95}] [expr {$xs + 0.95}] [expr {$ylimit + 0.95}]
+rect via5 [expr {$xs - 0.45}] [expr {$ylimit - 0.45}] [expr {$xs + 0.45}] [expr {$ylimit + 0.45}]
+
+# limbias up beside the limit and out to its pin at the right edge, between the vin and icopy lines
+lassign [leave xlimit limbias left] x y
+set xd [expr {$xcol - 1.5}]
+h $y $x $xd
+via 4 $xd $y
+v $xd $y $ylimbias
+via 4 $xd $ylimbias
+set pins [dict create limbias [list $xd $ylimbias]]
+
 # vss: the core's bottom track on to the vss pin, and a rail below the leaves over to their column at the right
 lassign [dict get $ends vss,right] x yvss
 set xt [expr {$xcol + 2.0}]
@@ -279,7 +340,6 @@ stub $point $ycopy
 tap left icopy $ycopy [lindex $point 0]
 lassign [leave xmux vss right] x y
 tap right vss $y $x
-set pins [dict create]
 dict set pins test [leave xmux test right]
 
 # ptat and ptatb from the shifter's outputs down to test_mux, iq up from test_mux's pad to its column
@@ -340,13 +400,13 @@ set pinrects [list \
     vin metal6 $passx2 $passy1 $xright $passy2 power \
     vout metal7 $passx2 $passy1 $xright $passy2 power \
     vss metal6 [expr {$corex2 + $gap}] $ybottom $xright $vssheight ground]
-foreach net {dvdd iq_mode ptat_mode test ten tck tdi} {
+foreach net {dvdd iq_mode ptat_mode test ten tck tdi limbias} {
     lassign [dict get $pins $net] x y
     rect metal5 [expr {$x - 0.25}] [expr {$y - $line / 2}] $xright [expr {$y + $line / 2}]
     lappend pinrects $net metal5 [expr {$xright - 1.0}] [expr {$y - $line / 2}] $xright [expr {$y + $line / 2}] \
-        [expr {$net eq "dvdd" ? "power" : ($net eq "test" ? "analog" : "signal")}]
+        [expr {$net eq "dvdd" ? "power" : ($net in {test limbias} ? "analog" : "signal")}]
 }
-foreach net {vin vout vss dvdd iq_mode ptat_mode test ten tck tdi} {
+foreach net {vin vout vss dvdd iq_mode ptat_mode test ten tck tdi limbias} {
     set i [lsearch -exact $pinrects $net]
     lassign [lrange $pinrects $i+1 $i+6] layer x1 y1 x2 y2 use
     rect $layer $x1 $y1 $x2 $y2
@@ -359,7 +419,7 @@ foreach net {vin vout vss dvdd iq_mode ptat_mode test ten tck tdi} {
 
 select top cell
 puts "gavrefless_ldo: [box values]"
-puts "ilimit place: $limit"
+puts "ilimit: $limit"
 file mkdir build/gds build/lef
 gds write build/gds/gavrefless_ldo.gds
 

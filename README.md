@@ -253,17 +253,21 @@ sources and 26.7 mOhm from the drains to the vout pin at typical sheet resistanc
 13.5 mV at maximum), with the pins joined along their outer edge. At 150 mA no stripe, pin or via
 level carries more than 36% of the kit's limit for 105 C. The metal figures are at room
 temperature and rise by about 30% at 105 C. The regulator benches simulate the array's extraction
-with its fingers merged (`make pex`), and its sense port stays on a net of its own in the top
-level until the current limit joins it.
+with its fingers merged (`make pex`), and its sense port joins the current limit in the top level.
 
 layout/gavrefless_ldo.tcl draws the analog top. It reads the blocks' GDS as subcells, takes their
 sizes and port places from them, and joins the ports with typed Metal4 and Metal5 wires. The core
 sits at the left, and its ports leave along their own tracks to seven Metal4 columns at its right
 (icopy, vin, iq, iqb, vss, gate and vout, the quiet nets nearest the core and vss between them and
-the two nets that swing with the loop). Further right, along the bottom, lie a 50 x 48 um place
-kept for the current limit and the pass array, whose gate pin is level with the core's gate port.
-test_mux, the two level shifters and the three pull-downs are stacked above them, with the signal
-pins at the right edge. Where a quiet wire would run within 3 um of the gate or vout wire, a vss
+the two nets that swing with the loop). Further right, along the bottom, lie the current limit and
+the pass array, whose gate pin is level with the core's gate port. ilimit is mirrored, so that its
+sense and vout ports face the pass array across a 4 um gap and its gate, vin and limbias ports face
+the columns. Its vss goes straight down to the vss pin, and sense drops to the pass array's sense
+pin on Metal4 and Metal2, with two vias at each level for the 0.6 mA that the slice carries in a
+short. Its vout reference has a Metal5 wire of its own from the vout tab, so that its current
+stays off the core's sense wire. limbias rises beside the limit to a Metal5 pin at the right edge,
+which stays until ldo_core provides the bias sink. test_mux, the two level shifters and the three
+pull-downs are stacked above them, with the signal pins at the right edge. Where a quiet wire would run within 3 um of the gate or vout wire, a vss
 wire lies between them, and the join of ibias and iref at the left of the core is kept from the
 core's noisy spines by a vss wire. The vin and vout pins (TopMetal1 and TopMetal2, 8 x 63.6 um, one
 above the other at the right edge) abut the pass array's own pins, so 150 mA crosses 63.6 um of
@@ -273,10 +277,11 @@ Metal5 and Metal4 wire that carries no load current, so the loop corrects the st
 straps bench of `signoff run signoff/gavrefless_ldo_top.toml` (`python3 -m meas.straps
 build/gds/gavrefless_ldo.gds --block pass_array`, straps alone) gives a drop from the vin pin to the
 vout pin of 3.2 mV at 50 mA and 9.5 mV at 150 mA at typical sheet resistance (4.7 and 14.1 mV at
-maximum). The same run finds the cell 823.0 x 385.2 um (0.317 mm2) with no DRC error, 172 devices
-and 10 ports matched, no LU.b or wide-metal violation, and VOUT at 1 and 50 mA through the package
-between 1.1367 V (ff_hot, 50 mA) and 1.2694 V (ss_cold, 1 mA) on the extracted top with its
-fingers merged (bench topdc). `make layout` also writes the abstract, build/lef/gavrefless_ldo.lef,
+maximum). The same run finds the cell 997.4 x 385.2 um (0.384 mm2) with no DRC error, 128 devices
+(parallel devices merged) and 11 ports matched, no LU.b or wide-metal violation (worst distance to
+a substrate tie 7.26 um), and VOUT from 1 to 50 mA through the package between 1.1367 V (ff_hot,
+50 mA) and 1.2694 V (ss_cold, 1 mA) on the extracted top with its fingers merged (bench topdc,
+with the limbias stand-in of the regulator benches). `make layout` also writes the abstract, build/lef/gavrefless_ldo.lef,
 which that run checks. The picture is doc/gavrefless_ldo_layout.png, with the top metals hidden.
 
 ![gavrefless_ldo layout](doc/gavrefless_ldo_layout.png)
