@@ -175,7 +175,7 @@ failed is listed in `signoff/pending`.
 | meas | Python measurements that the benches' post steps run, the Monte Carlo, capacitor and model records, and the datasheet plots |
 | tests | tests of the measurements, the layout rules and the finger merge, the controller's testbenches, planted faults |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | datasheet, design review, design notes, model, controller, Monte Carlo and capacitor records |
+| doc | datasheet, macro pins, design review, design notes, model, controller, Monte Carlo and capacitor records |
 
 ## Core layout
 
