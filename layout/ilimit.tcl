@@ -1,9 +1,9 @@
 # ilimit: the current limit drawn with the kit's device generators, in one batch run of Magic
 
-# transistor units: W and L of one finger (um), fingers
+# transistor units: total W, L and fingers (um)
 set mos {
-    PU {2 10 1}     N2 {20 2 1}     NL {10 1 2}
-    PC {20 0.5 5}   PR {20 0.5 1}   N1 {20 1 10}    NR {20 1 2}
+    PU {2 10 1}     N2 {20 2 1}     NL {20 1 2}
+    PC {100 0.5 5}  PR {20 0.5 1}   N1 {200 1 10}   NR {40 1 2}
 }
 # resistors: w and l of one stripe, stripes in series (the kit's b + 1)
 set res {RS {2 40 1}}
@@ -11,141 +11,8 @@ set res {RS {2 40 1}}
 set gap 2.0
 set matchgap 1.0
 set rowgap 10.0
-set track 0.55
-set margin 0.6
-set spinepitch 0.55
 
-set grid 0.005
-proc snap {v} { return [expr {round($v / $::grid) * $::grid}] }
-proc rect {layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-proc centre {r dx dy} {
-    lassign $r a b c d
-    return [list [expr {($a + $c) / 2.0 + $dx}] [expr {($b + $d) / 2.0 + $dy}]]
-}
-
-# vias from metal from up to metal to, with pads long enough for the minimum area
-proc stack {x y from to} {
-    if {$from == 0} {
-        rect metal1 [expr {$x - 0.11}] [expr {$y - 0.2}] [expr {$x + 0.11}] [expr {$y + 0.2}]
-        set from 1
-    }
-    if {$from == 2} { rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}] }
-    for {set k $from} {$k < $to} {incr k} {
-        if {$k > $from} { rect metal$k [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}] }
-        rect via$k [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ilimit_[pid]]
-file mkdir $scratch
-drc off
-
-# shapes of a generated cell, read back from a scratch copy of its .mag
-set known [dict create]
-proc shapes {cell} {
-    if {[dict exists $::known $cell]} { return [dict get $::known $cell] }
-    cellname filepath $cell $::scratch
-    writeall force $cell
-    set found [dict create]
-    set unit 0.01
-    set f [open [file join $::scratch $cell.mag]]
-    foreach line [split [read $f] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^magscale (\S+) (\S+)} $line -> a b]} { set unit [expr {0.01 * $a / $b}] }
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            dict lappend found $layer [list [expr {$a * $unit}] [expr {$b * $unit}] [expr {$c * $unit}] [expr {$d * $unit}]]
-        } elseif {[regexp {^string FIXED_BBOX (\S+) (\S+)} $line -> a b]} {
-            dict set found fixed [list [expr {$a * $unit}] [expr {$b * $unit}]]
-        }
-    }
-    close $f
-    # a cell without a fixed box (rsil without its guard ring) is placed by its lower left shape
-    if {![dict exists $found fixed]} {
-        set xs {}
-        set ys {}
-        dict for {layer list} $found { if {$layer ne "checkpaint"} { foreach r $list { lappend xs [lindex $r 0]; lappend ys [lindex $r 1] } } }
-        dict set found fixed [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys]]
-    }
-    file delete [file join $::scratch $cell.mag]
-    dict set ::known $cell $found
-    return $found
-}
-proc pick {found layers} {
-    set all {}
-    foreach layer $layers { if {[dict exists $found $layer]} { lappend all {*}[dict get $found $layer] } }
-    return [lsort -real -index 0 $all]
-}
-
-# a pin is a net, the channel side it goes to (up or down), its place and the metal it starts on
-proc pin {net way x y metal} { lappend ::pins [list $net $way [snap $x] [snap $y] $metal $::row] }
-
-# one generated device, lower left corner at (x, rowbase); gives its shapes and their offset
-proc place {name device params x} {
-    set y $::rowbase
-    box [snap $x] [snap $y] [snap $x] [snap $y]
-    magic::gencell sg13g2::$device $name {*}$params
-    select cell $name
-    set found [shapes [instance list celldef]]
-    lassign [dict get $found fixed] fx fy
-    lassign [box values] x1 y1
-    move to [snap $x] [snap $y]
-    set dx [expr {2 * [snap $x] - $x1 - $fx}]
-    set dy [expr {2 * [snap $y] - $y1 - $fy}]
-    lassign [box values] x1 y1 x2 y2
-    set ::cursor $x2
-    set ::rowtop [expr {max($::rowtop, $y2)}]
-    return [list $found $dx $dy]
-}
-
-# transistor: fingers joined by Metal3 bars, drain and source go down, gate and body up
-proc transistor {name model key d g s body {space -1}} {
-    if {$space < 0} { set space $::gap }
-    lassign [dict get $::mos $key] finger l nf
-    # gates stay on Metal1, because the generator's Metal2 gate bars lie 0.15 um from the drain stripes
-    set params [list w $finger l $l nf $nf guard 1 conn_gates 1 viagate 0]
-    lassign [place $name $model $params [expr {$::cursor + $space}]] found dx dy
-    set columns [pick $found {ndiffc pdiffc hvndiffc hvpdiffc}]
-    lassign [lindex $columns 0] x1 y1 x2 y2
-    set bottom [expr {$y1 + $dy}]
-    set top [expr {$y2 + $dy}]
-    set xs {}
-    foreach column $columns { lappend xs [lindex [centre $column $dx $dy] 0] }
-    foreach gate [pick $found polycont] {
-        lassign [centre $gate $dx $dy] gx gy
-        if {$gy > $top} break
-    }
-    if {$nf == 1} {
-        set mid [expr {($bottom + $top) / 2.0}]
-        if {$top - $bottom < 0.35} {
-            foreach x $xs side {0.3 -0.3} { rect metal1 [expr {$x - 0.15}] [expr {$bottom - 0.025}] [expr {$x + $side}] [expr {$top + 0.025}] }
-        }
-        pin $d down [lindex $xs 0] $mid 2
-        pin $s down [lindex $xs 1] $mid 2
-    } else {
-        set ytop [expr {$top - 0.5}]
-        set ybot [expr {$bottom + 0.5}]
-        set i 0
-        foreach x $xs {
-            set y [expr {$i % 2 ? $ybot : $ytop}]
-            rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-            incr i
-        }
-        set even [expr {$nf % 2 ? $nf - 1 : $nf}]
-        set odd [expr {$nf % 2 ? $nf : $nf - 1}]
-        rect metal3 [expr {[lindex $xs 0] - 0.1}] [expr {$ytop - 0.15}] [expr {[lindex $xs $even] + 0.1}] [expr {$ytop + 0.15}]
-        set high [expr {$odd > 1 ? 0.15 : 0.36}]
-        rect metal3 [expr {[lindex $xs 1] - 0.1}] [expr {$ybot - $high}] [expr {[lindex $xs $odd] + 0.1}] [expr {$ybot + $high}]
-        pin $d down [lindex $xs 0] $ytop 3
-        pin $s down [lindex $xs 1] $ybot 3
-    }
-    rect metal1 [expr {$gx - 0.145}] [expr {$gy - 0.1}] [expr {$gx + 0.145}] [expr {$gy + 0.11}]
-    pin $g up $gx [expr {$gy + 0.005}] 1
-    lassign [centre [lindex [pick $found {psubdiffcont nsubdiffcont hvpsubdiffcont hvnsubdiffcont}] 0] $dx $dy] x
-    pin $body up $x [expr {($bottom + $top) / 2.0}] 0
-}
+source layout/leaf.tcl
 
 # units in one row, named by the net list of each key, with a shorted dummy at both ends
 proc unitrow {model key order nets rail} {
@@ -165,7 +32,10 @@ proc resistor {name model key first last} {
     for {set i 0} {$i < $count} {incr i} {
         # rsil goes without its guard ring, which the kit's deck finds 0.2 um from its EXTBlock
         set extra [expr {$model eq "rsil" ? {guard 0} : {}}]
-        lassign [place $name$i $model [list w $w l $l bar 0 {*}$extra] [expr {$::cursor + ($i ? 0.6 : $::gap)}]] found dx dy
+        set x [snap [expr {$::cursor + ($i ? 0.6 : $::gap)}]]
+        lassign [place $name$i $model [list w $w l $l bar 0 {*}$extra] $x $::rowbase] found dx dy x1 y1 x2 y2
+        set ::cursor $x2
+        set ::rowtop [expr {max($::rowtop, $y2)}]
         set ends [lsort -real -index 1 [pick $found polycont]]
         set bottom [centre [lindex $ends 0] $dx $dy]
         set top [centre [lindex $ends end] $dx $dy]

@@ -3,7 +3,7 @@
 # to a Metal5 track of its net in the channel below the row (drain, source) or above it (gate, body),
 # and a Metal4 spine at the left joining the tracks of a net that meets several channels.
 # A script sets mos, gap, matchgap and plan, sources this file and calls leaf.
-# pass_array.tcl uses the drawing and placement procs alone.
+# pass_array.tcl uses the drawing and placement procs alone, and ilimit.tcl adds its own resistors and routing.
 
 set track 0.55
 set margin 0.6
@@ -59,6 +59,13 @@ proc shapes {cell} {
         }
     }
     close $f
+    # a cell without a fixed box (rsil without its guard ring) is placed by its lower left shape
+    if {![dict exists $found fixed]} {
+        set xs {}
+        set ys {}
+        dict for {layer list} $found { if {$layer ne "checkpaint"} { foreach r $list { lappend xs [lindex $r 0]; lappend ys [lindex $r 1] } } }
+        dict set found fixed [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys]]
+    }
     file delete [file join $::scratch $cell.mag]
     dict set ::known $cell $found
     return $found

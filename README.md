@@ -170,7 +170,7 @@ failed is listed in `signoff/pending`.
 | rtl | test_ctrl |
 | model | the Verilog-A model and its deck |
 | flow | the OpenROAD flow script of test_ctrl, its configuration and constraints |
-| layout | the Magic scripts of ldo_core and of the three drawn leaves (with their shared procs, layout/leaf.tcl), the resistor-layer fix, the finger merge of its extraction and the picture script |
+| layout | the Magic scripts of ldo_core, the drawn leaves (with their shared procs, layout/leaf.tcl) and the analog top, the resistor-layer fix, the finger merge of its extraction and the picture script |
 | benches | ngspice decks, one per bench of the configuration, and their shared parts |
 | meas | Python measurements that the benches' post steps run, the Monte Carlo, capacitor and model records, and the datasheet plots |
 | tests | tests of the measurements, the layout rules and the finger merge, the controller's testbenches, planted faults |
