@@ -190,15 +190,16 @@ proc stripe {name model key top bottom} {
     }
 }
 
-# a string of stripes turning at alternate ends; inner nodes are local
-proc series {prefix model key count from to} {
+# a string of stripes turning at alternate ends; inner nodes are local, units named by a letter if asked
+proc series {prefix model key count from to {letters 0}} {
     set nets [list $from]
     for {set i 1} {$i < $count} {incr i} { lappend nets node[incr ::inner] }
     lappend nets $to
     for {set i 0} {$i < $count} {incr i} {
         set a [lindex $nets $i]
         set b [lindex $nets [expr {$i + 1}]]
-        if {$i % 2} { stripe $prefix$i $model $key $b $a } else { stripe $prefix$i $model $key $a $b }
+        set name $prefix[expr {$letters ? [format %c [expr {65 + $i}]] : $i}]
+        if {$i % 2} { stripe $name $model $key $b $a } else { stripe $name $model $key $a $b }
     }
 }
 
@@ -262,13 +263,15 @@ proc feedback {} {
         if {$ref < $::refunits && $k + 1 == round(($ref + 1) * ($count + 1) / double($::refunits + 1))} {
             set nets $refnets
             set i [incr ref]
+            set name XR_REF$i
         } else {
             set nets $fbnets
             set i [incr fb]
+            set name XR_FB$i
         }
         set a [lindex $nets [expr {$i - 1}]]
         set b [lindex $nets $i]
-        if {$k % 2} { stripe XR$k rhigh unit $b $a } else { stripe XR$k rhigh unit $a $b }
+        if {$k % 2} { stripe $name rhigh unit $b $a } else { stripe $name rhigh unit $a $b }
     }
     stripe XR_DUM2 rhigh unit vss vss
 }
@@ -352,10 +355,10 @@ set plan {
         series XR_G rhigh R_G 1 vin drv
         series XR_SS rhigh R_SS [lindex [dict get $res R_SS] 2] iref ssl
         feedback
-        series XRD1 rhigh RD 4 s1 vss
-        series XRD2 rhigh RD 4 s2d vss
-        series XRB rhigh RD 4 bias_s vss
-        series XRCOPY rhigh RD 4 copy_s vss
+        series XRD1 rhigh RD 4 s1 vss 1
+        series XRD2 rhigh RD 4 s2d vss 1
+        series XRB rhigh RD 4 bias_s vss 1
+        series XRC rhigh RD 4 copy_s vss 1
     }
 }
 proc row {body} {

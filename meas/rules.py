@@ -1,9 +1,11 @@
-"""Own measurement of two IHP SG13G2 layout rules on a GDS: LU.b and the wide-metal spacing.
+"""Own measurement of two IHP SG13G2 layout rules on a GDS: LU.b and the wide-metal spacing,
+and the centroid offsets of the core's matched groups.
 
-Run as `python3 -m meas.rules LAYOUT.gds [--cell NAME]`.
+Run as `python3 -m meas.rules LAYOUT.gds [--cell NAME] [--matched]`.
 """
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -27,6 +29,20 @@ WIDE_SPACING = {
     "metal4": ((50, 0), ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6))),
     "metal5": ((67, 0), ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6))),
     "topmetal2": ((134, 0), ((5.0, 50.0, 5.0),)),
+}
+
+# Magic writes each instance's use id as GDS property 61
+INSTANCE_NAME = 61
+
+# matched groups of ldo_core: two members, each the instances whose whole name matches a pattern
+CORE_GROUPS = {
+    "multiplier": (r"XM1", r"XM2[A-Z]"),
+    "k_n": (r"XM_NA", r"XM_N4_\d+"),
+    "k_p": (r"XM_P3", r"XM_P4_\d+"),
+    "rfb_rref": (r"XR_FB\d+", r"XR_REF\d+"),
+    "rd1_rd2": (r"XRD1[A-Z]", r"XRD2[A-Z]"),
+    "rb_rcopy": (r"XRB[A-Z]", r"XRC[A-Z]"),
+    "mref_mcopy": (r"XMREF(_\d+)?", r"XMCOPY(_\d+)?"),
 }
 
 
@@ -123,15 +139,45 @@ def wide_spacing(layout):
     return counts
 
 
+def _centroid(boxes):
+    area = sum(box.area() for box in boxes)
+    x = sum(box.center().x * box.area() for box in boxes) / area
+    y = sum(box.center().y * box.area() for box in boxes) / area
+    return x, y
+
+
+def centroids(layout, groups):
+    """Distance in um between the area-weighted centroids of the two members of each group, from the
+    bounding boxes of the top cell's instances that each member's pattern names."""
+    boxes = {}
+    for instance in layout.top.each_inst():
+        name = instance.property(INSTANCE_NAME)
+        if name is not None:
+            boxes.setdefault(str(name), []).append(instance.dbbox())
+    distances = {}
+    for group, patterns in groups.items():
+        points = []
+        for pattern in patterns:
+            member = [box for name, found in boxes.items() if re.fullmatch(pattern, name) for box in found]
+            if not member:
+                raise MeasureError(f"matched group {group}: no instance named {pattern}")
+            points.append(_centroid(member))
+        (x1, y1), (x2, y2) = points
+        distances[group] = math.hypot(x1 - x2, y1 - y2)
+    return distances
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.rules")
     parser.add_argument("layout")
     parser.add_argument("--cell")
+    parser.add_argument("--matched", action="store_true", help="centroid offsets of the core's matched groups")
     args = parser.parse_args(argv)
     try:
         layout = Layout(args.layout, args.cell)
         worst, areas = latchup(layout)
         counts = wide_spacing(layout)
+        distances = centroids(layout, CORE_GROUPS) if args.matched else {}
     except MeasureError as error:
         print(f"meas.rules: {error}", file=sys.stderr)
         return 1
@@ -140,6 +186,10 @@ def main(argv=None):
     for name, count in counts.items():
         print(f"wide_space_{name}_violations = {count}")
     print(f"wide_space_violations = {sum(counts.values())}")
+    for group, distance in distances.items():
+        print(f"centroid_{group}_um = {distance:.3f}")
+    if distances:
+        print(f"centroid_worst_um = {max(distances.values()):.3f}")
     return 0
 
 

@@ -4,7 +4,8 @@ import klayout.db as kdb
 import pytest
 
 from meas import MeasureError
-from meas.rules import Layout, latchup, main, wide_spacing
+from meas import rules
+from meas.rules import Layout, centroids, latchup, main, wide_spacing
 
 CASES = Path(__file__).parent / "cases" / "rules"
 
@@ -80,3 +81,57 @@ def test_command_missing_or_garbled_layout_fails(tmp_path):
 
 def test_command_unknown_cell_fails(tmp_path):
     assert main([str(_gds(tmp_path, "lub_near")), "--cell", "nokit_core"]) == 1
+
+
+def _instances(tmp_path, placed, name="placed"):
+    """Write instances of a 4 x 2 um outline cell, each (name, x, y) with its lower left corner in um."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    unit = layout.create_cell("unit")
+    unit.shapes(layout.layer(189, 0)).insert(kdb.DBox(0, 0, 4, 2))
+    for instance, x, y in placed:
+        inserted = top.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(kdb.DVector(x, y))))
+        inserted.set_property(61, instance)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+PAIR = {"pair": (r"XA", r"XB\d")}
+
+
+@pytest.mark.parametrize("placed, distance", [
+    ([("XB1", 0, 0), ("XA", 10, 0), ("XB2", 20, 0)], 0.0),
+    ([("XB1", 0, 0), ("XB2", 0, 10), ("XA", 0, 5)], 0.0),
+    ([("XA", 0, 0), ("XB1", 10, 0), ("XB2", 20, 0)], 15.0),
+    ([("XB1", 0, 0), ("XB2", 10, 0), ("XA", 20, 0)], 15.0),
+    ([("XA", 0, 0), ("XB1", 3, 4), ("XB2", 3, 4)], 5.0),
+])
+def test_centroid_distance(tmp_path, placed, distance):
+    found = centroids(Layout(_instances(tmp_path, placed)), PAIR)
+    assert found["pair"] == pytest.approx(distance, abs=0.001)
+
+
+def test_centroid_missing_member_fails(tmp_path):
+    path = _instances(tmp_path, [("XA", 0, 0), ("XC1", 10, 0)])
+    with pytest.raises(MeasureError):
+        centroids(Layout(path), PAIR)
+
+
+@pytest.mark.parametrize("first, second", [(30, 0), (0, 30)])
+def test_command_prints_worst_centroid(tmp_path, monkeypatch, capsys, first, second):
+    monkeypatch.setattr(rules, "CORE_GROUPS", {"one": (r"XA", r"XB"), "two": (r"XC", r"XD")})
+    placed = [("XA", 0, 0), ("XB", first, 0), ("XC", 0, 10), ("XD", second, 10), ("XE", 0, 20)]
+    assert main([str(_instances(tmp_path, placed)), "--matched"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["centroid_one_um"]) == pytest.approx(first)
+    assert float(out["centroid_two_um"]) == pytest.approx(second)
+    assert float(out["centroid_worst_um"]) == pytest.approx(30.0)
+
+
+def test_command_missing_group_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(rules, "CORE_GROUPS", {"one": (r"XA", r"XB"), "two": (r"XC", r"XD")})
+    path = _instances(tmp_path, [("XA", 0, 0), ("XB", 10, 0), ("XC", 0, 10)])
+    assert main([str(path), "--matched"]) == 1
+    assert main([str(path)]) == 0
