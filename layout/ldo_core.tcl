@@ -111,6 +111,7 @@ proc place {name device params x} {
     lassign [box values] x1 y1 x2 y2
     set ::cursor $x2
     set ::rowtop [expr {max($::rowtop, $y2)}]
+    incr ::placed
     return [list $found $dx $dy]
 }
 
@@ -173,7 +174,8 @@ proc transistor {name model key d g s body {space -1}} {
     pin $body up $x [expr {($bottom + $top) / 2.0}] 0
 }
 
-# resistor stripe, first net at its top end; ends on a net shared with the stripe before are joined on Metal2
+# resistor stripe, first net at its top end; an end on the net of the same end of the device just
+# before is joined to it on Metal2, all others go to the tracks
 proc stripe {name model key top bottom} {
     lassign [dict get $::res $key] w l
     lassign [place $name $model [list w $w l $l bar 0] [expr {$::cursor + $::resgap}]] found dx dy
@@ -181,26 +183,51 @@ proc stripe {name model key top bottom} {
     lassign [centre [lindex $ends 0] $dx $dy] xb yb
     lassign [centre [lindex $ends end] $dx $dy] xt yt
     foreach net [list $top $bottom] x [list $xt $xb] y [list $yt $yb] way {up down} {
-        if {[dict exists $::ends $net,$y] && $net ne "vss"} {
-            rect metal2 [dict get $::ends $net,$y] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+        # a join over a stripe between would short it to this net
+        if {[dict exists $::ends $net,$y] && $net ne "vss" && [lindex [dict get $::ends $net,$y] 1] == $::placed - 1} {
+            rect metal2 [lindex [dict get $::ends $net,$y] 0] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
         } else {
             pin $net $way $x $y 2
         }
-        dict set ::ends $net,$y $x
+        dict set ::ends $net,$y [list $x $::placed]
     }
 }
 
-# a string of stripes turning at alternate ends; inner nodes are local, units named by a letter if asked
-proc series {prefix model key count from to {letters 0}} {
+# a string of stripes turning at alternate ends; inner nodes are local
+proc series {prefix model key count from to} {
     set nets [list $from]
     for {set i 1} {$i < $count} {incr i} { lappend nets node[incr ::inner] }
     lappend nets $to
     for {set i 0} {$i < $count} {incr i} {
         set a [lindex $nets $i]
         set b [lindex $nets [expr {$i + 1}]]
-        set name $prefix[expr {$letters ? [format %c [expr {65 + $i}]] : $i}]
-        if {$i % 2} { stripe $name $model $key $b $a } else { stripe $name $model $key $a $b }
+        if {$i % 2} { stripe $prefix$i $model $key $b $a } else { stripe $prefix$i $model $key $a $b }
     }
+}
+
+# two strings of equal stripes interdigitated about a common centroid (ABBA ABBA), dummies at the ends;
+# each string is {prefix from to}, units named by a letter
+proc interleave {key count first second} {
+    if {$count % 2} { error "interleave: $count units, an even count is needed" }
+    set strings [list $first $second]
+    foreach string $strings {
+        lassign $string prefix from to
+        set nets [list $from]
+        for {set i 1} {$i < $count} {incr i} { lappend nets node[incr ::inner] }
+        dict set chain $prefix [lappend nets $to]
+        dict set next $prefix 0
+    }
+    stripe [lindex $first 0]_DUM1 rhigh $key vss vss
+    for {set k 0} {$k < 2 * $count} {incr k} {
+        set prefix [lindex $strings [expr {$k % 4 == 1 || $k % 4 == 2}] 0]
+        set i [dict get $next $prefix]
+        dict incr next $prefix
+        set a [lindex [dict get $chain $prefix] $i]
+        set b [lindex [dict get $chain $prefix] [expr {$i + 1}]]
+        set name $prefix[format %c [expr {65 + $i}]]
+        if {$i % 2} { stripe $name rhigh $key $b $a } else { stripe $name rhigh $key $a $b }
+    }
+    stripe [lindex $first 0]_DUM2 rhigh $key vss vss
 }
 
 # MIM array: bottom plates joined on Metal5 under the array, top plates on TopMetal1 above it
@@ -249,6 +276,31 @@ proc mirror {model ref refnets copy copynets rail} {
     transistor X${copy}_D2 $model edge$ref $rail $rail $rail $rail $::matchgap
 }
 
+# one row of the multiplier array, mirrored about its middle: two-finger dummies, then each outer
+# device as two halves, one on each side, then the centre units; an outer name of dummy ties it to vss
+proc array {model outer centre} {
+    set unit [lindex $centre 0 1]
+    lassign [dict get $::mos $unit] w l nf
+    dict set ::mos edge$unit [list [expr {double($w) / $nf * 2}] $l 2]
+    set sides {}
+    foreach device $outer {
+        lassign $device name key d g s body
+        if {$name eq "dummy"} {
+            lappend sides [list XMDUM[incr ::dummies] [part $key 2] vss vss vss vss] [list XMDUM[incr ::dummies] [part $key 2] vss vss vss vss]
+        } else {
+            lappend sides [list ${name}_1 [part $key 2] $d $g $s $body] [list ${name}_2 [part $key 2] $d $g $s $body]
+        }
+    }
+    set left [lmap {one other} $sides { set one }]
+    set right [lreverse [lmap {one other} $sides { set other }]]
+    transistor XMDUM[incr ::dummies] $model edge$unit vss vss vss vss
+    foreach device [concat $left $centre $right] {
+        lassign $device name key d g s body
+        transistor $name $model $key $d $g $s $body $::matchgap
+    }
+    transistor XMDUM[incr ::dummies] $model edge$unit vss vss vss vss $::matchgap
+}
+
 # R_FB and R_REF spread over one row of equal units, dummies at both ends
 proc feedback {} {
     set count [expr {$::fbunits + $::refunits}]
@@ -279,29 +331,23 @@ proc feedback {} {
 # rows, bottom up
 set plan {
     {
-        transistor XMDUM1 sg13_hv_nmos M2 vss vss vss vss
-        transistor XM2A sg13_hv_nmos M2 q n1 s2 vss $matchgap
-        transistor XM2B sg13_hv_nmos M2 q n1 s2 vss $matchgap
-        transistor XM2C sg13_hv_nmos M2 q n1 s2 vss $matchgap
-        transistor XMDUM2 sg13_hv_nmos M2 vss vss vss vss $matchgap
+        array sg13_hv_nmos {{dummy MREF} {dummy MCOPY}} {
+            {XM2A M2 q n1 s2 vss} {XM2B M2 q n1 s2 vss} {XM2C M2 q n1 s2 vss}
+        }
         transistor XMDET1 sg13_hv_nmos [part MDET 2] x n1 det_s vss $matchgap
     }
     {
-        transistor XMREF sg13_hv_nmos MREF ibias n1 bias_s vss
-        transistor XM2D sg13_hv_nmos M2 q n1 s2 vss $matchgap
-        transistor XM1 sg13_hv_nmos M1 n1 n1 s1 vss $matchgap
-        transistor XM2E sg13_hv_nmos M2 q n1 s2 vss $matchgap
-        transistor XMCOPY sg13_hv_nmos MCOPY icopy n1 copy_s vss $matchgap
+        array sg13_hv_nmos {{XMREF MREF ibias n1 bias_s vss} {XMCOPY MCOPY icopy n1 copy_s vss}} {
+            {XM2D M2 q n1 s2 vss} {XM1 M1 n1 n1 s1 vss} {XM2E M2 q n1 s2 vss}
+        }
         transistor XM_BOOST sg13_lv_nmos M_BOOST fb fb nb vss
         transistor XM_TN sg13_hv_nmos M_TN drv iqb gate vss
         transistor XM_TP sg13_hv_pmos M_TP gate iq drv vin
     }
     {
-        transistor XMDUM3 sg13_hv_nmos M2 vss vss vss vss
-        transistor XM2F sg13_hv_nmos M2 q n1 s2 vss $matchgap
-        transistor XM2G sg13_hv_nmos M2 q n1 s2 vss $matchgap
-        transistor XM2H sg13_hv_nmos M2 q n1 s2 vss $matchgap
-        transistor XMDUM4 sg13_hv_nmos M2 vss vss vss vss $matchgap
+        array sg13_hv_nmos {{dummy MREF} {dummy MCOPY}} {
+            {XM2F M2 q n1 s2 vss} {XM2G M2 q n1 s2 vss} {XM2H M2 q n1 s2 vss}
+        }
         transistor XMDET2 sg13_hv_nmos [part MDET 2] x n1 det_s vss $matchgap
     }
     {
@@ -355,10 +401,8 @@ set plan {
         series XR_G rhigh R_G 1 vin drv
         series XR_SS rhigh R_SS [lindex [dict get $res R_SS] 2] iref ssl
         feedback
-        series XRD1 rhigh RD 4 s1 vss 1
-        series XRD2 rhigh RD 4 s2d vss 1
-        series XRB rhigh RD 4 bias_s vss 1
-        series XRC rhigh RD 4 copy_s vss 1
+        interleave RD 4 {XRD1 s1 vss} {XRD2 s2d vss}
+        interleave RD 4 {XRB bias_s vss} {XRC copy_s vss}
     }
 }
 proc row {body} {
@@ -376,6 +420,8 @@ set rows {}
 set rowpins {}
 set row 0
 set inner 0
+set dummies 0
+set placed 0
 foreach body $plan {
     set pins {}
     row $body
@@ -422,6 +468,8 @@ set tracks [dict create]
 set segments [dict create]
 set shields {}
 set inner 0
+set dummies 0
+set placed 0
 set y 0.0
 for {set c 0} {$c <= $nrows} {incr c} {
     set lower [expr {$c > 0 ? [nets [lindex $rowpins [expr {$c - 1}]] up] : {}}]

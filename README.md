@@ -185,20 +185,40 @@ channel above or below the row, and a Metal4 spine at the left joins the tracks 
 several channels. Every size is typed once at the top of the script, and the placement follows from
 the sizes.
 
-The three bottom rows hold the multiplier as a common-centroid array of 200/4 um units: M1 in the
-middle, the eight M2 units around it, MREF and MCOPY at the ends of the middle row, dummies at the
-ends of the outer rows, and MDET as two units beside the outer rows. The fourth row holds K_N (four
-M_N4 units of M_NA's 18 fingers, with M_NA in the middle and two-finger dummies at the ends), the
-start-up devices and K_P (eight M_P4 units of M_P3's size around M_P3). The fifth row holds the
-rate limit, C_SS, CKICK and the PMOS bias mirror. The top row holds C_RL and C_C beside R_Z, M_P5
-and M_SK, then R_G, R_SS, the interdigitated R_FB and R_REF row and the degeneration strings.
+The three bottom rows hold the multiplier as a common-centroid array of 200/4 um units, each row
+mirrored about its middle: M1 in the middle, the eight M2 units around it, and MREF and MCOPY split
+into two 100/4 um halves each, one on either side of the middle row with MREF outermost. The outer
+rows hold dummies of the same halves in the same places, two-finger dummies close every row, and
+MDET lies as two units beside the outer rows. The fourth row holds K_N (four M_N4 units of M_NA's
+18 fingers, with M_NA in the middle and two-finger dummies at the ends), the start-up devices and
+K_P (eight M_P4 units of M_P3's size around M_P3). The fifth row holds the rate limit, C_SS, CKICK
+and the PMOS bias mirror. The top row holds C_RL and C_C beside R_Z, M_P5 and M_SK, then R_G,
+R_SS, the interdigitated R_FB and R_REF row, and the degeneration strings in two pairs, RD1 with
+RD2 and RB with RCOPY. The four units of each string of a pair alternate in the order ABBAABBA
+between two rhigh dummies of the same size tied to vss.
+
+Every matched group is measured on the GDS by `python3 -m meas.rules --matched`, which finds each
+member by the instance names that Magic writes (the script names the units after the schematic)
+and prints the distance between the two members' area-weighted centroids.
+
+| Group | Centroid offset (um) |
+|---|---|
+| M1 against M2A to M2H | 0.593 |
+| M_NA against M_N4, M_P3 against M_P4 | 0 |
+| R_FB against R_REF | 0 |
+| RD1 against RD2, RB against RCOPY | 0 |
+| MREF against MCOPY | 0 |
+
+The multiplier's offset is vertical. It comes from the routing channels above and below the middle
+row, which differ in height by 1.6 um.
 
 | Figure | Value |
 |---|---|
-| bounding box | 641.8 x 383.2 um (0.2458 mm2) |
-| wiring capacitance | 14.0 pF in all, largest on n1 (2.77 pF, 1.75 pF of it to VSS) |
+| bounding box | 664.4 x 383.2 um (0.2545 mm2) |
+| wiring capacitance | 14.6 pF in all, largest on n1 (2.82 pF, 1.76 pF of it to VSS) |
 | DRC, LVS | no violation, 103 devices and 9 ports match |
 | LU.b, wide-metal spacing | 0 and 0 (worst distance to a substrate tie 5.44 um) |
+| matched groups, largest centroid offset | 0.593 um (M1 against M2) |
 | core_bias, extracted | 0.942 uA (tt), 0.498 uA (ss_cold), 1.933 uA (ff_hot) |
 
 The figures are from `signoff run signoff/ldo_core.toml` of this revision; the corebias operating
@@ -218,6 +238,8 @@ ff_hot that this cured).
 | resistor stripe | its `{w l stripes}` entry in `res` (l per stripe, stripes = b + 1) |
 | MIM capacitor | its side in `cap` |
 | added transistor | its size in `mos` and a `transistor NAME MODEL KEY drain gate source body` line in a row of `plan` |
+| matched pair of resistor strings | an `interleave KEY UNITS {NAME FROM TO} {NAME FROM TO}` line (an even number of units) |
+| device beside the multiplier's middle units | an entry in the outer list of the middle row's `array` line, and `dummy` entries of the same key in the outer rows |
 
 The widest row sets the width of the cell, and the tallest device of a row its height, so a device
 that grows is moved to a row with room of the same height.
