@@ -234,7 +234,7 @@ ff_hot that this cured).
 | transistor size | its `{W L fingers}` entry in `mos` (total W, as in the schematic) |
 | mirror ratio | the copy's total W in `mos`; `mirror` draws W_copy / W_ref units of the reference's size |
 | device split over rows | `[part KEY n]` as the key of each of its n instances |
-| R_FB or R_REF units | `fbunits` or `refunits` (R_RC and R_DET: `rcunits`, `detunits`) |
+| R_FB or R_REF units | `fbunits` or `refunits` (R_RC and R_DET: `rcunits`, `detunits`), with the same units in the schematic |
 | resistor stripe | its `{w l stripes}` entry in `res` (l per stripe, stripes = b + 1) |
 | MIM capacitor | its side in `cap` |
 | added transistor | its size in `mos` and a `transistor NAME MODEL KEY drain gate source body` line in a row of `plan` |
