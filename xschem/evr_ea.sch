@@ -115,11 +115,11 @@ T {15 ua, gate falls at 1 v/us} 760 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -560 0 0 {name=C_C model=cap_cmim w=129e-6 l=129e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -590 0 0 {name=l53 lab=cmp}
 C {lab_pin.sym} 1000 -530 0 0 {name=l54 lab=zc}
-C {sg13g2_pr/rppd.sym} 1000 -420 0 0 {name=R_Z w=1e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -420 0 0 {name=R_Z w=1e-6 l=140e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 1000 -450 0 0 {name=l55 lab=zc}
 C {lab_pin.sym} 1000 -390 0 0 {name=l56 lab=drv}
-T {25 pf and 500 kohm, zero near 13 khz,
-so the doublet after a load step settles in about 40 us} 960 -340 0 0 0.2 0.2 {}
+T {25 pf and 730 kohm, zero near 9 khz,
+for 45 deg at 0.1 ma and 50 ma} 960 -340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rhigh.sym} 1150 -560 0 0 {name=R_G w=0.5e-6 l=169e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 -590 0 0 {name=l57 lab=vin}
@@ -226,3 +226,32 @@ C {lab_pin.sym} 2650 -350 0 0 {name=l424 lab=vss}
 T {25 pf and 20 units hold the rise of vout near 15 mv/us at tt.
 no dc current reaches cmp} 2750 -620 0 0 0.2 0.2 {}
 
+T {soft-start bypass} 1260 200 0 0 0.3 0.3 {}
+T {shorts r_ss once the timer runs out} 1300 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 340 0 0 {name=M_SSB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 340 0 0 {name=l601 sig_type=std_logic lab=sst}
+C {lab_pin.sym} 1320 310 0 1 {name=l602 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1320 340 0 1 {name=l603 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1320 370 0 1 {name=l604 sig_type=std_logic lab=ssl}
+T {timer reset while bgood is low} 1500 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 340 0 0 {name=M_TP1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 340 0 0 {name=l605 sig_type=std_logic lab=bgood}
+C {lab_pin.sym} 1520 310 0 1 {name=l606 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1520 340 0 1 {name=l607 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1520 370 0 1 {name=l608 sig_type=std_logic lab=sst}
+T {and in the quiescent-current mode} 1700 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 340 0 0 {name=M_TP2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 340 0 0 {name=l609 sig_type=std_logic lab=iqb}
+C {lab_pin.sym} 1720 310 0 1 {name=l610 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1720 340 0 1 {name=l611 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1720 370 0 1 {name=l612 sig_type=std_logic lab=sst}
+T {12 na, 1/320 of the sink unit} 1900 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 340 0 0 {name=M_TK l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 340 0 0 {name=l613 sig_type=std_logic lab=isrc}
+C {lab_pin.sym} 1920 310 0 1 {name=l614 sig_type=std_logic lab=sst}
+C {lab_pin.sym} 1920 340 0 1 {name=l615 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 370 0 1 {name=l616 sig_type=std_logic lab=vss}
+T {1.1 pf, about 120 us at tt} 2100 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 340 0 0 {name=C_T model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 310 0 0 {name=l617 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2100 370 0 0 {name=l618 sig_type=std_logic lab=sst}

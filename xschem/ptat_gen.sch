@@ -99,42 +99,42 @@ C {lab_pin.sym} 420 570 0 0 {name=l32 sig_type=std_logic lab=vss}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 200 0 0 {name=M2A l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 200 0 0 {name=l33 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 720 170 0 1 {name=l34 sig_type=std_logic lab=q}
+C {lab_pin.sym} 720 170 0 1 {name=l34 sig_type=std_logic lab=m2d}
 C {lab_pin.sym} 720 200 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 230 0 1 {name=l36 sig_type=std_logic lab=s2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 850 200 0 0 {name=M2B l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 830 200 0 0 {name=l37 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 870 170 0 1 {name=l38 sig_type=std_logic lab=q}
+C {lab_pin.sym} 870 170 0 1 {name=l38 sig_type=std_logic lab=m2d}
 C {lab_pin.sym} 870 200 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 870 230 0 1 {name=l40 sig_type=std_logic lab=s2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M2C l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l41 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1020 170 0 1 {name=l42 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 170 0 1 {name=l42 sig_type=std_logic lab=m2d}
 C {lab_pin.sym} 1020 200 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 230 0 1 {name=l44 sig_type=std_logic lab=s2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1150 200 0 0 {name=M2D l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1130 200 0 0 {name=l45 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1170 170 0 1 {name=l46 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1170 170 0 1 {name=l46 sig_type=std_logic lab=m2d}
 C {lab_pin.sym} 1170 200 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1170 230 0 1 {name=l48 sig_type=std_logic lab=s2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=M2E l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 200 0 0 {name=l49 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1320 170 0 1 {name=l50 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1320 170 0 1 {name=l50 sig_type=std_logic lab=m2d}
 C {lab_pin.sym} 1320 200 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 230 0 1 {name=l52 sig_type=std_logic lab=s2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1450 200 0 0 {name=M2F l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1430 200 0 0 {name=l53 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1470 170 0 1 {name=l54 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1470 170 0 1 {name=l54 sig_type=std_logic lab=m2d}
 C {lab_pin.sym} 1470 200 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1470 230 0 1 {name=l56 sig_type=std_logic lab=s2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=M2G l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=l57 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1620 170 0 1 {name=l58 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1620 170 0 1 {name=l58 sig_type=std_logic lab=m2d}
 C {lab_pin.sym} 1620 200 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 230 0 1 {name=l60 sig_type=std_logic lab=s2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1750 200 0 0 {name=M2H l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1730 200 0 0 {name=l61 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1770 170 0 1 {name=l62 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1770 170 0 1 {name=l62 sig_type=std_logic lab=m2d}
 C {lab_pin.sym} 1770 200 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1770 230 0 1 {name=l64 sig_type=std_logic lab=s2}
 
@@ -155,7 +155,7 @@ C {lab_pin.sym} 2000 770 0 0 {name=l68 sig_type=std_logic lab=vss}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=MREF l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 200 0 0 {name=l69 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2320 170 0 1 {name=l70 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2320 170 0 1 {name=l70 sig_type=std_logic lab=mrefd}
 C {lab_pin.sym} 2320 200 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 230 0 1 {name=l72 sig_type=std_logic lab=bias_s}
 C {sg13g2_pr/rhigh.sym} 2320 300 0 0 {name=RBA w=3e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 2320 570 0 0 {name=l74 sig_type=std_logic lab=vss}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=MCOPY l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 200 0 0 {name=l75 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2520 170 0 1 {name=l76 sig_type=std_logic lab=icopy}
+C {lab_pin.sym} 2520 170 0 1 {name=l76 sig_type=std_logic lab=mcopyd}
 C {lab_pin.sym} 2520 200 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 230 0 1 {name=l78 sig_type=std_logic lab=copy_s}
 C {sg13g2_pr/rhigh.sym} 2520 300 0 0 {name=RCA w=3e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 3320 230 0 1 {name=l98 sig_type=std_logic lab=vss}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 200 0 0 {name=MDET l=4u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3580 200 0 0 {name=l99 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 3620 170 0 1 {name=l100 sig_type=std_logic lab=x}
+C {lab_pin.sym} 3620 170 0 1 {name=l100 sig_type=std_logic lab=mdetd}
 C {lab_pin.sym} 3620 200 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 230 0 1 {name=l102 sig_type=std_logic lab=det_s}
 C {sg13g2_pr/rhigh.sym} 3620 300 0 0 {name=RDET1 w=1e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -270,3 +270,44 @@ C {lab_pin.sym} 4280 100 0 0 {name=l120 sig_type=std_logic lab=y}
 C {lab_pin.sym} 4320 100 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4320 130 0 1 {name=l122 sig_type=std_logic lab=vss}
 
+T {cascode bias} 4000 -520 0 0 0.4 0.4 {}
+T {one more pmos unit} 4040 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -400 0 0 {name=MPB l=20u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -400 0 0 {name=l501 sig_type=std_logic lab=p}
+C {lab_pin.sym} 4020 -430 0 1 {name=l502 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 4020 -400 0 1 {name=l503 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 4020 -370 0 1 {name=l504 sig_type=std_logic lab=mpbs}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -300 0 0 {name=MPBC l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 -300 0 0 {name=l505 sig_type=std_logic lab=q}
+C {lab_pin.sym} 4020 -330 0 1 {name=l506 sig_type=std_logic lab=mpbs}
+C {lab_pin.sym} 4020 -300 0 1 {name=l507 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 4020 -270 0 1 {name=l508 sig_type=std_logic lab=ncas}
+T {w/l 1/8 sets ncas near 1 v} 4040 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 200 0 0 {name=MCB l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 200 0 0 {name=l509 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 4020 170 0 1 {name=l510 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 4020 200 0 1 {name=l511 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4020 230 0 1 {name=l512 sig_type=std_logic lab=vss}
+
+T {nmos cascodes} 4200 60 0 0 0.4 0.4 {}
+T {wide, so m2 and the copies keep 0.2 v of vds} 4240 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 200 0 0 {name=MCAS l=1u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 200 0 0 {name=l513 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 4220 170 0 1 {name=l514 sig_type=std_logic lab=q}
+C {lab_pin.sym} 4220 200 0 1 {name=l515 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 230 0 1 {name=l516 sig_type=std_logic lab=m2d}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 200 0 0 {name=MREFC l=1u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 200 0 0 {name=l517 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 4420 170 0 1 {name=l518 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 4420 200 0 1 {name=l519 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4420 230 0 1 {name=l520 sig_type=std_logic lab=mrefd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 200 0 0 {name=MCOPYC l=1u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4580 200 0 0 {name=l521 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 4620 170 0 1 {name=l522 sig_type=std_logic lab=icopy}
+C {lab_pin.sym} 4620 200 0 1 {name=l523 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 230 0 1 {name=l524 sig_type=std_logic lab=mcopyd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 200 0 0 {name=MDETC l=1u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 200 0 0 {name=l525 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 4820 170 0 1 {name=l526 sig_type=std_logic lab=x}
+C {lab_pin.sym} 4820 200 0 1 {name=l527 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4820 230 0 1 {name=l528 sig_type=std_logic lab=mdetd}
