@@ -56,26 +56,26 @@ C {lab_pin.sym} 0 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 0 0 0 1 {name=l20 lab=vss}
 T {hv at the bottom keeps vds near 0.4 v when hot, ic 0.095 at 27 c} 40 -20 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -700 0 0 {name=M_P3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -700 0 0 {name=M_P3 l=4u w=20u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -700 0 0 {name=l21 lab=iref}
 C {lab_pin.sym} 220 -730 0 1 {name=l22 lab=vin}
 C {lab_pin.sym} 220 -670 0 1 {name=l23 lab=iref}
 C {lab_pin.sym} 220 -700 0 1 {name=l24 lab=vin}
-T {reference diode unit} 160 -780 0 0 0.2 0.2 {}
+T {reference diode, five units} 160 -780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 0 {name=M_P4 l=4u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -700 0 0 {name=M_P4 l=4u w=192u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -700 0 0 {name=l25 lab=ssl}
 C {lab_pin.sym} 420 -730 0 1 {name=l26 lab=vin}
 C {lab_pin.sym} 420 -670 0 1 {name=l27 lab=cmp}
 C {lab_pin.sym} 420 -700 0 1 {name=l28 lab=vin}
-T {k_p = 8 units} 360 -780 0 0 0.2 0.2 {}
+T {k_p = 48/5 units, no diode current to share} 360 -780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -700 0 0 {name=M_PD l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -700 0 0 {name=M_PD l=4u w=1.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -700 0 0 {name=l29 lab=cmp}
 C {lab_pin.sym} 620 -730 0 1 {name=l30 lab=vin}
 C {lab_pin.sym} 620 -670 0 1 {name=l31 lab=cmp}
 C {lab_pin.sym} 620 -700 0 1 {name=l32 lab=vin}
-T {comparator load, r = 10} 560 -780 0 0 0.2 0.2 {}
+T {0.2 ua, centres vout and slows the first rise of cmp} 560 -780 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=M_P5 l=2u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -700 0 0 {name=l33 lab=cmp}
@@ -115,11 +115,11 @@ T {15 ua, gate falls at 1 v/us} 760 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -560 0 0 {name=C_C model=cap_cmim w=129e-6 l=129e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -590 0 0 {name=l53 lab=cmp}
 C {lab_pin.sym} 1000 -530 0 0 {name=l54 lab=zc}
-C {sg13g2_pr/rppd.sym} 1000 -420 0 0 {name=R_Z w=1e-6 l=140e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -420 0 0 {name=R_Z w=1e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 1000 -450 0 0 {name=l55 lab=zc}
-C {lab_pin.sym} 1000 -390 0 0 {name=l56 lab=drv}
-T {25 pf and 730 kohm, zero near 9 khz,
-for 45 deg at 0.1 ma and 50 ma} 960 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 -390 0 0 {name=l56 lab=z1}
+T {500 kohm at heavy load, zero near 13 khz;
+the switches below add 1 and 6.5 Mohm at light load} 960 -340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rhigh.sym} 1150 -560 0 0 {name=R_G w=0.5e-6 l=169e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 -590 0 0 {name=l57 lab=vin}
@@ -228,7 +228,7 @@ no dc current reaches cmp} 2750 -620 0 0 0.2 0.2 {}
 
 T {soft-start bypass} 1260 200 0 0 0.3 0.3 {}
 T {shorts r_ss once the timer runs out} 1300 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 340 0 0 {name=M_SSB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 340 0 0 {name=M_SSB l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 340 0 0 {name=l601 sig_type=std_logic lab=sst}
 C {lab_pin.sym} 1320 310 0 1 {name=l602 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1320 340 0 1 {name=l603 sig_type=std_logic lab=vin}
@@ -245,8 +245,8 @@ C {lab_pin.sym} 1680 340 0 0 {name=l609 sig_type=std_logic lab=iqb}
 C {lab_pin.sym} 1720 310 0 1 {name=l610 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1720 340 0 1 {name=l611 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1720 370 0 1 {name=l612 sig_type=std_logic lab=sst}
-T {12 na, 1/320 of the sink unit} 1900 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 340 0 0 {name=M_TK l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {35 na, about 45 us at tt} 1900 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 340 0 0 {name=M_TK l=14u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 340 0 0 {name=l613 sig_type=std_logic lab=isrc}
 C {lab_pin.sym} 1920 310 0 1 {name=l614 sig_type=std_logic lab=sst}
 C {lab_pin.sym} 1920 340 0 1 {name=l615 sig_type=std_logic lab=vss}
@@ -255,3 +255,89 @@ T {1.1 pf, about 120 us at tt} 2100 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 340 0 0 {name=C_T model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 310 0 0 {name=l617 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2100 370 0 0 {name=l618 sig_type=std_logic lab=sst}
+
+T {adaptive zero} 1000 160 0 0 0.3 0.3 {}
+T {r_z rises to 8 mohm at no load, where the pass gm is small} 1000 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R_ZB w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 1000 270 0 0 {name=l701 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 1000 330 0 0 {name=l702 sig_type=std_logic lab=z2}
+C {sg13g2_pr/rhigh.sym} 1000 420 0 0 {name=R_ZC w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=19 m=1}
+C {lab_pin.sym} 1000 390 0 0 {name=l703 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 1000 450 0 0 {name=l704 sig_type=std_logic lab=drv}
+T {shorts r_zb above about 2 ma} 1080 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=M_Z2P l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 300 0 0 {name=l705 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1120 270 0 1 {name=l706 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 1120 300 0 1 {name=l707 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1120 330 0 1 {name=l708 sig_type=std_logic lab=z2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 300 0 0 {name=M_Z2N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1230 300 0 0 {name=l709 sig_type=std_logic lab=g2b}
+C {lab_pin.sym} 1270 270 0 1 {name=l710 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 1270 300 0 1 {name=l711 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1270 330 0 1 {name=l712 sig_type=std_logic lab=z2}
+T {shorts r_zc above about 0.2 ma} 1080 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 440 0 0 {name=M_Z1P l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 440 0 0 {name=l713 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1120 410 0 1 {name=l714 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 1120 440 0 1 {name=l715 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1120 470 0 1 {name=l716 sig_type=std_logic lab=drv}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 440 0 0 {name=M_Z1N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1230 440 0 0 {name=l717 sig_type=std_logic lab=g1b}
+C {lab_pin.sym} 1270 410 0 1 {name=l718 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 1270 440 0 1 {name=l719 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1270 470 0 1 {name=l720 sig_type=std_logic lab=drv}
+
+T {pass current sense} 1000 540 0 0 0.3 0.3 {}
+T {about 1/20000 of the pass array} 1000 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=M_ZS l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 660 0 0 {name=l721 sig_type=std_logic lab=drv}
+C {lab_pin.sym} 1020 630 0 1 {name=l722 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1020 660 0 1 {name=l723 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1020 690 0 1 {name=l724 sig_type=std_logic lab=zd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1150 660 0 0 {name=M_ZD l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1130 660 0 0 {name=l725 sig_type=std_logic lab=zd}
+C {lab_pin.sym} 1170 630 0 1 {name=l726 sig_type=std_logic lab=zd}
+C {lab_pin.sym} 1170 660 0 1 {name=l727 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 690 0 1 {name=l728 sig_type=std_logic lab=vss}
+T {light-load threshold, i_ptat/200} 1300 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 760 0 0 {name=M_ZM1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 760 0 0 {name=l729 sig_type=std_logic lab=zd}
+C {lab_pin.sym} 1320 730 0 1 {name=l730 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1320 760 0 1 {name=l731 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 790 0 1 {name=l732 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 660 0 0 {name=M_ZU1 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 660 0 0 {name=l733 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1320 630 0 1 {name=l734 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1320 660 0 1 {name=l735 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1320 690 0 1 {name=l736 sig_type=std_logic lab=g1}
+T {heavy-load threshold, ten times higher} 1500 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 760 0 0 {name=M_ZM2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 760 0 0 {name=l737 sig_type=std_logic lab=zd}
+C {lab_pin.sym} 1520 730 0 1 {name=l738 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1520 760 0 1 {name=l739 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 790 0 1 {name=l740 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 660 0 0 {name=M_ZU2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 660 0 0 {name=l741 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1520 630 0 1 {name=l742 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1520 660 0 1 {name=l743 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1520 690 0 1 {name=l744 sig_type=std_logic lab=g2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 660 0 0 {name=M_G1P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 660 0 0 {name=l745 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1720 630 0 1 {name=l746 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1720 660 0 1 {name=l747 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1720 690 0 1 {name=l748 sig_type=std_logic lab=g1b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 760 0 0 {name=M_G1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 760 0 0 {name=l749 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1720 730 0 1 {name=l750 sig_type=std_logic lab=g1b}
+C {lab_pin.sym} 1720 760 0 1 {name=l751 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 790 0 1 {name=l752 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1850 660 0 0 {name=M_G2P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1830 660 0 0 {name=l753 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1870 630 0 1 {name=l754 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1870 660 0 1 {name=l755 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1870 690 0 1 {name=l756 sig_type=std_logic lab=g2b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1850 760 0 0 {name=M_G2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1830 760 0 0 {name=l757 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1870 730 0 1 {name=l758 sig_type=std_logic lab=g2b}
+C {lab_pin.sym} 1870 760 0 1 {name=l759 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1870 790 0 1 {name=l760 sig_type=std_logic lab=vss}
