@@ -407,3 +407,59 @@ Top cell: generator names and batch Magic
    bounding boxes are read from a scratch .mag of each block. ``property FIXED_BBOX`` takes
    microns in this Magic and, set before ``gds write``, drew a boundary shape over the whole
    macro, so it is set after the GDS is written and used only for the abstract.
+
+Reference current moved with VIN
+   The eight-unit M2 side of the multiplier drained into q, the PMOS diode node, which follows
+   VIN, so the PTAT current moved 4.5 %/V of VIN at 1 kHz (vinref bench, schematic, tt; 20.4 mV/V
+   of VOUT with the soft-start RC removed). NMOS cascodes on M2 and on the three copies, biased
+   from a diode fed by one more PMOS branch, bring it to 1.27 %/V and 6.8 mV/V. Longer cascodes
+   made it worse (1.36 %/V at 2 um), since what is left is capacitive current from the VIN-side
+   nodes, which the multiplier's own loop amplifies about 3.5 times (a 1 nA test current at n1 or
+   q moves I_PTAT by 3.46 nA).
+
+Loop probe at the pass gate saw a path that is not there
+   With the pass-current sense device of the adaptive zero on drv, Tian's probe at the pass gate
+   gave a loop gain of -180 degrees at 1 mHz. The sense device sits on the core's side of the
+   probe, and its current through the supply impedance reached VOUT through the pass array, a
+   path that joins the two sides of the probe and does not exist with the gate closed. The loop
+   bench now breaks the loop at the core's VOUT input, where every path of the amplifier passes,
+   and starts at 1 mHz, since the DC gain of 75 to 97 dB puts the first pole below 1 Hz. Both
+   probes give the same margins for an amplifier without the sense device (4.7, 27.7, 61.4 and
+   76.1 degrees at 0, 0.1, 1 and 50 mA at tt).
+
+A fixed zero cannot serve 0 and 50 mA
+   With the comparator's diode load removed, two integrators cross near 1 kHz at no load
+   (4.7 degrees at tt). R_Z from 0.5 to 4.2 MOhm moved the margin at 0 mA from 4.7 to 37 degrees
+   and at 50 mA from 75 to -71 degrees (loop bench, schematic, tt). A zero that keeps 45 degrees
+   needs about 8 MOhm at no load, 1 to 2 MOhm at 0.1 mA and at most 0.6 MOhm at 50 mA. An NMOS
+   switch with its gate on VIN never turned on (its source near 1 V sees 0.6 V of body bias), and
+   a PMOS switch with its body on VIN was cut off at 50 mA, where the pass gate is at 0.65 V. The
+   zero is now three resistors, two of them shorted by transmission gates that a pass-current
+   sense closes at about 0.2 and 2 mA.
+
+Start-up of the high-gain amplifier
+   Once the comparator node is high-impedance, start-up current is no longer set by the
+   soft-start ramp alone. At the first rise the stack targets its own V_GS, about 0.6 V, even at a
+   tiny reference current, and cmp charges to the rail. A switch-driven ramp of the mirror gate
+   drew 211 mA at ff_hot, a cascode on M_P4 whose gate ramps drew 128 to 180 mA, and the RC soft
+   start with one third of R_SS 154 mA (startup bench, schematic). The full RC holds the inrush to
+   94 mA, but its time constant spreads 2.3 times with rhigh, so at ss_cold VOUT settles only
+   after 352 to 360 us. A 0.2 uA diode load left on cmp, cut from 1.5 uA, slows the first rise
+   and re-centres VOUT by 10 mV.
+
+Amplifier settling on the wide mirror
+   K_P of 48/5 units, which replaces the diode load's share of the stack current, put 3.8 pF of
+   gate on the soft-start node, so its time constant reached 84 us at ss_cold and VOUT took 188 us
+   to reach 1.08 V. Faster timers for the soft-start bypass (40, 20 and 14 um of M_TK) did not
+   move the ss_cold settling below 352 us, because the tail is the RC's and not the switch's.
+
+Operating points of the loop bench
+   At ss_cold and no load, and at ff_hot and 50 mA, the loop bench found VOUT near 0 V and
+   -8.6 V: gmin and source stepping failed, the transient operating point followed, and the ideal
+   current sink pulled VOUT below ground before the bias started. Sinks that let go below a few
+   hundred millivolts give the regulating point at every corner.
+
+Strings compared as numbers
+   In an ngspice control loop, ``if $load eq 0p1ma`` is true for 0ma as well, because both words
+   parse as the number 0, so the 0.1 mA branch overwrote the no-load run. Load names must differ
+   as numbers (100ua).
