@@ -88,6 +88,51 @@ def startup(folder, args):
     print(f"inrush_ma = {float(np.max(supply_current)) * 1e3:.3f}")
 
 
+def _steps(t, supply, edge):
+    """Starts of the rising and the falling step of a supply that rises through the middle of
+    its step levels once and then falls back to its final level."""
+    low, high = float(supply[-1]), float(np.max(supply))
+    if high - low < 0.1:
+        raise MeasureError("the supply never steps")
+    middle = 0.5 * (low + high)
+    rise = figures.first_crossing(t, supply, middle)
+    fall = figures.first_crossing(t, supply, middle, rising=False, after=rise)
+    try:
+        figures.first_crossing(t, supply, middle, after=fall)
+    except MeasureError:
+        return rise - edge / 2, fall - edge / 2
+    raise MeasureError("the supply steps up more than once")
+
+
+def linestep(folder, args):
+    path = folder / "linestep.txt"
+    data = read(path)
+    t = column(data, "time", path)
+    vout = column(data, "v(vout)", path)
+    rise, fall = _steps(t, column(data, "v(vsupply)", path), args.line_edge)
+    start = rise - args.drift_window
+    if start < t[0]:
+        raise MeasureError("the run has no settled stretch before the first step")
+    if fall - rise <= args.drift_window or t[-1] - fall <= args.drift_window:
+        raise MeasureError("a level is held for less than the settling window")
+    after = t >= start
+    print(f"vout_low_v = {float(np.min(vout[after])):.4f}")
+    print(f"vout_high_v = {float(np.max(vout[after])):.4f}")
+
+    # settled levels at the end of each hold, and the drift of each hold's last window
+    ends = (rise, fall, t[-1])
+    levels = []
+    drift = 0.0
+    for end in ends:
+        mean, spread = figures.window_mean(t, vout, end - args.drift_window, end)
+        levels.append(mean)
+        drift = max(drift, spread)
+    print(f"line_regulation_mv = {(levels[1] - levels[0]) * 1e3:.3f}")
+    print(f"rise_peak_mv = {(float(np.max(vout[(t >= rise) & (t <= fall)])) - levels[0]) * 1e3:.3f}")
+    print(f"fall_dip_mv = {(levels[1] - float(np.min(vout[t >= fall]))) * 1e3:.3f}")
+    print(f"hold_drift_mv = {drift * 1e3:.3f}")
+
+
 def biasstart(folder, args):
     t, bias, begin = _ramp_table(folder, "biasstart.txt", "bias")
     final, _ = figures.window_mean(t, bias, t[-1] - args.settle, t[-1])
@@ -205,6 +250,7 @@ BENCHES = {
     "testmode": testmode,
     "transient": transient,
     "startup": startup,
+    "linestep": linestep,
     "biasstart": biasstart,
     "iq": iq,
     "loop": loop,
@@ -224,6 +270,8 @@ def main(argv=None):
     parser.add_argument("--share", type=float, default=0.9)
     parser.add_argument("--settle", type=float, default=10e-6)
     parser.add_argument("--band", type=float, default=2e-3)
+    parser.add_argument("--drift-window", type=float, default=50e-6)
+    parser.add_argument("--line-edge", type=float, default=1e-6)
     parser.add_argument("--window", type=float, default=100e-6)
     # stack current per unit of PTAT-copy current, (K_P I_PTAT + I_d) / (K_N I_PTAT); 2.39 on the
     # schematic at tt from -40 to 105 C, and the datasheet's tester procedure uses the same number

@@ -380,3 +380,52 @@ def test_loop_command_recovers_a_known_loop(tmp_path, capsys):
     assert out["pm_1ma_deg"] == pytest.approx(figures.phase_margin(f, truth), abs=0.01)
     assert out["ugf_1ma_khz"] == pytest.approx(figures.unity_frequency(f, truth) / 1e3, rel=1e-3)
     assert 10 < out["pm_1ma_deg"] < 20
+
+
+def _line_table(path, rise_peak, fall_dip, steps=((200e-6, 400e-6),)):
+    """Start-up to 1.2 V, VIN up at 200 us and down at 400 us; VOUT settles 3 mV higher at the
+    high level, with a peak after the rise and a dip after the fall."""
+    t = np.linspace(0, 600e-6, 60001)
+    supply = np.clip((t - 1e-6) / 10e-6, 0, 1) * 1.62
+    vout = np.clip((t - 20e-6) / 50e-6, 0, 1) * 1.2
+    for up, down in steps:
+        supply = supply + 0.36 * (np.clip((t - up) / 1e-6, 0, 1) - np.clip((t - down) / 1e-6, 0, 1))
+    vout = vout + 0.003 * np.clip((t - 200e-6) / 1e-6, 0, 1) * (t < 400e-6)
+    vout = vout + rise_peak * np.exp(-((t - 210e-6) / 2e-6) ** 2)
+    vout = vout - fall_dip * np.exp(-((t - 410e-6) / 2e-6) ** 2)
+    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, vout, supply))
+    path.write_text(" time v(vout) v(vsupply)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("rise_peak, fall_dip", [(0.05, 0.02), (0.02, 0.05)])
+def test_linestep_command(tmp_path, capsys, rise_peak, fall_dip):
+    _line_table(tmp_path / "linestep.txt", rise_peak, fall_dip)
+    assert main(["linestep", "--dir", str(tmp_path)]) == 0
+    out = _figures(capsys)
+    assert out["vout_high_v"] == pytest.approx(1.203 + rise_peak, abs=2e-4)
+    assert out["vout_low_v"] == pytest.approx(1.2 - fall_dip, abs=2e-4)
+    assert out["line_regulation_mv"] == pytest.approx(3.0, abs=0.01)
+    assert out["rise_peak_mv"] == pytest.approx(3 + rise_peak * 1e3, abs=0.2)
+    assert out["fall_dip_mv"] == pytest.approx(3 + fall_dip * 1e3, abs=0.2)
+    assert out["hold_drift_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_linestep_leaves_out_the_startup(tmp_path, capsys):
+    # the start-up ramp lies below 1.08 V; the low figure must start 50 us before the first step
+    _line_table(tmp_path / "linestep.txt", 0.0, 0.0)
+    assert main(["linestep", "--dir", str(tmp_path), "--drift-window", "100e-6"]) == 0
+    assert _figures(capsys)["vout_low_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_linestep_command_needs_one_step_of_each_sense(tmp_path):
+    _line_table(tmp_path / "linestep.txt", 0.0, 0.0, steps=())
+    assert main(["linestep", "--dir", str(tmp_path)]) == 1
+    _line_table(tmp_path / "linestep.txt", 0.0, 0.0, steps=((200e-6, 300e-6), (350e-6, 400e-6)))
+    assert main(["linestep", "--dir", str(tmp_path)]) == 1
+
+
+def test_linestep_command_missing_supply_fails(tmp_path):
+    t = np.linspace(0, 600e-6, 601)
+    _ramp_table(tmp_path / "linestep.txt", "v(vout) v(other)", t, np.ones(601), np.ones(601))
+    assert main(["linestep", "--dir", str(tmp_path)]) == 1
+
