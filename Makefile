@@ -102,7 +102,7 @@ test: venv
 sim: netlists rtl venv pex
 	signoff sim $(CONFIG) transient --corner tt
 	$(PYTHON) -m meas.datasheet loadstep doc/transient_tt.png build/signoff/gavrefless_ldo.sim.transient/spec/transient/tt \
-		--start 0 --stop 500
+		--start 0 --stop 700
 
 signoff: netlists rtl venv pex model
 	signoff run $(CONFIG)

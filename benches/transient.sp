@@ -11,17 +11,17 @@ rvin vsupply vin 0.1
 xldo pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi limbias gavrefless_ldo
 .include $ROOT/benches/limbias.inc
 
-* 5 mA base load and a 45 mA step, once the slowest corner has settled from its start-up
+* 5 mA base load and a 45 mA step, once the slowest corner has settled within 2 mV from its start-up
 vload vout nload 0
 rload nload 0 240
-istep nload 0 pwl(0 0 300u 0 300.1u 45m 400u 45m 400.1u 0)
+istep nload 0 pwl(0 0 500u 0 500.1u 45m 600u 45m 600.1u 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(vload)
-tran 0.1u 500u 0 0.2u
+tran 0.1u 700u 0 0.2u
 wrdata tran.txt v(vout) i(vload)
 .endc
 .end

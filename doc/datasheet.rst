@@ -370,7 +370,7 @@ The curves are from run S2 on the extracted core, and each title names its corne
 
 .. figure:: load_step_tt.png
 
-   Load step from 5 to 50 mA at 300 us and back at 400 us, at tt (transient bench).
+   Load step from 5 to 50 mA at 500 us and back at 600 us, at tt (transient bench).
 
 .. figure:: startup_tt.png
 

@@ -56,6 +56,11 @@ def transient(folder, args):
     dip = figures.undershoot(t, vout, rises[0] - args.edge / 2, args.blank)
     print(f"vout_error_mv = {error * 1e3:.3f}")
     print(f"undershoot_mv = {dip * 1e3:.3f}")
+
+    # start-up must be over before the first step
+    first = rises[0] - args.edge / 2
+    _, drift = figures.window_mean(t, vout, first - args.drift_window, first)
+    print(f"settle_drift_mv = {drift * 1e3:.3f}")
     start = figures.first_crossing(t, vout, args.arm)
     peak = float(np.max(vout[t >= start]))
     print(f"vout_peak_v = {peak:.4f}")
@@ -81,7 +86,9 @@ def _ramp_table(folder, name, signal):
 def startup(folder, args):
     t, vout, begin = _ramp_table(folder, "startup.txt", "v(vout)")
     reach = figures.first_crossing(t, vout, args.arm, after=begin)
+    settle = figures.settling_time(t, vout, begin, args.start_band, args.settle)
     print(f"t_start_us = {(reach - begin) * 1e6:.3f}")
+    print(f"settle_us = {settle * 1e6:.3f}")
     print(f"vout_peak_v = {float(np.max(vout)):.4f}")
     path = folder / "startup.txt"
     supply_current = -column(read(path), "i(vvin)", path)
@@ -270,6 +277,7 @@ def main(argv=None):
     parser.add_argument("--share", type=float, default=0.9)
     parser.add_argument("--settle", type=float, default=10e-6)
     parser.add_argument("--band", type=float, default=2e-3)
+    parser.add_argument("--start-band", type=float, default=10e-3)
     parser.add_argument("--drift-window", type=float, default=50e-6)
     parser.add_argument("--line-edge", type=float, default=1e-6)
     parser.add_argument("--window", type=float, default=100e-6)

@@ -192,8 +192,8 @@ def main(argv=None):
 
     step = kind("loadstep", draw_load_step)
     step.add_argument("folder")
-    step.add_argument("--start", type=float, default=280, help="us")
-    step.add_argument("--stop", type=float, default=480, help="us")
+    step.add_argument("--start", type=float, default=480, help="us")
+    step.add_argument("--stop", type=float, default=680, help="us")
 
     kind("startup", draw_startup).add_argument("--run", nargs="+", required=True, metavar="LABEL=FOLDER")
 

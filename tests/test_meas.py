@@ -429,3 +429,24 @@ def test_linestep_command_missing_supply_fails(tmp_path):
     _ramp_table(tmp_path / "linestep.txt", "v(vout) v(other)", t, np.ones(601), np.ones(601))
     assert main(["linestep", "--dir", str(tmp_path)]) == 1
 
+
+def test_startup_settle(tmp_path, capsys):
+    # VOUT reaches 1.20 V at 70 us, then creeps up 20 mV with a 50 us time constant
+    t = np.linspace(0, 1000e-6, 10001)
+    supply = np.clip((t - 5e-6) / 10e-6, 0, 1) * 1.8
+    vout = np.clip((t - 20e-6) / 50e-6, 0, 1) * 1.2
+    vout = vout + np.where(t > 70e-6, 0.02 * (1 - np.exp(-(t - 70e-6) / 50e-6)), 0.0)
+    columns = [t, vout, supply, -0.01 * np.ones_like(t)]
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+    (tmp_path / "startup.txt").write_text(" time v(vout) v(vsupply) i(vvin)\n" + rows + "\n")
+    assert main(["startup", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys)["settle_us"] == pytest.approx(65 + 50 * math.log(2), abs=0.1)
+
+
+def test_transient_settle_drift(tmp_path, capsys):
+    # the 10 mV bump at 80 to 85 us lies inside the 50 us before the first step at 120 us
+    _transient_table(tmp_path / "tran.txt", 0.07)
+    assert main(["transient", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys)["settle_drift_mv"] == pytest.approx(10, abs=0.01)
+    assert main(["transient", "--dir", str(tmp_path), "--drift-window", "30e-6"]) == 0
+    assert _figures(capsys)["settle_drift_mv"] == pytest.approx(0, abs=0.01)

@@ -122,7 +122,7 @@ record is in doc/montecarlo.rst.
 ![VOUT and load current at tt](doc/transient_tt.png)
 
 The plot is the transient bench at tt (`make sim` of this revision, extracted core): a 10 us VIN ramp, start-up
-under a 5 mA load, and a 45 mA step with 100 ns edges at 300 us and 400 us.
+under a 5 mA load, and a 45 mA step with 100 ns edges at 500 us and 600 us.
 
 The VOUT error of the two whole-regulator rows is the larger of two figures. The first is the
 largest departure from 1.20 V from 50 us after VOUT first reaches 1.08 V, leaving out 50 us after
