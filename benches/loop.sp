@@ -1,4 +1,4 @@
-loop: loop gain by Tian's method at the pass gate, 0, 1 and 50 mA
+loop: loop gain by Tian's method at the pass gate, current-sink loads of 0 to 50 mA and resistive loads of 1 and 50 mA
 .include $ROOT/spice/gavrefless_ldo.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/board.inc
@@ -20,24 +20,44 @@ xshift_iq pvin dvdd pvss iq_mode iq iqb level_shifter
 xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 .include $ROOT/benches/limbias.inc
 
-* load
+* load: a current sink of v(sink) amperes, or a resistor that is open while the sink runs
 vload vout nload 0
-iload nload 0 0
+vsink sink 0 0
+rload nload 0 1e12
+
+* the sink is resistive below 1 V, as an electronic load is, and ideal in regulation; with an ideal
+* sink and no hint at VOUT the operating point at ss_cold is not found at 0 and 50 mA, and the
+* transient operating point that ngspice falls back on leaves the regulator off
+bsink nload 0 i = v(sink) * min(max(v(nload), 0), 1)
+.nodeset v(vout)=1.2 v(pvout)=1.2
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(x) v(y) i(vinj)
-foreach load 0ma 1ma 50ma
-  if $load eq 0ma
-    alter iload dc = 0
+foreach load 0ma 100ua 1ma 50ma r1k2 r24
+  alter vsink dc = 0
+  alter rload = 1e12
+  strcmp differs $load 100ua
+  if $differs = 0
+    alter vsink dc = 100u
   end
-  if $load eq 1ma
-    alter iload dc = 1m
+  strcmp differs $load 1ma
+  if $differs = 0
+    alter vsink dc = 1m
   end
-  if $load eq 50ma
-    alter iload dc = 50m
+  strcmp differs $load 50ma
+  if $differs = 0
+    alter vsink dc = 50m
+  end
+  strcmp differs $load r1k2
+  if $differs = 0
+    alter rload = 1.2k
+  end
+  strcmp differs $load r24
+  if $differs = 0
+    alter rload = 24
   end
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0

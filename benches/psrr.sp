@@ -23,6 +23,9 @@ ac dec 10 10 10meg
 meas ac gain_1k find vdb(vout) at=1e3
 let psrr = -gain_1k
 echo "psrr_1khz_db = $&psrr"
+meas ac gain_worst max vdb(vout) from=10 to=10meg
+let psrr_min = -gain_worst
+echo "psrr_min_db = $&psrr_min"
 wrdata psrr.txt v(vout)
 .endc
 .end

@@ -284,7 +284,7 @@ def main(argv=None):
     # stack current per unit of PTAT-copy current, (K_P I_PTAT + I_d) / (K_N I_PTAT); 2.39 on the
     # schematic at tt from -40 to 105 C, and the datasheet's tester procedure uses the same number
     parser.add_argument("--stack-ratio", type=float, default=2.39)
-    parser.add_argument("--loads", nargs="+", default=["0ma", "1ma", "50ma"])
+    parser.add_argument("--loads", nargs="+", default=["0ma", "100ua", "1ma", "50ma", "r1k2", "r24"])
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no folder: give --dir or set SIGNOFF_DIR")

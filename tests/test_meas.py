@@ -360,10 +360,12 @@ def _complex_rows(f, *vectors):
         for a, *values in zip(f, *vectors))
 
 
-def test_loop_command_recovers_a_known_loop(tmp_path, capsys):
+def _loop_tables(folder, load, second_pole=2e5):
+    """Tian probe tables of a two-pole amplifier driving 14 pF through 5 kOhm; returns f and the
+    loop gain that the probe must find."""
     f = np.logspace(0, 8, 801)
     s = 2j * np.pi * f
-    g = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 2e5)))
+    g = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * second_pole)))
     zs, zl = 5e3, 1 / (s * 14e-12)
     a = zs / zl
     # voltage run: v(y) = v(x) + 1
@@ -372,11 +374,15 @@ def test_loop_command_recovers_a_known_loop(tmp_path, capsys):
     # current run: 1 A into x, i(vinj) is the current from y to x through the probe
     v = 1 / (1 / zl + (g + 1) / zs)
     current = -v / zl
-    (tmp_path / "loop_1ma_v.txt").write_text(" frequency v(x) v(x) v(y) v(y)\n" + _complex_rows(f, vx, vy) + "\n")
-    (tmp_path / "loop_1ma_i.txt").write_text(" frequency i(vinj) i(vinj)\n" + _complex_rows(f, current) + "\n")
+    (folder / f"loop_{load}_v.txt").write_text(" frequency v(x) v(x) v(y) v(y)\n" + _complex_rows(f, vx, vy) + "\n")
+    (folder / f"loop_{load}_i.txt").write_text(" frequency i(vinj) i(vinj)\n" + _complex_rows(f, current) + "\n")
+    return f, g * zl / (zs + zl)
+
+
+def test_loop_command_recovers_a_known_loop(tmp_path, capsys):
+    f, truth = _loop_tables(tmp_path, "1ma")
     assert main(["loop", "--dir", str(tmp_path), "--loads", "1ma"]) == 0
     out = _figures(capsys)
-    truth = g * zl / (zs + zl)
     assert out["pm_1ma_deg"] == pytest.approx(figures.phase_margin(f, truth), abs=0.01)
     assert out["ugf_1ma_khz"] == pytest.approx(figures.unity_frequency(f, truth) / 1e3, rel=1e-3)
     assert 10 < out["pm_1ma_deg"] < 20
@@ -450,3 +456,27 @@ def test_transient_settle_drift(tmp_path, capsys):
     assert _figures(capsys)["settle_drift_mv"] == pytest.approx(10, abs=0.01)
     assert main(["transient", "--dir", str(tmp_path), "--drift-window", "30e-6"]) == 0
     assert _figures(capsys)["settle_drift_mv"] == pytest.approx(0, abs=0.01)
+
+
+LOOP_LOADS = ["0ma", "100ua", "1ma", "50ma", "r1k2", "r24"]
+
+
+def test_loop_command_measures_every_load_by_default(tmp_path, capsys):
+    # each load gets its own second pole, so a figure printed under the wrong name shows
+    truths = {}
+    for number, load in enumerate(LOOP_LOADS):
+        f, truth = _loop_tables(tmp_path, load, second_pole=1e5 * 2 ** number)
+        truths[load] = figures.phase_margin(f, truth)
+    assert main(["loop", "--dir", str(tmp_path)]) == 0
+    out = _figures(capsys)
+    for load in LOOP_LOADS:
+        assert out[f"pm_{load}_deg"] == pytest.approx(truths[load], abs=0.01)
+    assert len(set(round(value) for value in truths.values())) == len(LOOP_LOADS)
+
+
+@pytest.mark.parametrize("missing", ["100ua", "r24"])
+def test_loop_command_fails_without_a_default_load(tmp_path, missing):
+    for load in LOOP_LOADS:
+        if load != missing:
+            _loop_tables(tmp_path, load)
+    assert main(["loop", "--dir", str(tmp_path)]) == 1
