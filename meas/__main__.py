@@ -253,8 +253,34 @@ def testmode(folder, args):
     print(f"mode_errors = {errors}")
 
 
+def iqreading(folder, args):
+    path = folder / "iqreading.txt"
+    data = read(path)
+    supply_current = column(data, "vin_current", path)
+    test_current = column(data, "test_current", path)
+    vout = column(data, "vout", path)
+    if supply_current.size != 3:
+        raise MeasureError(f"{path}: {supply_current.size} rows, not one for each of the three modes")
+    normal, in_mode, _ = supply_current
+    copy = test_current[2]
+    for name, level in (("normal operation", vout[0]), ("the PTAT mode", vout[2])):
+        if not args.arm <= level <= 2 * args.nominal - args.arm:
+            raise MeasureError(f"VOUT is {level:.4f} V in {name}, out of regulation")
+    if abs(vout[1] - args.nominal) > args.hold_error:
+        raise MeasureError(f"VOUT is {vout[1]:.4f} V in the quiescent-current mode, not held at {args.nominal} V")
+    if normal <= 0 or copy <= 0:
+        raise MeasureError("the no-load VIN current or the PTAT copy is not positive")
+    reading = in_mode + args.stack_ratio * copy
+    print(f"iq_normal_ua = {normal * 1e6:.3f}")
+    print(f"iq_mode_vin_ua = {in_mode * 1e6:.3f}")
+    print(f"itest_ua = {copy * 1e6:.4f}")
+    print(f"reading_ua = {reading * 1e6:.3f}")
+    print(f"error_pct = {(reading / normal - 1) * 100:.2f}")
+
+
 BENCHES = {
     "testmode": testmode,
+    "iqreading": iqreading,
     "transient": transient,
     "startup": startup,
     "linestep": linestep,
@@ -284,6 +310,7 @@ def main(argv=None):
     # stack current per unit of PTAT-copy current, (K_P I_PTAT + I_d) / (K_N I_PTAT); 2.39 on the
     # schematic at tt from -40 to 105 C, and the datasheet's tester procedure uses the same number
     parser.add_argument("--stack-ratio", type=float, default=2.39)
+    parser.add_argument("--hold-error", type=float, default=5e-3)
     parser.add_argument("--loads", nargs="+", default=["0ma", "100ua", "1ma", "50ma", "r1k2", "r24"])
     args = parser.parse_args(argv)
     if not args.dir:

@@ -480,3 +480,40 @@ def test_loop_command_fails_without_a_default_load(tmp_path, missing):
         if load != missing:
             _loop_tables(tmp_path, load)
     assert main(["loop", "--dir", str(tmp_path)]) == 1
+
+
+def _iq_table(path, vin, test, vout=(1.21, 1.2, 1.22)):
+    rows = "\n".join(f"{mode} {a:.9e} {b:.9e} {c:.9e}" for mode, (a, b, c) in enumerate(zip(vin, test, vout)))
+    path.write_text(" mode vin_current test_current vout\n" + rows + "\n")
+
+
+def test_iqreading_known_reading(tmp_path, capsys):
+    # 32 uA in the mode and 1 uA of copy read 34.39 uA against 35 uA of true quiescent current
+    _iq_table(tmp_path / "iqreading.txt", (35e-6, 32e-6, 36e-6), (1e-9, 2e-9, 1e-6))
+    assert main(["iqreading", "--dir", str(tmp_path)]) == 0
+    out = _figures(capsys)
+    assert out["reading_ua"] == pytest.approx(34.39, abs=1e-3)
+    assert out["error_pct"] == pytest.approx((34.39 / 35 - 1) * 100, abs=0.01)
+    assert out["itest_ua"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_iqreading_modes_in_the_other_order_read_otherwise(tmp_path, capsys):
+    _iq_table(tmp_path / "iqreading.txt", (32e-6, 35e-6, 36e-6), (1e-9, 2e-9, 1e-6))
+    assert main(["iqreading", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys)["error_pct"] == pytest.approx((37.39 / 32 - 1) * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("vin, test, vout", [
+    ((35e-6, 32e-6), (0.0, 0.0), (1.2, 1.2)),
+    ((35e-6, 32e-6, 36e-6), (0.0, 0.0, 1e-6), (1.2, 1.1, 1.2)),
+    ((35e-6, 32e-6, 36e-6), (0.0, 0.0, 1e-6), (1.0, 1.2, 1.2)),
+    ((35e-6, 32e-6, 36e-6), (0.0, 0.0, -1e-6), (1.2, 1.2, 1.2)),
+])
+def test_iqreading_bad_runs_fail(tmp_path, vin, test, vout):
+    _iq_table(tmp_path / "iqreading.txt", vin, test, vout)
+    assert main(["iqreading", "--dir", str(tmp_path)]) == 1
+
+
+def test_iqreading_missing_column_fails(tmp_path):
+    (tmp_path / "iqreading.txt").write_text(" mode vin_current vout\n 0 1 1.2\n 1 1 1.2\n 2 1 1.2\n")
+    assert main(["iqreading", "--dir", str(tmp_path)]) == 1
