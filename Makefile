@@ -98,10 +98,10 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# main job: the whole regulator at typical, start-up and load steps, with a plot
+# main job: the whole regulator at typical, start-up and load steps, with a plot in build/
 sim: netlists rtl venv pex
 	signoff sim $(CONFIG) transient --corner tt
-	$(PYTHON) -m meas.datasheet loadstep doc/transient_tt.png build/signoff/gavrefless_ldo.sim.transient/spec/transient/tt \
+	$(PYTHON) -m meas.datasheet loadstep build/transient_tt.png build/signoff/gavrefless_ldo.sim.transient/spec/transient/tt \
 		--start 0 --stop 700
 
 signoff: netlists rtl venv pex model
@@ -141,6 +141,7 @@ plots: netlists rtl venv pex picture
 	$(PYTHON) -m meas.datasheet tempco doc/vout_temperature.png \
 		--run $(foreach corner,tt ss_cold ff_hot,$(corner)=$(PLOTS_OUT)/tempco/spec/tempco/$(corner))
 	$(PYTHON) -m meas.datasheet loadstep doc/load_step_tt.png $(PLOTS_OUT)/tt/spec/transient/tt
+	$(PYTHON) -m meas.datasheet loadstep doc/transient_tt.png $(PLOTS_OUT)/tt/spec/transient/tt --start 0 --stop 700
 	$(PYTHON) -m meas.datasheet startup doc/startup_tt.png \
 		--run "1 mA=$(PLOTS_OUT)/tt/spec/startup/tt_iload_0.001" "50 mA=$(PLOTS_OUT)/tt/spec/startup/tt_iload_0.05"
 	$(PYTHON) -m meas.datasheet loop doc/loop_tt.png $(PLOTS_OUT)/tt/spec/loop/tt

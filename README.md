@@ -121,7 +121,7 @@ record is in doc/montecarlo.rst.
 
 ![VOUT and load current at tt](doc/transient_tt.png)
 
-The plot is the transient bench at tt (`make sim` of this revision, extracted core): a 10 us VIN ramp, start-up
+The plot is the transient bench at tt (`make plots` of this revision, extracted core): a 10 us VIN ramp, start-up
 under a 5 mA load, and a 45 mA step with 100 ns edges at 500 us and 600 us.
 
 The VOUT error of the two whole-regulator rows is the larger of two figures. The first is the
@@ -143,7 +143,7 @@ Wire loads of those leaves are estimated capacitors (names starting Cw) under th
 
 Two commands set everything up and run on a fresh machine with the tools below:
 
-    make sim     # the whole regulator at typical: start-up and load steps, plot in doc/transient_tt.png
+    make sim     # the whole regulator at typical: start-up and load steps, plot in build/transient_tt.png
     make test    # the measurement tests
 
 `make layout` draws ldo_core into build/gds/ldo_core.gds (Magic, with KLayout's Python module for
