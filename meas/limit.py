@@ -56,26 +56,33 @@ def limit(folder, args):
     print(f"low_vout_ma = {current[-1] * 1e3:.3f}")
 
 
-def shortrelease(folder, args):
-    path = folder / "shortrelease.txt"
+def short(folder, args):
+    path = folder / "short.txt"
     data = read(path)
     t = column(data, "time", path)
     vout = column(data, "v(vout)", path)
     supply = -column(data, "i(vvin)", path)
-    short = column(data, "v(short)", path)
-    start = figures.first_crossing(t, short, 0.5)
-    release = figures.first_crossing(t, short, 0.5, rising=False, after=start)
+    switch = column(data, "v(short)", path)
+    start = figures.first_crossing(t, switch, 0.5)
+    release = figures.first_crossing(t, switch, 0.5, rising=False, after=start)
     before = figures.value_at(t, vout, start - args.settle)
     if not args.low <= before <= args.high:
         raise MeasureError(f"VOUT is {before:.4f} V before the short, out of regulation")
-    mean, spread = figures.window_mean(t, supply, release - args.window, release)
+    if release - start < args.short_window:
+        raise MeasureError("the short is shorter than its current window")
+    mean, spread = figures.window_mean(t, supply, release - args.short_window, release)
     inside = (t >= start) & (t <= release)
-    back = figures.first_crossing(t, vout, args.low, after=release)
-    print(f"short_ma = {mean * 1e3:.3f}")
-    print(f"short_spread_ma = {spread * 1e3:.3f}")
-    print(f"short_peak_ma = {float(np.max(supply[inside])) * 1e3:.3f}")
+
+    # recovered once VOUT stays inside the window until the end of the run
+    outside = np.nonzero((t >= release) & ((vout < args.low) | (vout > args.high)))[0]
+    back = release if outside.size == 0 else t[min(outside[-1] + 1, t.size - 1)]
+    if t[-1] - back < args.hold:
+        raise MeasureError(f"VOUT does not stay inside {args.low} to {args.high} V for {args.hold * 1e6:g} us before the run ends")
+    print(f"current_ma = {mean * 1e3:.3f}")
+    print(f"current_spread_ma = {spread * 1e3:.3f}")
+    print(f"current_peak_ma = {float(np.max(supply[inside])) * 1e3:.3f}")
     print(f"recovery_us = {(back - release) * 1e6:.3f}")
-    print(f"vout_peak_after_v = {figures.peak_after(t, vout, release):.4f}")
+    print(f"release_peak_v = {figures.peak_after(t, vout, release):.4f}")
 
 
 def limitiq(folder, args):
@@ -94,7 +101,7 @@ def limitiq(folder, args):
     print(f"iq_spread_ua = {spread * 1e6:.4f}")
 
 
-BENCHES = {"limit": limit, "shortrelease": shortrelease, "limitiq": limitiq}
+BENCHES = {"limit": limit, "short": short, "limitiq": limitiq}
 
 
 def main(argv=None):
@@ -108,6 +115,8 @@ def main(argv=None):
     parser.add_argument("--short-level", type=float, default=0.1)
     parser.add_argument("--settle", type=float, default=1e-6)
     parser.add_argument("--window", type=float, default=10e-6)
+    parser.add_argument("--short-window", type=float, default=50e-6)
+    parser.add_argument("--hold", type=float, default=50e-6)
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no folder: give --dir or set SIGNOFF_DIR")

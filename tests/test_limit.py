@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -76,40 +78,68 @@ def test_limit_garbled_table_fails(tmp_path):
     assert main(["limit", "--dir", str(tmp_path)]) == 1
 
 
-def _short_run(recovery, current):
-    """VOUT at 1.2 V, shorted from 40 to 90 us, then back along a ramp that reaches 1.08 V after recovery."""
-    t = np.linspace(0, 300e-6, 30001)
-    short = np.where((t >= 40e-6) & (t < 90e-6), 1.0, 0.0)
-    ramp = np.clip((t - 90e-6) / recovery * 1.08, 0, 1.2)
-    vout = np.where(t < 40e-6, 1.2, np.where(t < 90e-6, 0.0, ramp))
-    supply = np.where(short > 0, current, 0.05)
-    supply = supply + np.where((t > 40e-6) & (t < 41e-6), 0.1, 0.0)
+def _short_run(recovery, current, peak=1.2):
+    """VOUT at 1.2 V, shorted from 40 to 140 us, then back along a ramp that reaches 1.08 V after
+    recovery and a bump to peak 30 us later. I(VIN) falls from 2 to 1 times current across the short."""
+    t = np.linspace(0, 450e-6, 45001)
+    short = np.where((t >= 40e-6) & (t < 140e-6), 1.0, 0.0)
+    ramp = np.clip((t - 140e-6) / recovery * 1.08, 0, 1.2)
+    ramp = ramp + (peak - 1.2) * np.exp(-((t - 140e-6 - recovery - 30e-6) / 2e-6) ** 2)
+    vout = np.where(t < 40e-6, 1.2, np.where(t < 140e-6, 0.0, ramp))
+    falling = current * (2 - (t - 40e-6) / 100e-6)
+    supply = np.where(short > 0, falling, 0.05)
     return {"v(vout)": vout, "i(vvin)": -supply, "v(short)": short}, t
 
 
 @pytest.mark.parametrize("recovery, current", [(20e-6, 0.1), (60e-6, 0.13)])
-def test_shortrelease(tmp_path, capsys, recovery, current):
+def test_short(tmp_path, capsys, recovery, current):
     columns, t = _short_run(recovery, current)
-    _write(tmp_path, "shortrelease.txt", {"time": t, **columns})
-    assert main(["shortrelease", "--dir", str(tmp_path)]) == 0
+    _write(tmp_path, "short.txt", {"time": t, **columns})
+    assert main(["short", "--dir", str(tmp_path)]) == 0
     got = _figures(capsys)
-    assert got["recovery_us"] == pytest.approx(recovery * 1e6, rel=0.01)
-    assert got["short_ma"] == pytest.approx(current * 1e3, rel=1e-3)
-    assert got["short_peak_ma"] == pytest.approx(current * 1e3 + 100, rel=1e-3)
+    assert got["recovery_us"] == pytest.approx(recovery * 1e6, abs=0.05)
+    # the mean over the last 50 us of a fall from 2 to 1 times the current
+    assert got["current_ma"] == pytest.approx(1.25 * current * 1e3, rel=1e-3)
+    assert got["current_peak_ma"] == pytest.approx(2 * current * 1e3, rel=1e-3)
+    assert got["release_peak_v"] == pytest.approx(1.2, abs=1e-6)
 
 
-def test_shortrelease_without_recovery_fails(tmp_path):
+@pytest.mark.parametrize("peak, recovery", [(1.31, 20.0), (1.35, 50.0 + 2 * math.sqrt(math.log(0.15 / 0.12)))])
+def test_short_overshoot_counts_into_the_recovery(tmp_path, capsys, peak, recovery):
+    # an overshoot above 1.32 V 30 us after VOUT passes 1.08 V holds the recovery until it is back
+    columns, t = _short_run(20e-6, 0.1, peak=peak)
+    _write(tmp_path, "short.txt", {"time": t, **columns})
+    assert main(["short", "--dir", str(tmp_path)]) == 0
+    got = _figures(capsys)
+    assert got["release_peak_v"] == pytest.approx(peak, abs=1e-4)
+    assert got["recovery_us"] == pytest.approx(recovery, abs=0.05)
+
+
+def test_short_without_recovery_fails(tmp_path):
     columns, t = _short_run(20e-6, 0.1)
     columns["v(vout)"] = np.where(t < 40e-6, 1.2, 0.5)
-    _write(tmp_path, "shortrelease.txt", {"time": t, **columns})
-    assert main(["shortrelease", "--dir", str(tmp_path)]) == 1
+    _write(tmp_path, "short.txt", {"time": t, **columns})
+    assert main(["short", "--dir", str(tmp_path)]) == 1
 
 
-def test_shortrelease_out_of_regulation_before_fails(tmp_path):
+def test_short_recovery_at_the_end_of_the_run_fails(tmp_path):
+    columns, t = _short_run(280e-6, 0.1)
+    _write(tmp_path, "short.txt", {"time": t, **columns})
+    assert main(["short", "--dir", str(tmp_path)]) == 1
+
+
+def test_short_out_of_regulation_before_fails(tmp_path):
     columns, t = _short_run(20e-6, 0.1)
     columns["v(vout)"] = columns["v(vout)"] - 1.5
-    _write(tmp_path, "shortrelease.txt", {"time": t, **columns})
-    assert main(["shortrelease", "--dir", str(tmp_path)]) == 1
+    _write(tmp_path, "short.txt", {"time": t, **columns})
+    assert main(["short", "--dir", str(tmp_path)]) == 1
+
+
+def test_short_missing_column_fails(tmp_path):
+    columns, t = _short_run(20e-6, 0.1)
+    del columns["i(vvin)"]
+    _write(tmp_path, "short.txt", {"time": t, **columns})
+    assert main(["short", "--dir", str(tmp_path)]) == 1
 
 
 def test_limitiq_adds_the_pins(tmp_path, capsys):
