@@ -56,6 +56,11 @@ def transient(folder, args):
     dip = figures.undershoot(t, vout, rises[0] - args.edge / 2, args.blank)
     print(f"vout_error_mv = {error * 1e3:.3f}")
     print(f"undershoot_mv = {dip * 1e3:.3f}")
+
+    # start-up must be over before the first step
+    first = rises[0] - args.edge / 2
+    _, drift = figures.window_mean(t, vout, first - args.drift_window, first)
+    print(f"settle_drift_mv = {drift * 1e3:.3f}")
     start = figures.first_crossing(t, vout, args.arm)
     peak = float(np.max(vout[t >= start]))
     print(f"vout_peak_v = {peak:.4f}")
@@ -81,11 +86,58 @@ def _ramp_table(folder, name, signal):
 def startup(folder, args):
     t, vout, begin = _ramp_table(folder, "startup.txt", "v(vout)")
     reach = figures.first_crossing(t, vout, args.arm, after=begin)
+    settle = figures.settling_time(t, vout, begin, args.start_band, args.settle)
     print(f"t_start_us = {(reach - begin) * 1e6:.3f}")
+    print(f"settle_us = {settle * 1e6:.3f}")
     print(f"vout_peak_v = {float(np.max(vout)):.4f}")
     path = folder / "startup.txt"
     supply_current = -column(read(path), "i(vvin)", path)
     print(f"inrush_ma = {float(np.max(supply_current)) * 1e3:.3f}")
+
+
+def _steps(t, supply, edge):
+    """Starts of the rising and the falling step of a supply that rises through the middle of
+    its step levels once and then falls back to its final level."""
+    low, high = float(supply[-1]), float(np.max(supply))
+    if high - low < 0.1:
+        raise MeasureError("the supply never steps")
+    middle = 0.5 * (low + high)
+    rise = figures.first_crossing(t, supply, middle)
+    fall = figures.first_crossing(t, supply, middle, rising=False, after=rise)
+    try:
+        figures.first_crossing(t, supply, middle, after=fall)
+    except MeasureError:
+        return rise - edge / 2, fall - edge / 2
+    raise MeasureError("the supply steps up more than once")
+
+
+def linestep(folder, args):
+    path = folder / "linestep.txt"
+    data = read(path)
+    t = column(data, "time", path)
+    vout = column(data, "v(vout)", path)
+    rise, fall = _steps(t, column(data, "v(vsupply)", path), args.line_edge)
+    start = rise - args.drift_window
+    if start < t[0]:
+        raise MeasureError("the run has no settled stretch before the first step")
+    if fall - rise <= args.drift_window or t[-1] - fall <= args.drift_window:
+        raise MeasureError("a level is held for less than the settling window")
+    after = t >= start
+    print(f"vout_low_v = {float(np.min(vout[after])):.4f}")
+    print(f"vout_high_v = {float(np.max(vout[after])):.4f}")
+
+    # settled levels at the end of each hold, and the drift of each hold's last window
+    ends = (rise, fall, t[-1])
+    levels = []
+    drift = 0.0
+    for end in ends:
+        mean, spread = figures.window_mean(t, vout, end - args.drift_window, end)
+        levels.append(mean)
+        drift = max(drift, spread)
+    print(f"line_regulation_mv = {(levels[1] - levels[0]) * 1e3:.3f}")
+    print(f"rise_peak_mv = {(float(np.max(vout[(t >= rise) & (t <= fall)])) - levels[0]) * 1e3:.3f}")
+    print(f"fall_dip_mv = {(levels[1] - float(np.min(vout[t >= fall]))) * 1e3:.3f}")
+    print(f"hold_drift_mv = {drift * 1e3:.3f}")
 
 
 def biasstart(folder, args):
@@ -201,10 +253,37 @@ def testmode(folder, args):
     print(f"mode_errors = {errors}")
 
 
+def iqreading(folder, args):
+    path = folder / "iqreading.txt"
+    data = read(path)
+    supply_current = column(data, "vin_current", path)
+    test_current = column(data, "test_current", path)
+    vout = column(data, "vout", path)
+    if supply_current.size != 3:
+        raise MeasureError(f"{path}: {supply_current.size} rows, not one for each of the three modes")
+    normal, in_mode, _ = supply_current
+    copy = test_current[2]
+    for name, level in (("normal operation", vout[0]), ("the PTAT mode", vout[2])):
+        if not args.arm <= level <= 2 * args.nominal - args.arm:
+            raise MeasureError(f"VOUT is {level:.4f} V in {name}, out of regulation")
+    if abs(vout[1] - args.nominal) > args.hold_error:
+        raise MeasureError(f"VOUT is {vout[1]:.4f} V in the quiescent-current mode, not held at {args.nominal} V")
+    if normal <= 0 or copy <= 0:
+        raise MeasureError("the no-load VIN current or the PTAT copy is not positive")
+    reading = in_mode + args.stack_ratio * copy
+    print(f"iq_normal_ua = {normal * 1e6:.3f}")
+    print(f"iq_mode_vin_ua = {in_mode * 1e6:.3f}")
+    print(f"itest_ua = {copy * 1e6:.4f}")
+    print(f"reading_ua = {reading * 1e6:.3f}")
+    print(f"error_pct = {(reading / normal - 1) * 100:.2f}")
+
+
 BENCHES = {
     "testmode": testmode,
+    "iqreading": iqreading,
     "transient": transient,
     "startup": startup,
+    "linestep": linestep,
     "biasstart": biasstart,
     "iq": iq,
     "loop": loop,
@@ -224,11 +303,15 @@ def main(argv=None):
     parser.add_argument("--share", type=float, default=0.9)
     parser.add_argument("--settle", type=float, default=10e-6)
     parser.add_argument("--band", type=float, default=2e-3)
+    parser.add_argument("--start-band", type=float, default=10e-3)
+    parser.add_argument("--drift-window", type=float, default=50e-6)
+    parser.add_argument("--line-edge", type=float, default=1e-6)
     parser.add_argument("--window", type=float, default=100e-6)
     # stack current per unit of PTAT-copy current, (K_P I_PTAT + I_d) / (K_N I_PTAT); 2.39 on the
     # schematic at tt from -40 to 105 C, and the datasheet's tester procedure uses the same number
     parser.add_argument("--stack-ratio", type=float, default=2.39)
-    parser.add_argument("--loads", nargs="+", default=["0ma", "1ma", "50ma"])
+    parser.add_argument("--hold-error", type=float, default=5e-3)
+    parser.add_argument("--loads", nargs="+", default=["0ma", "100ua", "1ma", "50ma", "r1k2", "r24"])
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no folder: give --dir or set SIGNOFF_DIR")

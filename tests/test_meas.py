@@ -360,10 +360,12 @@ def _complex_rows(f, *vectors):
         for a, *values in zip(f, *vectors))
 
 
-def test_loop_command_recovers_a_known_loop(tmp_path, capsys):
+def _loop_tables(folder, load, second_pole=2e5):
+    """Tian probe tables of a two-pole amplifier driving 14 pF through 5 kOhm; returns f and the
+    loop gain that the probe must find."""
     f = np.logspace(0, 8, 801)
     s = 2j * np.pi * f
-    g = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 2e5)))
+    g = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * second_pole)))
     zs, zl = 5e3, 1 / (s * 14e-12)
     a = zs / zl
     # voltage run: v(y) = v(x) + 1
@@ -372,11 +374,146 @@ def test_loop_command_recovers_a_known_loop(tmp_path, capsys):
     # current run: 1 A into x, i(vinj) is the current from y to x through the probe
     v = 1 / (1 / zl + (g + 1) / zs)
     current = -v / zl
-    (tmp_path / "loop_1ma_v.txt").write_text(" frequency v(x) v(x) v(y) v(y)\n" + _complex_rows(f, vx, vy) + "\n")
-    (tmp_path / "loop_1ma_i.txt").write_text(" frequency i(vinj) i(vinj)\n" + _complex_rows(f, current) + "\n")
+    (folder / f"loop_{load}_v.txt").write_text(" frequency v(x) v(x) v(y) v(y)\n" + _complex_rows(f, vx, vy) + "\n")
+    (folder / f"loop_{load}_i.txt").write_text(" frequency i(vinj) i(vinj)\n" + _complex_rows(f, current) + "\n")
+    return f, g * zl / (zs + zl)
+
+
+def test_loop_command_recovers_a_known_loop(tmp_path, capsys):
+    f, truth = _loop_tables(tmp_path, "1ma")
     assert main(["loop", "--dir", str(tmp_path), "--loads", "1ma"]) == 0
     out = _figures(capsys)
-    truth = g * zl / (zs + zl)
     assert out["pm_1ma_deg"] == pytest.approx(figures.phase_margin(f, truth), abs=0.01)
     assert out["ugf_1ma_khz"] == pytest.approx(figures.unity_frequency(f, truth) / 1e3, rel=1e-3)
     assert 10 < out["pm_1ma_deg"] < 20
+
+
+def _line_table(path, rise_peak, fall_dip, steps=((200e-6, 400e-6),)):
+    """Start-up to 1.2 V, VIN up at 200 us and down at 400 us; VOUT settles 3 mV higher at the
+    high level, with a peak after the rise and a dip after the fall."""
+    t = np.linspace(0, 600e-6, 60001)
+    supply = np.clip((t - 1e-6) / 10e-6, 0, 1) * 1.62
+    vout = np.clip((t - 20e-6) / 50e-6, 0, 1) * 1.2
+    for up, down in steps:
+        supply = supply + 0.36 * (np.clip((t - up) / 1e-6, 0, 1) - np.clip((t - down) / 1e-6, 0, 1))
+    vout = vout + 0.003 * np.clip((t - 200e-6) / 1e-6, 0, 1) * (t < 400e-6)
+    vout = vout + rise_peak * np.exp(-((t - 210e-6) / 2e-6) ** 2)
+    vout = vout - fall_dip * np.exp(-((t - 410e-6) / 2e-6) ** 2)
+    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, vout, supply))
+    path.write_text(" time v(vout) v(vsupply)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("rise_peak, fall_dip", [(0.05, 0.02), (0.02, 0.05)])
+def test_linestep_command(tmp_path, capsys, rise_peak, fall_dip):
+    _line_table(tmp_path / "linestep.txt", rise_peak, fall_dip)
+    assert main(["linestep", "--dir", str(tmp_path)]) == 0
+    out = _figures(capsys)
+    assert out["vout_high_v"] == pytest.approx(1.203 + rise_peak, abs=2e-4)
+    assert out["vout_low_v"] == pytest.approx(1.2 - fall_dip, abs=2e-4)
+    assert out["line_regulation_mv"] == pytest.approx(3.0, abs=0.01)
+    assert out["rise_peak_mv"] == pytest.approx(3 + rise_peak * 1e3, abs=0.2)
+    assert out["fall_dip_mv"] == pytest.approx(3 + fall_dip * 1e3, abs=0.2)
+    assert out["hold_drift_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_linestep_leaves_out_the_startup(tmp_path, capsys):
+    # the start-up ramp lies below 1.08 V; the low figure must start 50 us before the first step
+    _line_table(tmp_path / "linestep.txt", 0.0, 0.0)
+    assert main(["linestep", "--dir", str(tmp_path), "--drift-window", "100e-6"]) == 0
+    assert _figures(capsys)["vout_low_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_linestep_command_needs_one_step_of_each_sense(tmp_path):
+    _line_table(tmp_path / "linestep.txt", 0.0, 0.0, steps=())
+    assert main(["linestep", "--dir", str(tmp_path)]) == 1
+    _line_table(tmp_path / "linestep.txt", 0.0, 0.0, steps=((200e-6, 300e-6), (350e-6, 400e-6)))
+    assert main(["linestep", "--dir", str(tmp_path)]) == 1
+
+
+def test_linestep_command_missing_supply_fails(tmp_path):
+    t = np.linspace(0, 600e-6, 601)
+    _ramp_table(tmp_path / "linestep.txt", "v(vout) v(other)", t, np.ones(601), np.ones(601))
+    assert main(["linestep", "--dir", str(tmp_path)]) == 1
+
+
+def test_startup_settle(tmp_path, capsys):
+    # VOUT reaches 1.20 V at 70 us, then creeps up 20 mV with a 50 us time constant
+    t = np.linspace(0, 1000e-6, 10001)
+    supply = np.clip((t - 5e-6) / 10e-6, 0, 1) * 1.8
+    vout = np.clip((t - 20e-6) / 50e-6, 0, 1) * 1.2
+    vout = vout + np.where(t > 70e-6, 0.02 * (1 - np.exp(-(t - 70e-6) / 50e-6)), 0.0)
+    columns = [t, vout, supply, -0.01 * np.ones_like(t)]
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+    (tmp_path / "startup.txt").write_text(" time v(vout) v(vsupply) i(vvin)\n" + rows + "\n")
+    assert main(["startup", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys)["settle_us"] == pytest.approx(65 + 50 * math.log(2), abs=0.1)
+
+
+def test_transient_settle_drift(tmp_path, capsys):
+    # the 10 mV bump at 80 to 85 us lies inside the 50 us before the first step at 120 us
+    _transient_table(tmp_path / "tran.txt", 0.07)
+    assert main(["transient", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys)["settle_drift_mv"] == pytest.approx(10, abs=0.01)
+    assert main(["transient", "--dir", str(tmp_path), "--drift-window", "30e-6"]) == 0
+    assert _figures(capsys)["settle_drift_mv"] == pytest.approx(0, abs=0.01)
+
+
+LOOP_LOADS = ["0ma", "100ua", "1ma", "50ma", "r1k2", "r24"]
+
+
+def test_loop_command_measures_every_load_by_default(tmp_path, capsys):
+    # each load gets its own second pole, so a figure printed under the wrong name shows
+    truths = {}
+    for number, load in enumerate(LOOP_LOADS):
+        f, truth = _loop_tables(tmp_path, load, second_pole=1e5 * 2 ** number)
+        truths[load] = figures.phase_margin(f, truth)
+    assert main(["loop", "--dir", str(tmp_path)]) == 0
+    out = _figures(capsys)
+    for load in LOOP_LOADS:
+        assert out[f"pm_{load}_deg"] == pytest.approx(truths[load], abs=0.01)
+    assert len(set(round(value) for value in truths.values())) == len(LOOP_LOADS)
+
+
+@pytest.mark.parametrize("missing", ["100ua", "r24"])
+def test_loop_command_fails_without_a_default_load(tmp_path, missing):
+    for load in LOOP_LOADS:
+        if load != missing:
+            _loop_tables(tmp_path, load)
+    assert main(["loop", "--dir", str(tmp_path)]) == 1
+
+
+def _iq_table(path, vin, test, vout=(1.21, 1.2, 1.22)):
+    rows = "\n".join(f"{mode} {a:.9e} {b:.9e} {c:.9e}" for mode, (a, b, c) in enumerate(zip(vin, test, vout)))
+    path.write_text(" mode vin_current test_current vout\n" + rows + "\n")
+
+
+def test_iqreading_known_reading(tmp_path, capsys):
+    # 32 uA in the mode and 1 uA of copy read 34.39 uA against 35 uA of true quiescent current
+    _iq_table(tmp_path / "iqreading.txt", (35e-6, 32e-6, 36e-6), (1e-9, 2e-9, 1e-6))
+    assert main(["iqreading", "--dir", str(tmp_path)]) == 0
+    out = _figures(capsys)
+    assert out["reading_ua"] == pytest.approx(34.39, abs=1e-3)
+    assert out["error_pct"] == pytest.approx((34.39 / 35 - 1) * 100, abs=0.01)
+    assert out["itest_ua"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_iqreading_modes_in_the_other_order_read_otherwise(tmp_path, capsys):
+    _iq_table(tmp_path / "iqreading.txt", (32e-6, 35e-6, 36e-6), (1e-9, 2e-9, 1e-6))
+    assert main(["iqreading", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys)["error_pct"] == pytest.approx((37.39 / 32 - 1) * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("vin, test, vout", [
+    ((35e-6, 32e-6), (0.0, 0.0), (1.2, 1.2)),
+    ((35e-6, 32e-6, 36e-6), (0.0, 0.0, 1e-6), (1.2, 1.1, 1.2)),
+    ((35e-6, 32e-6, 36e-6), (0.0, 0.0, 1e-6), (1.0, 1.2, 1.2)),
+    ((35e-6, 32e-6, 36e-6), (0.0, 0.0, -1e-6), (1.2, 1.2, 1.2)),
+])
+def test_iqreading_bad_runs_fail(tmp_path, vin, test, vout):
+    _iq_table(tmp_path / "iqreading.txt", vin, test, vout)
+    assert main(["iqreading", "--dir", str(tmp_path)]) == 1
+
+
+def test_iqreading_missing_column_fails(tmp_path):
+    (tmp_path / "iqreading.txt").write_text(" mode vin_current vout\n 0 1 1.2\n 1 1 1.2\n 2 1 1.2\n")
+    assert main(["iqreading", "--dir", str(tmp_path)]) == 1
