@@ -1,4 +1,4 @@
-loop: loop gain by Tian's method at the pass gate, current-sink loads of 0 to 50 mA and resistive loads of 1 and 50 mA
+loop: loop gain by Tian's method at the core's VOUT input, current-sink loads of 0 to 50 mA and resistive loads of 1 and 50 mA
 .include $ROOT/spice/gavrefless_ldo.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/board.inc
@@ -8,14 +8,16 @@ loop: loop gain by Tian's method at the pass gate, current-sink loads of 0 to 50
 vvin vsupply 0 {vdd}
 rvin vsupply vin 0.1
 
-* the top level, opened at the pass gate for the probe
-xcore pvin pvss pvout x icopy iq iqb iref iref ldo_core
+* the top level, opened at the core's VOUT input: every path of the amplifier, the rate limit and
+* the pass-current sense of the adaptive zero included, passes the probe there; the sense's current
+* through the supply impedance would join the two sides of a probe at the pass gate
+xcore pvin pvss y gate icopy iq iqb iref iref ldo_core
+vtie x pvout 0
 vinj y x dc 0 ac 1
 iinj 0 x dc 0 ac 0
-xpass pvin y pvout sense pass_array
-* the limit drives the core's side, so that its loop passes the probe as well
-xlimit pvin pvss pvout x sense limbias ilimit
-xmux pvin pvss y icopy test ptat ptatb iq iqb test_mux
+xpass pvin gate pvout sense pass_array
+xlimit pvin pvss pvout gate sense limbias ilimit
+xmux pvin pvss gate icopy test ptat ptatb iq iqb test_mux
 xshift_iq pvin dvdd pvss iq_mode iq iqb level_shifter
 xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 .include $ROOT/benches/limbias.inc
@@ -61,11 +63,11 @@ foreach load 0ma 100ua 1ma 50ma r1k2 r24
   end
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
-  ac dec 20 1 100meg
+  ac dec 20 1m 100meg
   wrdata loop_{$load}_v.txt v(x) v(y)
   alter @vinj[acmag] = 0
   alter @iinj[acmag] = 1
-  ac dec 20 1 100meg
+  ac dec 20 1m 100meg
   wrdata loop_{$load}_i.txt i(vinj)
 end
 .endc
