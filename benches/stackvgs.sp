@@ -1,15 +1,19 @@
-stackvgs: gate-source voltages of the feedback stack, forced current, error amplifier alone
+stackvgs: gate-source voltages of the feedback stack, forced current, core alone
 .include $ROOT/spice/gavrefless_ldo.spice
 
 vvin vin 0 {vdd}
 
-* error amplifier with its comparator unbiased, so the stack carries only the forced current
-xea vin 0 vout gate vin 0 0 0 vin evr_ea
+* core with its reference diode on VIN, so the comparator is unbiased and the stack carries only the
+* forced current; the core, not the amplifier, is instantiated, since the drawn core is one flat cell
+xcore vin 0 vout gate icopy iq iqb vin vin ldo_core
+viq iq 0 0
+viqb iqb 0 {vdd}
+vicopy icopy 0 0
 istack 0 vout 2u
 
 .control
 set num_threads=1
-save v(xea.nb) v(xea.fb)
+save v(xcore.xea.nb) v(xcore.xea.fb)
 
 * stack current at 2 uA (K_P/K_N times 1 uA) and at the rhigh corners of I_PTAT
 let scale = vector(3)
@@ -23,8 +27,8 @@ while index < 3
   let current = 2e-6 * scale[index]
   alter istack dc = $&current
   op
-  let na[index] = v(xea.nb)
-  let boost[index] = v(xea.fb) - v(xea.nb)
+  let na[index] = v(xcore.xea.nb)
+  let boost[index] = v(xcore.xea.fb) - v(xcore.xea.nb)
   let index = index + 1
 end
 
