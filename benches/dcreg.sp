@@ -16,6 +16,10 @@ iload nload 0 1m
 
 .control
 set num_threads=1
+
+* a failed operating point falls back on a transient one; ramp its sources over 300 us, as the
+* regulator starts, since the default ramp leaves it off with the ideal sink pulling VOUT below ground
+optran 1 1 1 100n 300u 0
 save v(vout) i(vbias)
 dc iload 1m 50m 1m
 let last = length(v(vout)) - 1
