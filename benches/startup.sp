@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vsupply) i(vvin)
-tran 0.1u 1m 0 0.5u
+tran 0.1u 600u 0 0.5u
 wrdata startup.txt v(vout) v(vsupply) i(vvin)
 .endc
 .end
