@@ -6,7 +6,10 @@ SR1 to SR4. The first landing, the whole regulator on the schematic, was reviewe
 simulations and found LR1 to LR8. The changes that followed (stack, multiplier, compensation and
 start-up) were reviewed against the specification from a written description of the changed plan
 alone, and found AR1 to AR5 for the stack and multiplier and AR6 to AR8 for the compensation
-and start-up. Each row gives the failing case, its severity, the fix that the design carries and
+and start-up. The first release was reviewed on its extracted core and found RV1 to RV6; its plan
+for a clean reference path, a current limit and a higher-gain amplifier was reviewed and found NR1 to
+NR4; the circuits that followed were reviewed from a written description of the changed plan alone
+and found CR1 to CR10. Each row gives the failing case, its severity, the fix that the design carries and
 the bench or run that covers it. Bench names are those of ``signoff/gavrefless_ldo.toml``. The
 figures of a failing case are the reviewers' hand calculations on the plan, not simulations. A figure
 of the design names its run and comes from the schematic netlists.
@@ -314,3 +317,174 @@ DVDD, 1.54 uA at 0.3 DVDD at ss and 105 C).
      - The tester holds TEN low until DVDD has settled, and starts and ends every session by
        driving TEN low, never by releasing it.
      - the tester procedure in doc/datasheet.rst
+
+Review of the first release
+---------------------------
+
+The failing cases come from runs of the first release on its extracted core. The figures of a fix
+name their bench; "schematic" marks a figure of ``signoff sim --schematic`` at the named corner,
+"extracted" one of the redrawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The reference moves with VIN. The soft-start RC on M_P4's gate divides against 282 fF of
+       ground-referenced parasitics, and the multiplier's eight-unit side drains into q, which
+       follows VIN. PSRR is 17.6 dB at 1 kHz, and fast VIN steps move the reference.
+     - high
+     - A switch shorts R_SS once a timer from bgood runs out, NMOS cascodes hold the multiplier and
+       its copies, and the reference nets are shielded by VIN-referenced metal. The PTAT current
+       moves 1.27 %/V at 1 kHz (4.5 %/V before). PSRR and VIN to the reference still miss their
+       limits, and so does the line transient at ss_cold.
+     - psrr (1 kHz at every corner, lowest from 10 Hz to 10 MHz at tt), vinref (vin_reference),
+       linestep (line_transient_low, line_transient_high), startup (startup_settle)
+   * - RV2
+     - No current limit: a short draws 231 mA at tt and 383 mA at ff, -40 C and 1.98 V.
+     - high
+     - ilimit: a sense slice of the pass array with its drain held at VOUT, against n U_T ln K
+       across a metal sense resistor, pulls the pass gate toward VIN. The limit is flat, without
+       foldback, because a flat limit already meets the 150 mA short budget and stays above a
+       50 mA load at every corner, so no fold floor can latch.
+     - limit (limit_threshold, limit_floor), short (short_circuit_current, short_recovery,
+       short_release_peak, at 1 mA and with a 50 mA sink), limitloop, limitiq
+   * - RV3
+     - RD1 with RD2 and RB with RCOPY were drawn as consecutive strings, and MREF and MCOPY at the
+       two ends of a row. A 1 % gradient between RD1 and RD2 moves VOUT by 14.5 mV at tt
+       (dcreg on a copy of the extracted core with the RD1 units 1 % longer).
+     - high
+     - The strings are interleaved about a common centroid with end dummies, and MREF and MCOPY
+       are each split in two halves on both sides of M1.
+     - the centroid row of signoff/ldo_core.toml (at most 1 um), from ``python3 -m meas.rules
+       --matched`` on the drawn GDS
+   * - RV4
+     - The diode load M_PD holds the amplifier's DC gain near 40 dB, so load and VIN terms spend
+       15 mV of the window and the crossings span 244.5 mV against 240 mV.
+     - high
+     - The diode load is cut to 0.2 uA and K_P raised to 48/5 units. A zero that rises to 8 MOhm at
+       no load keeps the light-load margin (CR8). DC loop gain 75 to 97 dB, load regulation
+       3.7 mV at tt, of which 2.45 mV is the VOUT package resistance (schematic).
+     - dcreg (load_regulation), signoff/crossings.toml, loop (phase_margin_noload,
+       phase_margin_100ua)
+   * - RV5
+     - The load steps came before VOUT had settled at ss_cold, so the release peak was understated.
+     - medium
+     - The steps are at 500 and 600 us, and the drift over the 50 us before the first step is a row.
+       The release peak at ss_cold is still above 1.32 V.
+     - transient (transient_settle_drift, release_peak)
+   * - RV6
+     - The benches had an ideal supply path, so no bench saw the package or a shared ground.
+     - medium
+     - Every regulator bench carries 1 nH and 50 mOhm on VIN, VSS and VOUT (benches/package.inc);
+       the loop senses VOUT on the die at the VOUT pin, and the datasheet states the package.
+     - every regulator bench through benches/board.inc
+   * - NR1
+     - Removing M_PD moves VOUT down by about 100 mV, since its 1.5 uA is part of the stack current.
+     - high
+     - K_P of 48/5 units carries the balance. The remaining 0.2 uA diode shifts VOUT by about
+       10 mV, is included in every corner and crossing run, and the tester's reading is checked at
+       every corner.
+     - dcreg, signoff/crossings.toml, iqreading (iq_reading)
+   * - NR2
+     - A high-impedance comparator node leaves 4.5 degrees at no load.
+     - high
+     - The adaptive zero of CR8: R_Z is 0.5 MOhm above about 2 mA, 1.5 MOhm from about 0.2 to 2 mA
+       and 8 MOhm below.
+     - loop (phase_margin_noload, phase_margin_100ua, and the resistive rows), every corner
+   * - NR3
+     - Start-up inrush returns to 180 to 300 mA once the comparator node is high-impedance.
+     - high
+     - The RC soft start on M_P4's gate is kept for start-up and shorted after it, and the output
+       rate limit stays. A switch-driven ramp (211 mA at ff_hot), a cascode soft start (128 to
+       180 mA) and a third of R_SS (154 mA) all failed; the kept RC meets the inrush row but
+       settles only after about 360 us at ss_cold.
+     - startup (startup_inrush, startup, startup_settle)
+   * - NR4
+     - A threshold from the PTAT current spreads 3.9:1, so a fold ratio that holds ff_hot at
+       100 mA latches a 50 mA load at ss_cold.
+     - high
+     - ilimit's threshold is n U_T ln K across a metal resistor with the slice's drain at VOUT
+       (77.7 to 107.4 mA over the corners), without foldback.
+     - limit, short (with a 50 mA current-sink load)
+
+Review of the changed plan for the reference path
+-------------------------------------------------
+
+The failing cases are the reviewer's hand estimates on the written plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - The crossings leave 0.7 and 2.4 mV of margin, so mismatch and extraction can push VOUT out.
+     - high
+     - None in this change. The mismatch rows run at every corner on the extracted core; the
+       crossings and mismatch results are in signoff/pending where missed.
+     - dcreg (vout_low_mismatch, vout_high_mismatch), signoff/crossings.toml, make montecarlo
+   * - CR2
+     - At a corner where VOUT settles near 1.08 V, a slow soft-start tail delays the 1.08 V crossing.
+     - high
+     - None in this change; the settling row at ss_cold is missed and listed.
+     - startup (startup, startup_settle)
+   * - CR3
+     - Transmission gates at mid-rail can leave hundreds of kOhm, a pole inside the loop.
+     - medium
+     - The test-mode gate is 200/400 um wide; the adaptive-zero switches sit in series with at
+       least 0.5 MOhm. The margins at ss_cold and VIN 1.62 V are rows.
+     - loop at ss_cold (every load)
+   * - CR4
+     - The output rate limit is a second loop, not seen by a probe that excludes it.
+     - high
+     - The loop bench opens the loop at the core's VOUT input, which the rate limit's capacitor
+       also senses, so its path passes the probe.
+     - loop, every corner and load
+   * - CR5
+     - The release peak at ss_cold is above 1.32 V and the gate slews at about 0.4 V/us.
+     - high
+     - None in this change; listed.
+     - transient (release_peak) at every corner
+   * - CR6
+     - The level shifters can power up in either state while DVDD is absent, and a wrong state
+       keeps the regulator off.
+     - medium
+     - The pin pull-downs hold TEN low so test_ctrl resets, and the tenopen bench starts with
+       open pins; the shifters' power-up with DVDD late is not yet a row.
+     - tenopen, testmode
+   * - CR7
+     - The multiplier's headroom at 1.62 V and ss_cold, and a zero-current state now that ncas is
+       fed by the multiplier itself.
+     - medium
+     - The start-up device pulls q, the PMOS diode node, so the PMOS side starts the ncas branch
+       before the NMOS cascodes conduct.
+     - biasstart at every corner, ptatcopy at VIN 1.62 V
+   * - CR8
+     - The adaptive-zero thresholds move with I_PTAT and the sense device's mismatch, and the
+       switches have no hysteresis.
+     - medium
+     - None in this change beyond a 10:1 window for each threshold. Margins at loads between the
+       rows are not yet swept.
+     - loop at 0, 0.1, 1 and 50 mA and the resistive loads
+   * - CR9
+     - The limit threshold follows the sense resistor's spread, and the pair's offset adds about
+       4 % sigma.
+     - medium
+     - The threshold row runs at every corner with its resistor corner; a mismatch run of the
+       limit is not yet a row.
+     - limit (limit_threshold)
+   * - CR10
+     - The reference path alone leaves 43.3 dB of PSRR, short of the 45 dB stretch.
+     - low
+     - None in this change; listed.
+     - vinref, psrr
