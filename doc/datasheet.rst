@@ -14,7 +14,7 @@ K_P times that current against K_N times the current of a feedback stack hung fr
 holds R_FB (rhigh, interdigitated with R_REF), the diode-connected lv M_BOOST and the
 diode-connected hv M_NA. In regulation::
 
-    VOUT = V_GS,NA + V_GS,BOOST + I_NA R_FB,  with I_NA = 2.39 I_PTAT
+    VOUT = V_GS,NA + V_GS,BOOST + I_NA R_FB,  with I_NA = 2.45 I_PTAT
 
 The two gate-source voltages fall with temperature and the drop across R_FB rises, because
 I_PTAT R_REF = n U_T ln K and R_FB and R_REF are the same resistor type. A second stage on VIN
@@ -461,9 +461,15 @@ Quiescent-current reading
    bits 01, wait 20 us and average I(VIN). Leave the VOUT supply connected until TEN has fallen.
    The quiescent current is::
 
-       Iq = I(VIN) + 2.39 I_TEST
+       Iq = I(VIN) + 6.3 I_TEST
 
-   where I_TEST is the PTAT-copy reading below. The second term puts back the feedback-stack
+   where I_TEST is the PTAT-copy reading below. The second term puts back the currents that VIN
+   carries in normal operation and not in this mode, the feedback stack and the comparator's
+   reference branch among them, per unit of PTAT current. The factor 6.3 balances the reading's
+   error over tt, ss_cold and ff_hot in the iqreading bench (schematic: +1.0, +5.4 and -5.2 %).
+   The limit is 40 uA at typical.
+
+PTAT-copy reading below. The second term puts back the feedback-stack
    current, which VIN carries in normal operation, and 2.39 is the stack current per unit of PTAT
    current on the schematic at tt from -40 to 105 C. The limit is 40 uA at typical. In the testmode bench (run S1) I(VIN) is 31.88 uA in the mode and
    I_TEST is 0.950 uA, so the reading is 34.15 uA against 34.86 uA of normal no-load I(VIN), an

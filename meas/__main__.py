@@ -307,9 +307,10 @@ def main(argv=None):
     parser.add_argument("--drift-window", type=float, default=50e-6)
     parser.add_argument("--line-edge", type=float, default=1e-6)
     parser.add_argument("--window", type=float, default=100e-6)
-    # stack current per unit of PTAT-copy current, (K_P I_PTAT + I_d) / (K_N I_PTAT); 2.39 on the
-    # schematic at tt from -40 to 105 C, and the datasheet's tester procedure uses the same number
-    parser.add_argument("--stack-ratio", type=float, default=2.39)
+    # no-load VIN current that the quiescent-current mode turns off, per unit of PTAT-copy current:
+    # 6.3 balances the reading's error at tt, ss_cold and ff_hot (iqreading, schematic, -5 to +5 %),
+    # and the datasheet's tester procedure uses the same number
+    parser.add_argument("--stack-ratio", type=float, default=6.3)
     parser.add_argument("--hold-error", type=float, default=5e-3)
     parser.add_argument("--loads", nargs="+", default=["0ma", "100ua", "1ma", "50ma", "r1k2", "r24"])
     args = parser.parse_args(argv)

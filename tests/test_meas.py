@@ -319,8 +319,8 @@ def test_testmode_command(tmp_path, capsys):
     assert out["iq_normal_ua"] == pytest.approx(34.0, abs=0.01)
     assert out["iq_mode_vin_ua"] == pytest.approx(33.0, abs=0.01)
     assert out["itest_ua"] == pytest.approx(1.0, abs=0.001)
-    assert out["iq_mode_reading_ua"] == pytest.approx(33.0 + 2.39, abs=0.01)
-    assert out["iq_mode_error_pct"] == pytest.approx((35.39 / 34 - 1) * 100, abs=0.05)
+    assert out["iq_mode_reading_ua"] == pytest.approx(33.0 + 6.3, abs=0.01)
+    assert out["iq_mode_error_pct"] == pytest.approx((39.3 / 34 - 1) * 100, abs=0.05)
     assert out["vout_peak_exit_v"] == pytest.approx(1.25, abs=1e-3)
     assert out["ten_reset_shift_mv"] == pytest.approx(3.0, abs=0.05)
     assert out["mode_errors"] == 0
@@ -488,19 +488,19 @@ def _iq_table(path, vin, test, vout=(1.21, 1.2, 1.22)):
 
 
 def test_iqreading_known_reading(tmp_path, capsys):
-    # 32 uA in the mode and 1 uA of copy read 34.39 uA against 35 uA of true quiescent current
+    # 32 uA in the mode and 1 uA of copy read 38.3 uA against 35 uA of true quiescent current
     _iq_table(tmp_path / "iqreading.txt", (35e-6, 32e-6, 36e-6), (1e-9, 2e-9, 1e-6))
     assert main(["iqreading", "--dir", str(tmp_path)]) == 0
     out = _figures(capsys)
-    assert out["reading_ua"] == pytest.approx(34.39, abs=1e-3)
-    assert out["error_pct"] == pytest.approx((34.39 / 35 - 1) * 100, abs=0.01)
+    assert out["reading_ua"] == pytest.approx(38.3, abs=1e-3)
+    assert out["error_pct"] == pytest.approx((38.3 / 35 - 1) * 100, abs=0.01)
     assert out["itest_ua"] == pytest.approx(1.0, abs=1e-4)
 
 
 def test_iqreading_modes_in_the_other_order_read_otherwise(tmp_path, capsys):
     _iq_table(tmp_path / "iqreading.txt", (32e-6, 35e-6, 36e-6), (1e-9, 2e-9, 1e-6))
     assert main(["iqreading", "--dir", str(tmp_path)]) == 0
-    assert _figures(capsys)["error_pct"] == pytest.approx((37.39 / 32 - 1) * 100, abs=0.01)
+    assert _figures(capsys)["error_pct"] == pytest.approx((41.3 / 32 - 1) * 100, abs=0.01)
 
 
 @pytest.mark.parametrize("vin, test, vout", [

@@ -7,7 +7,7 @@ is embedded in the error amplifier. A weak-inversion beta multiplier makes a PTA
 error amplifier's current comparator balances a multiple of it against the current of a feedback
 stack hung from VOUT, so that
 
-    VOUT = V_GS,NA + V_GS,BOOST + I_NA R_FB,  with I_NA = 2.39 I_PTAT
+    VOUT = V_GS,NA + V_GS,BOOST + I_NA R_FB,  with I_NA = 2.45 I_PTAT
 
 The two gate-source voltages fall with temperature and the drop across R_FB rises, since
 I_PTAT R_REF = n U_T ln K and R_FB and R_REF are the same rhigh unit. A locked test mode gives a
