@@ -469,12 +469,6 @@ Quiescent-current reading
    error over tt, ss_cold and ff_hot in the iqreading bench (schematic: +1.0, +5.4 and -5.2 %).
    The limit is 40 uA at typical.
 
-PTAT-copy reading below. The second term puts back the feedback-stack
-   current, which VIN carries in normal operation, and 2.39 is the stack current per unit of PTAT
-   current on the schematic at tt from -40 to 105 C. The limit is 40 uA at typical. In the testmode bench (run S1) I(VIN) is 31.88 uA in the mode and
-   I_TEST is 0.950 uA, so the reading is 34.15 uA against 34.86 uA of normal no-load I(VIN), an
-   error of -2.05% (project limit within 10%).
-
 PTAT-copy reading
    Hold TEST at 0.6 V, unlock with mode bits 10, wait 5 us and average the current that TEST
    sinks. The copy matches the error-amplifier bias within 5% at every corner and VIN, and within
