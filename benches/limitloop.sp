@@ -25,6 +25,10 @@ rload nload 0 24
 
 .control
 set num_threads=1
+
+* a failed operating point falls back on a transient one; ramp its sources over 100 us, as the
+* regulator starts; a 300 us ramp failed its own time step at ss_cold
+optran 1 1 1 50n 100u 0
 set wr_singlescale
 set wr_vecnames
 save v(x) v(y) i(vinj) i(vload)
