@@ -43,8 +43,16 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 
 ## Results
 
-The first table is the spec table of the whole `signoff run signoff/gavrefless_ldo.toml` of this
-revision (the run that `.ci/run` repeats). Every figure is from the extracted core: ldo_core as
+The error amplifier and the PTAT generator have changed since these tables were made: the
+comparator's diode load is cut to 0.2 uA with K_P of 48/5 units, the compensation zero adapts to the
+pass current, the multiplier and its copies are cascoded, and the soft-start resistor is bypassed
+after start-up. The rows that this change moves are given on the schematic core in
+doc/design_review.rst (review of the first release) and doc/notes.rst, and every row that the change
+leaves missed stands in signoff/pending with its figure. The tables below are still those of the
+previous revision's whole sign-off run, and are renewed from the next whole run.
+
+The first table is the spec table of the whole `signoff run signoff/gavrefless_ldo.toml` of the
+previous revision (the run that `.ci/run` repeats). Every figure is from the extracted core: ldo_core as
 drawn, extracted by Magic with capacitance only and its transistor fingers merged (`make pex`), with
 pass_array, test_mux and the level shifters from their schematics. Corners are tt (1.8 V, 27 C),
 ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs passives, 1.98 V, 105 C); mismatch
