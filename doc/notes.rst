@@ -463,3 +463,11 @@ Strings compared as numbers
    In an ngspice control loop, ``if $load eq 0p1ma`` is true for 0ma as well, because both words
    parse as the number 0, so the 0.1 mA branch overwrote the no-load run. Load names must differ
    as numbers (100ua).
+
+Crossings with the higher-gain amplifier
+   With the diode load cut to 0.2 uA and K_P at 48/5, VOUT over the crossings of transistor and
+   rhigh corners spans 1.0807 to 1.3176 V on the schematic core; the lowest point, ff with wcs rhigh
+   at 105 C and VIN 1.62 V, is 1.0807 V on the extracted core too (signoff run of
+   signoff/crossings.toml in the CI run of the redrawn core, SIGNOFF PASS). The margin is under 1 mV
+   at the low edge, so mismatch and the release peak at ss_cold (1.3263 V, schematic) leave no room
+   to move the centre either way.
