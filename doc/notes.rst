@@ -275,6 +275,19 @@ Core layout: narrow fingers
    ends met the gate pad of the via stack instead. Where a contact column is shorter than 1.2 um the
    drain bar now lies above the gate pad, reached by Metal2 risers from the drain columns.
 
+Core layout: shielded reference nets
+   With the cascoded multiplier, K_P of 5 and 48 units and the adaptive zero drawn, three faults
+   were met. The multiplier's centroid offset rose to 1.005 um against the 1 um row, because the
+   channels above and below the middle row of the array now differ by 2.6 um. The script now pads
+   the shorter step so that the three rows sit at one pitch, and the offset is 0. The first
+   extraction with the shielded nets in the middle of their channels gave 344 fF from iref to ssl,
+   across R_SS, and 123 fF from p to q: the two nets lay on neighbouring tracks, 0.25 um apart, in
+   three channels and on neighbouring spines. A vin track between every two shielded nets and a vin
+   screen between their Metal3 spines cut these to 1.8 and 2.5 fF. The Metal4 plate under C_SS
+   (35 um wide) failed Slt.c.M4, so it is cut into strips, and a Via2 0.05 um from the edge of the
+   Metal2 plate under the spines failed V2.c1, so the plate now spans every vin track of the
+   covered channels.
+
 Extracted core does not reach a DC operating point in the regulator
    With ldo_core listed by its layout, dcreg at tt, 27 C and 1.8 V failed its operating point: gmin
    and source stepping failed, and the transient operating point ended far from the solution. Seeded

@@ -3,21 +3,25 @@
 # transistors: total W, L and fingers (um)
 set mos {
     MPD {20 20 4}   MPDC {20 4 2}   MP1 {20 20 4}   MP1C {20 4 2}
-    MPS {20 20 4}   MPSC {20 4 2}   MPF {10 20 2}   MPFC {10 4 1}
+    MPS {20 20 4}   MPSC {20 4 2}   MPB {20 20 4}   MPBC {20 4 2}   MPF {10 20 2}   MPFC {10 4 1}
     M1 {200 4 20}   M2 {200 4 20}   MREF {200 4 20} MCOPY {200 4 20}
     MDET {400 4 40} MCH {0.3 20 1}  MSM {8 2 1}     MST {1 1 1}
     MXR {1 0.5 1}   MI1P {0.5 1 1}  MI1N {0.5 1 1}  MI2P {1 0.5 1}  MI2N {0.5 0.5 1}
-    M_BOOST {112 4 14} M_NA {180 2 18} M_N4 {720 2 72} M_P3 {4 4 1} M_P4 {32 4 8}
-    M_PD {5 2 1}    M_P5 {50 2 10}  M_NC {560 1 56} M_B1 {2 2 1}    M_SK {36 2 18}
+    MCAS {100 1 10} MCB {1 8 1}
+    M_BOOST {112 4 14} M_NA {180 2 18} M_N4 {720 2 72} M_P3 {20 4 5} M_P4 {192 4 48}
+    M_PD {1.3 4 1}  M_P5 {50 2 10}  M_NC {560 1 56} M_B1 {2 2 1}    M_SK {36 2 18}
     M_TN {200 0.45 20} M_TP {400 0.45 40} M_CL1 {2 0.45 1} M_CL2 {10 0.45 2}
     M_PU {20 0.45 4} M_SR {0.5 0.45 1}
     M_RLB {1 8 1}   M_RLP {2 0.45 1} M_RLG {2 1 1}  M_RLS {1 4 1}   M_RLD {1 1 1}  M_RLM {20 1 20}
+    M_SSB {4 0.45 1} M_TPU {0.5 0.45 1} M_TK {0.5 14 1}
+    M_ZSW {4 0.45 1} M_ZS {1.5 2 1}  M_ZD {1 4 1}    M_ZM {1 4 1}    M_ZU1 {1 40 1} M_ZU2 {2 4 1}
+    M_G {0.5 0.45 1}
 }
 
 # resistors: w and l of one stripe, stripes in series (the kit's b + 1)
 set res {
     unit {1 20 1}  RD {3 60 1}  R_SS {0.5 169 20}  R_G {0.5 169 1}  R_Z {1 96 20}
-    R_RLD {0.5 37 20}
+    R_ZB {1 192 20}  R_ZC {0.5 100 20}  R_RLD {0.5 37 20}
 }
 set fbunits 7
 set refunits 2
@@ -25,7 +29,7 @@ set rcunits 4
 set detunits 14
 
 # MIM capacitors: side of the square (um)
-set cap {C_C 129 C_RL 129 C_SS 32 CKICK 12}
+set cap {C_C 129 C_RL 129 C_SS 32 C_T 27 CKICK 12}
 
 # pitches (um)
 set gap 2.0
@@ -248,6 +252,17 @@ proc mim {name top bottom} {
     set right [expr {[lindex $contacts end 2] + $dx}]
     set high [expr {[lindex [lsort -real -index 3 $contacts] end 3] + $dy}]
     rect metal6 $left [expr {$high - 0.5}] $right [expr {$y1 + 1.64}]
+    # a shielded bottom plate gets a vin plate on Metal4 under it, which meets the top plate's drop; the
+    # plate is cut into strips, since Metal4 wider than 30 um needs slits
+    if {[rank $bottom] == 0 && $top eq "vin"} {
+        set n [expr {int(ceil(($x1 - $x0) / 14.0))}]
+        set width [expr {($x1 - $x0 - ($n - 1) * 1.0) / $n}]
+        for {set i 0} {$i < $n} {incr i} {
+            set a [expr {$x0 + $i * ($width + 1.0)}]
+            rect metal4 $a [expr {$y0 + 1.0}] [expr {$a + $width}] [expr {$y1 + 0.7}]
+        }
+        rect metal4 $x0 [expr {$y1 + 0.1}] $x1 [expr {$y1 + 0.7}]
+    }
     set x [expr {$left + 0.82}]
     rect via5 [expr {$x - 0.31}] [expr {$y1 + 0.5}] [expr {$x + 0.31}] [expr {$y1 + 1.12}]
     rect metal5 [expr {$x - 0.41}] [expr {$y1 + 0.4}] [expr {$x + 0.41}] [expr {$y1 + 1.22}]
@@ -262,16 +277,42 @@ proc part {key n} {
     return $key/$n
 }
 
-# K_N and K_P: units of the reference's size on both sides of it, two-finger dummies at the ends
+# K_N and K_P: units of the fingers that both devices share, the reference's units spread symmetrically
+# among the copy's, dummies of up to two such fingers at the ends
 proc mirror {model ref refnets copy copynets rail} {
     lassign [dict get $::mos $ref] w l nf
-    set count [expr {int(round(double([lindex [dict get $::mos $copy] 0]) / $w))}]
-    set edge [expr {min($nf, 2)}]
+    set copynf [lindex [dict get $::mos $copy] 2]
+    set fingers $nf
+    set other $copynf
+    while {$other} { lassign [list $other [expr {$fingers % $other}]] fingers other }
+    set unit $ref
+    if {$fingers != $nf} {
+        set unit unit$ref
+        dict set ::mos $unit [list [expr {double($w) / $nf * $fingers}] $l $fingers]
+    }
+    set refs [expr {$nf / $fingers}]
+    set total [expr {$refs + $copynf / $fingers}]
+
+    # reference slots mirrored about the middle of the row, so that both centroids meet there
+    set slots {}
+    for {set i 0} {$i < ($refs + 1) / 2} {incr i} {
+        set slot [expr {int(round(($i + 0.5) * $total / $refs - 0.5))}]
+        lappend slots $slot [expr {$total - 1 - $slot}]
+    }
+
+    set edge [expr {min($fingers, 2)}]
     dict set ::mos edge$ref [list [expr {double($w) / $nf * $edge}] $l $edge]
     transistor X${copy}_D1 $model edge$ref $rail $rail $rail $rail
-    for {set i 0} {$i < $count} {incr i} {
-        if {$i == $count / 2} { transistor X$ref $model $ref {*}$refnets $::matchgap }
-        transistor X${copy}_$i $model $ref {*}$copynets $::matchgap
+    set r 0
+    set c 0
+    for {set k 0} {$k < $total} {incr k} {
+        if {$k in $slots} {
+            set name [expr {$refs > 1 ? "X${ref}_[incr r]" : "X$ref"}]
+            transistor $name $model $unit {*}$refnets $::matchgap
+        } else {
+            transistor X${copy}_$c $model $unit {*}$copynets $::matchgap
+            incr c
+        }
     }
     transistor X${copy}_D2 $model edge$ref $rail $rail $rail $rail $::matchgap
 }
@@ -332,23 +373,27 @@ proc feedback {} {
 set plan {
     {
         array sg13_hv_nmos {{dummy MREF} {dummy MCOPY}} {
-            {XM2A M2 q n1 s2 vss} {XM2B M2 q n1 s2 vss} {XM2C M2 q n1 s2 vss}
+            {XM2A M2 m2d n1 s2 vss} {XM2B M2 m2d n1 s2 vss} {XM2C M2 m2d n1 s2 vss}
         }
-        transistor XMDET1 sg13_hv_nmos [part MDET 2] x n1 det_s vss $matchgap
+        transistor XMDET1 sg13_hv_nmos [part MDET 2] mdetd n1 det_s vss $matchgap
+        transistor XMDETC sg13_hv_nmos MCAS x ncas mdetd vss
     }
     {
-        array sg13_hv_nmos {{XMREF MREF ibias n1 bias_s vss} {XMCOPY MCOPY icopy n1 copy_s vss}} {
-            {XM2D M2 q n1 s2 vss} {XM1 M1 n1 n1 s1 vss} {XM2E M2 q n1 s2 vss}
+        array sg13_hv_nmos {{XMREF MREF mrefd n1 bias_s vss} {XMCOPY MCOPY mcopyd n1 copy_s vss}} {
+            {XM2D M2 m2d n1 s2 vss} {XM1 M1 n1 n1 s1 vss} {XM2E M2 m2d n1 s2 vss}
         }
+        transistor XMREFC sg13_hv_nmos MCAS ibias ncas mrefd vss
+        transistor XMCOPYC sg13_hv_nmos MCAS icopy ncas mcopyd vss
         transistor XM_BOOST sg13_lv_nmos M_BOOST fb fb nb vss
         transistor XM_TN sg13_hv_nmos M_TN drv iqb gate vss
         transistor XM_TP sg13_hv_pmos M_TP gate iq drv vin
     }
     {
         array sg13_hv_nmos {{dummy MREF} {dummy MCOPY}} {
-            {XM2F M2 q n1 s2 vss} {XM2G M2 q n1 s2 vss} {XM2H M2 q n1 s2 vss}
+            {XM2F M2 m2d n1 s2 vss} {XM2G M2 m2d n1 s2 vss} {XM2H M2 m2d n1 s2 vss}
         }
-        transistor XMDET2 sg13_hv_nmos [part MDET 2] x n1 det_s vss $matchgap
+        transistor XMDET2 sg13_hv_nmos [part MDET 2] mdetd n1 det_s vss $matchgap
+        transistor XMCAS sg13_hv_nmos MCAS q ncas m2d vss
     }
     {
         mirror sg13_hv_nmos M_NA {nb nb vss vss} M_N4 {casc nb vss vss} vss
@@ -363,31 +408,53 @@ set plan {
         transistor XMI2P sg13_hv_pmos MI2P bgood y vin vin
         transistor XMCH1 sg13_hv_pmos MCH chain chain vin vin
         transistor XMCH2 sg13_hv_pmos MCH ns ns chain chain
-        mirror sg13_hv_pmos M_P3 {iref iref vin vin} M_P4 {cmp ssl vin vin} vin
-        transistor XM_PD sg13_hv_pmos M_PD cmp cmp vin vin
         transistor XM_CL1 sg13_hv_pmos M_CL1 drv iqb vin vin
         transistor XM_CL2 sg13_hv_pmos M_CL2 drv bgood vin vin
         transistor XM_PU sg13_hv_pmos M_PU gate bgood vin vin
-        transistor XM_SR1 sg13_hv_pmos M_SR ssl bgood vin vin
-        transistor XM_SR2 sg13_hv_pmos M_SR ssl iqb vin vin
+        transistor XM_ZS sg13_hv_pmos M_ZS zd drv vin vin
+        transistor XM_ZD sg13_hv_nmos M_ZD zd zd vss vss
+        transistor XM_ZM1 sg13_hv_nmos M_ZM g1 zd vss vss
+        transistor XM_ZM2 sg13_hv_nmos M_ZM g2 zd vss vss
+        transistor XM_ZU1 sg13_hv_pmos M_ZU1 g1 iref vin vin
+        transistor XM_ZU2 sg13_hv_pmos M_ZU2 g2 iref vin vin
+        transistor XM_G1P sg13_hv_pmos M_G g1b g1 vin vin
+        transistor XM_G1N sg13_hv_nmos M_G g1b g1 vss vss
+        transistor XM_G2P sg13_hv_pmos M_G g2b g2 vin vin
+        transistor XM_G2N sg13_hv_nmos M_G g2b g2 vss vss
     }
     {
+        transistor XM_PD sg13_hv_pmos M_PD cmp cmp vin vin
+        transistor XM_SR1 sg13_hv_pmos M_SR ssl bgood vin vin
+        transistor XM_SR2 sg13_hv_pmos M_SR ssl iqb vin vin
+        transistor XM_SSB sg13_hv_pmos M_SSB ssl sst iref vin
+        transistor XM_TP1 sg13_hv_pmos M_TPU sst bgood vin vin
+        transistor XM_TP2 sg13_hv_pmos M_TPU sst iqb vin vin
+        transistor XM_TK sg13_hv_nmos M_TK sst isrc vss vss
+        transistor XM_P5 sg13_hv_pmos M_P5 drv cmp vin vin
+        transistor XM_SK sg13_hv_nmos M_SK drv isrc vss vss
         transistor XM_RLB sg13_hv_pmos M_RLB sense iref vin vin
         transistor XM_RLP sg13_hv_pmos M_RLP sense bgood vin vin
         transistor XM_RLG sg13_hv_pmos M_RLG rate vss sense vin
         transistor XM_RLS sg13_hv_nmos M_RLS rate isrc vss vss
         transistor XM_RLD sg13_hv_nmos M_RLD rate rate vss vss
         transistor XM_RLM sg13_hv_nmos M_RLM cmp rate vss vss
+        mirror sg13_hv_pmos M_P3 {iref iref vin vin} M_P4 {cmp ssl vin vin} vin
+    }
+    {
         series XR_RLD rhigh R_RLD [lindex [dict get $res R_RLD] 2] rate vss
         mim C_SS vin ssl
+        mim C_T vin sst
         mim CKICK vin ns
         transistor XMPD sg13_hv_pmos MPD net1 p vin vin
         transistor XMP1 sg13_hv_pmos MP1 net5 p vin vin
         transistor XMPS sg13_hv_pmos MPS net6 p vin vin
+        transistor XMPB sg13_hv_pmos MPB mpbs p vin vin
         transistor XMPF sg13_hv_pmos MPF net7 p vin vin
         transistor XMPDC sg13_hv_pmos MPDC p q net1 vin
         transistor XMP1C sg13_hv_pmos MP1C n1 q net5 vin
         transistor XMPSC sg13_hv_pmos MPSC isrc q net6 vin
+        transistor XMPBC sg13_hv_pmos MPBC ncas q mpbs vin
+        transistor XMCB sg13_hv_nmos MCB ncas ncas vss vss
         transistor XMPFC sg13_hv_pmos MPFC x q net7 vin
         series XRC rhigh unit $rcunits p q
         series XRDET rhigh unit $detunits det_s vss
@@ -395,9 +462,13 @@ set plan {
     {
         mim C_RL vout sense
         mim C_C cmp zc
-        series XR_Z rppd R_Z [lindex [dict get $res R_Z] 2] zc drv
-        transistor XM_P5 sg13_hv_pmos M_P5 drv cmp vin vin
-        transistor XM_SK sg13_hv_nmos M_SK drv isrc vss vss
+        series XR_Z rppd R_Z [lindex [dict get $res R_Z] 2] zc z1
+        series XR_ZB rppd R_ZB [lindex [dict get $res R_ZB] 2] z1 z2
+        transistor XM_Z2P sg13_hv_pmos M_ZSW z2 g2 z1 vin
+        transistor XM_Z2N sg13_hv_nmos M_ZSW z1 g2b z2 vss
+        series XR_ZC rhigh R_ZC [lindex [dict get $res R_ZC] 2] z2 drv
+        transistor XM_Z1P sg13_hv_pmos M_ZSW drv g1 z2 vin
+        transistor XM_Z1N sg13_hv_nmos M_ZSW z2 g1b drv vss
         series XR_G rhigh R_G 1 vin drv
         series XR_SS rhigh R_SS [lindex [dict get $res R_SS] 2] iref ssl
         feedback
@@ -411,6 +482,21 @@ proc row {body} {
     set ::ends [dict create]
     uplevel #0 $body
     lappend ::rows [list $::rowbase $::rowtop $::cursor]
+}
+
+# nets that swing with the loop, nets that hold still in operation, and the high-impedance nets of the
+# reference, which only vin may lie beside; all others are quiet
+set noisy {gate drv zc z1 z2 zd g1 g2 g1b g2b sense rate vout}
+set still {iq iqb bgood y chain ns icopy sst}
+set shielded {p q iref ibias ssl}
+proc netof {track} { return [lindex [split $track /] 0] }
+proc rank {net} {
+    if {$net in $::shielded} { return 0 }
+    if {[netof $net] eq "vin"} { return 1 }
+    if {$net in $::still} { return 3 }
+    if {$net eq "vss"} { return 4 }
+    if {$net in $::noisy} { return 5 }
+    return 2
 }
 
 # first pass in a scratch cell: row heights and the nets that each row brings to its channels
@@ -439,25 +525,23 @@ proc nets {pins way} {
     return $found
 }
 
-# nets that swing with the loop, and nets that hold still in operation; all others are quiet
-set noisy {gate drv zc sense rate vout}
-set still {iq iqb bgood y chain ns icopy vin}
-proc rank {net} {
-    if {$net in $::noisy} { return 3 }
-    if {$net eq "vss"} { return 2 }
-    if {$net in $::still} { return 1 }
-    return 0
-}
-
-# quiet nets face the quiet side of the next group, noisy nets the rows, with a vss track between them
-proc order {group way} {
+# shielded nets in the middle of the channel behind a vin track and with a vin track between each two,
+# then quiet nets, nets that hold still, and noisy nets facing the rows, with a vss track between the
+# noisy nets and the rest; extra vin tracks are named vin/1, vin/2 and so on
+proc order {group way shield} {
+    if {$shield && "vin" ni $group} { lappend group vin }
     set ranks [lmap net $group { rank $net }]
-    if {3 in $ranks && ([lsearch -exact $ranks 0] >= 0 || [lsearch -exact $ranks 1] >= 0) && "vss" ni $group} {
+    if {5 in $ranks && [lindex [lsort -integer $ranks] 0] < 4 && "vss" ni $group} {
         lappend group vss
     }
     set sorted [lsort -stride 2 -index 0 -integer [concat {*}[lmap net $group { list [rank $net] $net }]]]
-    set sorted [lmap {r net} $sorted { set net }]
-    return [expr {$way eq "down" ? $sorted : [lreverse $sorted]}]
+    set split {}
+    set k 0
+    foreach {r net} $sorted {
+        if {$r == 0 && [llength $split]} { lappend split vin/[incr k] }
+        lappend split $net
+    }
+    return [expr {$way eq "down" ? $split : [lreverse $split]}]
 }
 
 # second pass: the core
@@ -467,20 +551,40 @@ set pins {}
 set tracks [dict create]
 set segments [dict create]
 set shields {}
+set vinshields {}
 set inner 0
 set dummies 0
 set placed 0
-set y 0.0
+
+# each channel's two groups of tracks, and its height
+set channels {}
 for {set c 0} {$c <= $nrows} {incr c} {
     set lower [expr {$c > 0 ? [nets [lindex $rowpins [expr {$c - 1}]] up] : {}}]
     set upper [expr {$c < $nrows ? [nets [lindex $rowpins $c] down] : {}}]
-    set y [expr {$y + $margin}]
-    foreach group [list $lower $upper] way {up down} {
-        set group [order $group $way]
+    set shield 0
+    foreach net [concat $lower $upper] { if {$net in $shielded} { set shield 1 } }
+    if {$shield} { lappend vinshields $c }
+    set lower [order $lower up $shield]
+    set upper [order $upper down $shield]
+    if {[rank [lindex $lower end]] == 0 && [rank [lindex $upper 0]] == 0} { lappend lower vin/0 }
+    lappend channels [list $lower $upper]
+    lappend depths [expr {3 * $margin + ([llength $lower] + [llength $upper]) * $track}]
+}
+
+# the three rows of the multiplier array at one pitch, since a step in the pitch moves M2's centroid off M1's
+set pad [lrepeat [expr {$nrows + 1}] 0.0]
+set below [expr {[lindex $heights 0] + [lindex $depths 1]}]
+set above [expr {[lindex $heights 1] + [lindex $depths 2]}]
+lset pad [expr {$below < $above ? 1 : 2}] [snap [expr {abs($above - $below)}]]
+
+set y 0.0
+for {set c 0} {$c <= $nrows} {incr c} {
+    set y [expr {$y + $margin + [lindex $pad $c]}]
+    foreach group [lindex $channels $c] way {up down} {
         if {"vss" in $group && [llength $group] > 1} { lappend shields $c,$way }
         foreach net $group {
             dict set tracks $c,$way,$net [snap [expr {$y + $track / 2.0}]]
-            dict lappend segments $net $c,$way
+            dict lappend segments [netof $net] $c,$way
             set y [expr {$y + $track}]
         }
         set y [expr {$y + $margin}]
@@ -493,13 +597,17 @@ for {set c 0} {$c <= $nrows} {incr c} {
     }
 }
 
-# Metal4 spines at the left join the tracks of a net that meets more than one channel
-# quiet spines nearest the core, then nets that hold still, vin and vss, then the noisy ones
+# spines at the left join the tracks of a net that meets more than one channel: the shielded nets nearest
+# the core, on Metal3 under a vin cover and with a vin screen between each two, then vin, quiet nets, nets
+# that hold still, vss and the noisy ones
 set spine [dict create]
+set screens {}
 set k 0
-foreach class {0 1 2 3} {
+foreach class {0 1 2 3 4 5} {
     dict for {net list} $segments {
-        if {[llength $list] > 1 && [rank $net] == $class} { dict set spine $net [snap [expr {-1.0 - [incr k] * $spinepitch}]] }
+        if {[llength $list] < 2 || [rank $net] != $class} continue
+        if {$class == 0 && [dict size $spine]} { lappend screens [snap [expr {-1.0 - [incr k] * $spinepitch}]] }
+        dict set spine $net [snap [expr {-1.0 - [incr k] * $spinepitch}]]
     }
 }
 
@@ -528,22 +636,109 @@ foreach group $shields {
     if {[llength $ends]} { dict set reach $group,vss [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]] }
 }
 
+# a vin track on each side of the shielded nets of a channel runs their whole length
+foreach c $vinshields {
+    set ends {}
+    foreach way {up down} {
+        dict for {key span} $reach {
+            lassign [split $key ,] kc kway net
+            if {$kc == $c && $kway eq $way && [rank $net] == 0} { lappend ends {*}$span }
+        }
+    }
+    dict for {key ty} $tracks {
+        lassign [split $key ,] kc way net
+        if {$kc != $c || [netof $net] ne "vin"} continue
+        set span $ends
+        if {[dict exists $reach $key]} { lappend span {*}[dict get $reach $key] }
+        dict set reach $key [list [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]]
+    }
+}
+
+# the vin cover over the Metal3 spines, open where a shielded track drops to its spine
+set covered [dict filter $spine script {net x} { expr {[rank $net] == 0} }]
+if {[dict size $covered]} {
+    set xs [dict values $covered]
+    set ys {}
+    set holes [dict create]
+    dict for {key ends} $reach {
+        lassign [split $key ,] c way net
+        if {![dict exists $covered $net]} continue
+        lappend ys [dict get $tracks $key]
+        dict lappend holes $c [dict get $tracks $key]
+    }
+    dict for {key ty} $tracks {
+        lassign [split $key ,] c way net
+        if {[dict exists $holes $c] && [netof $net] eq "vin"} { lappend ys $ty }
+    }
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.75}]
+    set left [expr {[dict get $spine vin] - 0.15}]
+    set bottom [expr {[tcl::mathfunc::min {*}$ys] - 1.2}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 1.2}]
+    rect metal4 $left $bottom $right $top
+    rect metal2 $left $bottom $right $top
+    foreach x $screens {
+        rect metal3 [expr {$x - 0.1}] [expr {$bottom + 0.2}] [expr {$x + 0.1}] [expr {$top - 0.2}]
+        foreach y [list [expr {$bottom + 0.5}] [expr {$top - 0.5}]] {
+            rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+    dict for {c list} $holes {
+        box [snap [expr {[tcl::mathfunc::min {*}$xs] - 0.41}]] [snap [expr {[tcl::mathfunc::min {*}$list] - 0.52}]] \
+            [snap [expr {[tcl::mathfunc::max {*}$xs] + 0.41}]] [snap [expr {[tcl::mathfunc::max {*}$list] + 0.52}]]
+        erase metal4
+    }
+}
+
+# a vin plate on Metal3 under the shielded tracks of each channel, from the vin track below them to the one
+# above, tied to every vin track of the band at its left end
+foreach c $vinshields {
+    set ys {}
+    set far 0.0
+    dict for {key ty} $tracks {
+        lassign [split $key ,] kc way net
+        if {$kc == $c && [netof $net] eq "vin"} { lappend ys $ty }
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    dict for {key ends} $reach {
+        set ty [dict get $tracks $key]
+        if {[string match $c,* $key] && $ty >= $low && $ty <= $high} { set far [expr {max($far, [lindex $ends 1])}] }
+    }
+    rect metal3 -1.15 [expr {$low - 0.15}] [expr {$far + 0.75}] [expr {$high + 0.15}]
+    set x -0.95
+    foreach ty $ys {
+        rect via4 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+        rect metal4 [expr {$x - 0.15}] [expr {$ty - 0.3}] [expr {$x + 0.15}] [expr {$ty + 0.3}]
+        rect via3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+        if {[dict size $covered] && $ty > $bottom + 0.5 && $ty < $top - 0.5} {
+            rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+        }
+    }
+}
+
 # tracks on Metal5, out to the spine where there is one
 set spans [dict create]
 dict for {key ends} $reach {
     lassign [split $key ,] c way net
     lassign $ends a b
     set ty [dict get $tracks $key]
+    set net [netof $net]
     if {[dict exists $spine $net]} {
         set a [dict get $spine $net]
         rect via4 [expr {$a - 0.1}] [expr {$ty - 0.1}] [expr {$a + 0.1}] [expr {$ty + 0.1}]
+        if {[rank $net] == 0} {
+            rect metal4 [expr {$a - 0.15}] [expr {$ty - 0.3}] [expr {$a + 0.15}] [expr {$ty + 0.3}]
+            rect via3 [expr {$a - 0.1}] [expr {$ty - 0.1}] [expr {$a + 0.1}] [expr {$ty + 0.1}]
+        }
         dict lappend spans $net $ty
     }
     rect metal5 [expr {$a - 0.25}] [expr {$ty - 0.15}] [expr {$b + 0.25}] [expr {$ty + 0.15}]
 }
 dict for {net ys} $spans {
     set x [dict get $spine $net]
-    rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    set layer [expr {[rank $net] == 0 ? "metal3" : "metal4"}]
+    rect $layer [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
 }
 
 # ports, labelled on a track of each

@@ -38,7 +38,7 @@ INSTANCE_NAME = 61
 CORE_GROUPS = {
     "multiplier": (r"XM1", r"XM2[A-Z]"),
     "k_n": (r"XM_NA", r"XM_N4_\d+"),
-    "k_p": (r"XM_P3", r"XM_P4_\d+"),
+    "k_p": (r"XM_P3(_\d+)?", r"XM_P4_\d+"),
     "rfb_rref": (r"XR_FB\d+", r"XR_REF\d+"),
     "rd1_rd2": (r"XRD1[A-Z]", r"XRD2[A-Z]"),
     "rb_rcopy": (r"XRB[A-Z]", r"XRC[A-Z]"),

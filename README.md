@@ -189,13 +189,20 @@ The three bottom rows hold the multiplier as a common-centroid array of 200/4 um
 mirrored about its middle: M1 in the middle, the eight M2 units around it, and MREF and MCOPY split
 into two 100/4 um halves each, one on either side of the middle row with MREF outermost. The outer
 rows hold dummies of the same halves in the same places, two-finger dummies close every row, and
-MDET lies as two units beside the outer rows. The fourth row holds K_N (four M_N4 units of M_NA's
-18 fingers, with M_NA in the middle and two-finger dummies at the ends), the start-up devices and
-K_P (eight M_P4 units of M_P3's size around M_P3). The fifth row holds the rate limit, C_SS, CKICK
-and the PMOS bias mirror. The top row holds C_RL and C_C beside R_Z, M_P5 and M_SK, then R_G,
-R_SS, the interdigitated R_FB and R_REF row, and the degeneration strings in two pairs, RD1 with
-RD2 and RB with RCOPY. The four units of each string of a pair alternate in the order ABBAABBA
-between two rhigh dummies of the same size tied to vss.
+MDET lies as two units beside the outer rows. The NMOS cascodes lie beside the devices they serve:
+MDETC after the lower MDET unit, MCAS after the upper one, MREFC and MCOPYC at the end of the middle
+row. The three rows sit at one pitch, padded in the channel below the shorter step, so that the
+channels' heights do not move M2's centroid off M1's. The fourth row holds K_N (four M_N4 units of
+M_NA's 18 fingers, with M_NA in the middle and two-finger dummies at the ends), the start-up devices,
+the clamps, and the pass-current sense and switch drivers of the adaptive zero. The fifth row holds
+M_PD, the soft-start switches and timer, the second stage, the rate-limit transistors and K_P: 53
+units of one 4/4 um finger, the five M_P3 units placed symmetrically among the 48 M_P4 units, with
+one-finger dummies at the ends. The sixth row holds R_RLD, C_SS, C_T, CKICK and the PMOS bias mirror
+with its cascodes and MCB. The top row holds C_RL and C_C, then the adaptive-zero string beside C_C
+(R_Z, R_ZB, the M_Z2 switch, R_ZC, the M_Z1 switch), R_G, R_SS, the interdigitated R_FB and R_REF
+row, and the degeneration strings in two pairs, RD1 with RD2 and RB with RCOPY. The four units of
+each string of a pair alternate in the order ABBAABBA between two rhigh dummies of the same size
+tied to vss.
 
 Every matched group is measured on the GDS by `python3 -m meas.rules --matched`, which finds each
 member by the instance names that Magic writes (the script names the units after the schematic)
@@ -203,41 +210,56 @@ and prints the distance between the two members' area-weighted centroids.
 
 | Group | Centroid offset (um) |
 |---|---|
-| M1 against M2A to M2H | 0.593 |
+| M1 against M2A to M2H | 0 |
 | M_NA against M_N4, M_P3 against M_P4 | 0 |
 | R_FB against R_REF | 0 |
 | RD1 against RD2, RB against RCOPY | 0 |
 | MREF against MCOPY | 0 |
 
-The multiplier's offset is vertical. It comes from the routing channels above and below the middle
-row, which differ in height by 1.6 um.
-
 | Figure | Value |
 |---|---|
-| bounding box | 664.4 x 383.2 um (0.2545 mm2) |
-| wiring capacitance | 14.6 pF in all, largest on n1 (2.82 pF, 1.76 pF of it to VSS) |
-| DRC, LVS | no violation, 103 devices and 9 ports match |
+| bounding box | 752.9 x 467.2 um (0.3516 mm2) |
+| wiring capacitance | 22.2 pF in all, largest on n1 (2.98 pF, 1.57 pF of it to VSS) |
+| DRC, LVS | no violation, circuits match, 9 ports |
 | LU.b, wide-metal spacing | 0 and 0 (worst distance to a substrate tie 5.44 um) |
-| matched groups, largest centroid offset | 0.593 um (M1 against M2) |
-| core_bias, extracted | 0.942 uA (tt), 0.498 uA (ss_cold), 1.933 uA (ff_hot) |
+| matched groups, largest centroid offset | 0 um |
+| core_bias, extracted | 0.934 uA (tt), 0.493 uA (ss_cold), 1.921 uA (ff_hot) |
 
-The figures are from `signoff run signoff/ldo_core.toml` of this revision; the corebias operating
-points converge directly on the merged-finger netlist and equal the schematic's.
+The figures are from `signoff run signoff/ldo_core.toml` of this revision.
 
-In each routing channel the tracks of the nets that swing with the loop (gate, drv, zc, sense,
-rate, vout) lie on the row side, the quiet nets on the other, with a vss track between them, and
-the Metal4 spines at the left follow the same order (see the design notes on the oscillation at
-ff_hot that this cured).
+Capacitance of the shielded nets in the extraction (build/extracted/ldo_core.spice), vin apart:
+
+| Net | To vss | Largest others |
+|---|---|---|
+| ssl | 27.9 fF | cmp 18.1 fF (M_P4's own gate and drain), iref 1.8 fF, sst 1.0 fF |
+| iref | 8.8 fF | ssl 1.8 fF, g2 0.3 fF, sst 0.3 fF |
+| ibias | 5.3 fF | mrefd 7.5 fF and ncas 5.2 fF (MREFC's own terminals) |
+| p | 33.5 fF | net1, net5, net6 and mpbs 4.3 to 4.9 fF each (cascode sources beside the gates) |
+| q | 21.2 fF | ncas 7.4 fF, m2d 7.3 fF (MCAS's own terminals) |
+
+In each routing channel the tracks of the nets that swing with the loop (gate, drv, zc, z1, z2, zd,
+g1, g2, g1b, g2b, sense, rate, vout) lie on the row side, the quiet nets on the other, with a vss
+track between them, and the Metal4 spines at the left follow the same order (see the design notes on
+the oscillation at ff_hot that this cured).
+
+The high-impedance nets of the reference (ssl, iref, ibias, and ptat_gen's p and q) are shielded by
+vin. They lie in the middle of their channels with a vin track on either side and between each two
+of them, over a vin plate on Metal3 that runs their whole length. Their spines are on Metal3, nearest
+the core, with a vin screen on Metal3 between each two, a vin plate on Metal2 below and a vin cover on
+Metal4 above, which the other nets' tracks cross. C_SS has a slotted vin plate on Metal4 under its
+bottom plate. The rest of their capacitance to ground-referenced nets is in the devices and their
+short drops.
 
 | Change | Edit in layout/ldo_core.tcl |
 |---|---|
 | transistor size | its `{W L fingers}` entry in `mos` (total W, as in the schematic) |
-| mirror ratio | the copy's total W in `mos`; `mirror` draws W_copy / W_ref units of the reference's size |
+| mirror ratio | the total W and fingers in `mos`; `mirror` draws units of the fingers that both devices share, the reference's units placed symmetrically among the copy's |
 | device split over rows | `[part KEY n]` as the key of each of its n instances |
 | R_FB or R_REF units | `fbunits` or `refunits` (R_RC and R_DET: `rcunits`, `detunits`), with the same units in the schematic |
 | resistor stripe | its `{w l stripes}` entry in `res` (l per stripe, stripes = b + 1) |
 | MIM capacitor | its side in `cap` |
 | added transistor | its size in `mos` and a `transistor NAME MODEL KEY drain gate source body` line in a row of `plan` |
+| high-impedance net to shield | its name in `shielded` |
 | matched pair of resistor strings | an `interleave KEY UNITS {NAME FROM TO} {NAME FROM TO}` line (an even number of units) |
 | device beside the multiplier's middle units | an entry in the outer list of the middle row's `array` line, and `dummy` entries of the same key in the outer rows |
 
