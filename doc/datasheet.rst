@@ -386,7 +386,7 @@ The curves are from run S2 on the extracted core, and each title names its corne
 
 .. figure:: ldo_core_layout.png
 
-   Layout of ldo_core, 641.8 x 383.2 um (``make picture``).
+   Layout of ldo_core, 752.9 x 467.2 um (``make picture``).
 
 Test mode
 ---------

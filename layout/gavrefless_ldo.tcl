@@ -19,8 +19,8 @@ set limitgap 4.0
 set pindepth 8.0
 set vssheight 8.0
 
-# core ports and the side each leaves by; the join of ibias and iref at the left is guarded by vss
-set coreexits {vss right icopy right gate right vin right iq right iqb right vout right ibias left iref left vss left}
+# core ports and the side each leaves by; the join of ibias and iref at the left is guarded by vin
+set coreexits {vss right icopy right gate right vin right iq right iqb right vout right ibias left iref left vin left}
 
 # columns at the right of the core, quiet nets nearest it, then vss, then the nets that swing with the loop
 set left {icopy vin iq iqb vss gate vout}
@@ -229,19 +229,20 @@ foreach a [lrange $exits 0 end-1] b [lrange $exits 1 end] {
     tap left vss $mid [expr {$from + 0.25}]
 }
 
-# ibias joins iref at the left, behind a vss line that keeps it from the core's noisy spines
+# ibias joins iref at the left, behind a vin line that keeps it from the core's noisy spines; vin, since
+# both nets are referred to it
 set xjoin [expr {$corex1 - 2 * $pitch}]
 set xguard [expr {$corex1 - $pitch}]
 lassign [dict get $ends ibias,left] xb yb
 lassign [dict get $ends iref,left] xr yr
-lassign [dict get $ends vss,left] xv yv
+lassign [dict get $ends vin,left] xv yv
 h $yb $xjoin $xb
 h $yr $xjoin $xr
 v $xjoin $yb $yr
 via 4 $xjoin $yb
 via 4 $xjoin $yr
 h $yv $xguard $xv
-v $xguard $yv [expr {max($yb, $yr) + 1.0}]
+v $xguard [expr {min($yv, $yb, $yr) - 1.0}] [expr {max($yv, $yb, $yr) + 1.0}]
 via 4 $xguard $yv
 
 # pass gate: on along the bottom of the current limit, down to the pin's Metal1 beside the array

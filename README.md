@@ -313,18 +313,18 @@ stays off the core's sense wire. limbias rises beside the limit to a Metal5 pin 
 which stays until ldo_core provides the bias sink. test_mux, the two level shifters and the three
 pull-downs are stacked above them, with the signal pins at the right edge. Where a quiet wire would run within 3 um of the gate or vout wire, a vss
 wire lies between them, and the join of ibias and iref at the left of the core is kept from the
-core's noisy spines by a vss wire. The vin and vout pins (TopMetal1 and TopMetal2, 8 x 63.6 um, one
+core's noisy spines by a vin wire, since both nets are referred to vin. The vin and vout pins (TopMetal1 and TopMetal2, 8 x 63.6 um, one
 above the other at the right edge) abut the pass array's own pins, so 150 mA crosses 63.6 um of
 metal at 2.4 mA/um, 16% and 15% of the kit's limits for 105 C. The vss pin runs along the bottom
 on TopMetal1. The core senses VOUT at the outer edge of the vout pin, through a TopMetal2 tab and a
 Metal5 and Metal4 wire that carries no load current, so the loop corrects the strap drop. The
 straps bench of `signoff run signoff/gavrefless_ldo_top.toml` (`python3 -m meas.straps
 build/gds/gavrefless_ldo.gds --block pass_array`, straps alone) gives a drop from the vin pin to the
-vout pin of 3.2 mV at 50 mA and 9.5 mV at 150 mA at typical sheet resistance (4.7 and 14.1 mV at
-maximum). The same run finds the cell 997.4 x 385.2 um (0.384 mm2) with no DRC error, 128 devices
-(parallel devices merged) and 11 ports matched, no LU.b or wide-metal violation (worst distance to
-a substrate tie 7.26 um), and VOUT from 1 to 50 mA through the package between 1.1367 V (ff_hot,
-50 mA) and 1.2694 V (ss_cold, 1 mA) on the extracted top with its fingers merged (bench topdc,
+vout pin of 3.0 mV at 50 mA and 9.0 mV at 150 mA at typical sheet resistance (4.5 and 13.5 mV at
+maximum). The same run finds the cell 1108.4 x 469.2 um (0.520 mm2) with no DRC error, the circuits
+and 11 ports matched, no LU.b or wide-metal violation (worst distance to
+a substrate tie 7.26 um), and VOUT from 1 to 50 mA through the package between 1.1453 V (ff_hot,
+50 mA) and 1.2736 V (ss_cold, 1 mA) on the extracted top with its fingers merged (bench topdc,
 with the limbias stand-in of the regulator benches). `make layout` also writes the abstract, build/lef/gavrefless_ldo.lef,
 which that run checks. The picture is doc/gavrefless_ldo_layout.png, with the top metals hidden.
 
