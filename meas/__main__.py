@@ -235,7 +235,7 @@ def testmode(folder, args):
     normal, _ = figures.window_mean(t, supply_current, iq_start - 70e-6, iq_start - 20e-6)
     in_mode, _ = figures.window_mean(t, supply_current, iq_start + 20e-6, iq_end - 5e-6)
     copy, _ = figures.window_mean(t, test_current, ptat_start + 5e-6, ptat_start + 15e-6)
-    reading = in_mode + args.stack_ratio * copy
+    reading = in_mode + args.iq_factor * copy
     exit_window = (t >= iq_end) & (t <= iq_end + 150e-6)
     before = figures.value_at(t, vout, ptat_end)
     reset_window = (t >= ptat_end) & (t <= ptat_end + 50e-6)
@@ -270,7 +270,7 @@ def iqreading(folder, args):
         raise MeasureError(f"VOUT is {vout[1]:.4f} V in the quiescent-current mode, not held at {args.nominal} V")
     if normal <= 0 or copy <= 0:
         raise MeasureError("the no-load VIN current or the PTAT copy is not positive")
-    reading = in_mode + args.stack_ratio * copy
+    reading = in_mode + args.iq_factor * copy
     print(f"iq_normal_ua = {normal * 1e6:.3f}")
     print(f"iq_mode_vin_ua = {in_mode * 1e6:.3f}")
     print(f"itest_ua = {copy * 1e6:.4f}")
@@ -308,9 +308,9 @@ def main(argv=None):
     parser.add_argument("--line-edge", type=float, default=1e-6)
     parser.add_argument("--window", type=float, default=100e-6)
     # no-load VIN current that the quiescent-current mode turns off, per unit of PTAT-copy current:
-    # 6.3 balances the reading's error at tt, ss_cold and ff_hot (iqreading, schematic, -5 to +5 %),
-    # and the datasheet's tester procedure uses the same number
-    parser.add_argument("--stack-ratio", type=float, default=6.3)
+    # 6.3 balances the reading's error at tt, ss_cold and ff_hot (iqreading, schematic, -5.2 to
+    # +5.4 %), and the datasheet's tester procedure uses the same number
+    parser.add_argument("--iq-factor", type=float, default=6.3)
     parser.add_argument("--hold-error", type=float, default=5e-3)
     parser.add_argument("--loads", nargs="+", default=["0ma", "100ua", "1ma", "50ma", "r1k2", "r24"])
     args = parser.parse_args(argv)

@@ -68,7 +68,7 @@ C {lab_pin.sym} 380 -700 0 0 {name=l25 lab=ssl}
 C {lab_pin.sym} 420 -730 0 1 {name=l26 lab=vin}
 C {lab_pin.sym} 420 -670 0 1 {name=l27 lab=cmp}
 C {lab_pin.sym} 420 -700 0 1 {name=l28 lab=vin}
-T {k_p = 48/5 units, no diode current to share} 360 -780 0 0 0.2 0.2 {}
+T {k_p = 48/5 units} 360 -780 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -700 0 0 {name=M_PD l=4u w=1.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -700 0 0 {name=l29 lab=cmp}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 1270 440 0 1 {name=l719 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 470 0 1 {name=l720 sig_type=std_logic lab=drv}
 
 T {pass current sense} 1000 540 0 0 0.3 0.3 {}
-T {about 1/20000 of the pass array} 1000 580 0 0 0.2 0.2 {}
+T {about 1/15000 of the pass array} 1000 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=M_ZS l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 660 0 0 {name=l721 sig_type=std_logic lab=drv}
 C {lab_pin.sym} 1020 630 0 1 {name=l722 sig_type=std_logic lab=vin}
