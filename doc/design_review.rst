@@ -216,7 +216,7 @@ Review of the changed plan
      - high
      - The circuit is unchanged. M_PD carries a tenth of the second-stage current, and the stack
        carries about 2.4 times I_PTAT (2.46 at tt and 27 C in an operating point of dcreg run by
-       hand on the schematic). The tester's calculation uses 2.39.
+       hand on the schematic). The tester's calculation used 2.39, refitted to 6.3 with the amplifier of NR1.
      - testmode_iq_reading; dcreg; model_agreement (the model, in signoff/pending)
    * - AR2
      - The measured crossing figures span 244.5 mV (1.0702 to 1.3147 V) against the 240 mV

@@ -484,3 +484,48 @@ Crossings with the higher-gain amplifier
    signoff/crossings.toml in the CI run of the redrawn core, SIGNOFF PASS). The margin is under 1 mV
    at the low edge, so mismatch and the release peak at ss_cold (1.3263 V, schematic) leave no room
    to move the centre either way.
+
+Bias start found off by a DC sweep
+   With the NMOS cascodes of the multiplier, the biasstart bench's DC sweep of VIN found the
+   zero-current solution at ss_cold (I_PTAT of -1.3e-5 uA), although the transient of the same bench
+   started the bias in 12 us (schematic). At ss and -40 C the start-up chain is off at 1.62 V and
+   only its kick capacitor starts the bias, so a DC solver may settle on either state. The bench now
+   reads the change over VIN from the running bias after its start (1.62 and 1.98 V, 0.12 % at
+   ss_cold on the schematic).
+
+Operating points that ngspice could not find
+   With the redrawn amplifier, one dcreg mismatch sample at tt found VOUT at -1.64 V, and limitloop
+   at ss_cold found no operating point at all: gmin and source stepping failed and the transient
+   operating point ramped the sources too fast for the regulator to start, while the ideal sink
+   pulled VOUT below ground. A sink that lets go below 1 V or a nodeset on VOUT left 16 of 120
+   dcreg samples without a solution. A slower ramp of the transient operating point (``optran``,
+   300 us for dcreg, 100 us for limitloop, where 300 us failed its own time step) gives all 120
+   dcreg samples. Limitloop at ss_cold still gives a loop gain that is not positive at 1 Hz, and is
+   listed.
+
+Tester's reading after the amplifier change
+   With the diode load cut and K_P at 48/5, the reading I(VIN) + 2.39 I_TEST erred by -9.1, -4.9
+   and -15.1 % at tt, ss_cold and ff_hot (iqreading, schematic), since the mode now turns off more
+   than the stack current. The factor is refitted to 6.3, which gives +1.0, +5.4 and -5.2 %.
+
+Resistor strings joined across other units
+   With eight R_FB units, the layout script joined a resistor end on Metal2 to the last end of the
+   same net at the same height with other units in between, which shorted two R_FB units to rref,
+   and LVS saw more resistors than the schematic. Ends are now joined only between neighbours, and
+   the others go to the routing tracks, so the fbunits edit gives an LVS-clean core.
+
+Top cell's regulating point from one DC step
+   topdc jumped from 1 to 50 mA in one DC step, which found no operating point on the whole
+   extracted macro (VOUT at -2.15 V at tt). The load now rises in 1 mA steps, as in dcreg.
+
+Inrush of the drawn core
+   On the redrawn core the startup bench draws 188.7 mA at tt and 50 mA (121.4 mA at 1 mA) against
+   65.5 mA on the schematic (startup, extracted core, tt). The cause is not found; the cmp track
+   along the 437 um K_P row and the rate-limit devices two rows from C_RL are the first to check.
+   It is listed.
+
+Short release and TEN exit with the high-gain amplifier
+   After a short, or when TEN falls, the comparator node comes back from its rail through C_C alone,
+   since the diode load no longer holds it. VOUT overshoots to 1.4449 V at ss_cold after a released
+   short (short, schematic), where the first release reached 1.2688 V, and moves 12.5 mV at tt when
+   TEN falls (testmode, schematic). Both are listed.
