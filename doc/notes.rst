@@ -474,8 +474,14 @@ Operating points of the loop bench
 
 Strings compared as numbers
    In an ngspice control loop, ``if $load eq 0p1ma`` is true for 0ma as well, because both words
-   parse as the number 0, so the 0.1 mA branch overwrote the no-load run. Load names must differ
-   as numbers (100ua).
+   parse as the number 0, so the 0.1 mA branch overwrote the no-load run, and ``eq r1k2`` reads
+   r1k2 as a vector name. The loop bench compares load names with ``strcmp``. A vector made after
+   one ``op`` cannot be read after the next, so iqreading keeps each value in a control variable.
+
+Start-up run of 1 ms
+   Run to 1 ms, the startup bench took 17 to 24 minutes at 50 mA, since after settling ngspice needs
+   about 40 iterations per time point and cuts its step to 15.6 ns again and again; a larger itl4
+   did not help. The run is 600 us, which the settling row needs at every corner.
 
 Crossings with the higher-gain amplifier
    With the diode load cut to 0.2 uA and K_P at 48/5, VOUT over the crossings of transistor and
