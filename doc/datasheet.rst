@@ -157,12 +157,12 @@ Operating conditions
 VOUT is specified from 1 to 50 mA, and the loop stays stable down to no load: the zero of the
 compensation rises as the pass current falls, and the phase margin is 63 to 88 degrees at no load
 and 71 to 141 degrees at 0.1 mA (loop bench, schematic, three corners). A current limit holds the
-output current between 77.7 and 107.4 mA and the short-circuit supply current at 90.6 to
-121.4 mA (limit and short benches).
+output current between 77.7 and 106.1 mA and the short-circuit supply current at 90.6 to
+121.4 mA (limit and short benches, schematic core, tt, ss_cold and ff_hot).
 
 The electrical characteristics assume a package of 1 nH and 50 mOhm in each of VIN, VSS and VOUT,
 which every testbench carries. The loop senses VOUT on the die at the VOUT pin, so the 50 mOhm of
-the VOUT lead appears in the load regulation (2.45 mV from 1 to 50 mA).
+the VOUT lead appears in the load regulation (50 mOhm times 49 mA, 2.45 mV from 1 to 50 mA).
 
 The capacitor range comes from the loop_cout bench, the loop bench with the board capacitor and
 its ESR altered in place, over C of 0.47 to 4.7 uF and ESR of 5 mOhm to 0.5 Ohm with 1 nH ESL, at
