@@ -410,7 +410,7 @@ name their bench; "schematic" marks a figure of ``signoff sim --schematic`` at t
        100 mA latches a 50 mA load at ss_cold.
      - high
      - ilimit's threshold is n U_T ln K across a metal resistor with the slice's drain at VOUT
-       (77.7 to 107.4 mA over the corners), without foldback.
+       (77.7 to 106.1 mA over the corners, limit bench, schematic core), without foldback.
      - limit, short (with a 50 mA current-sink load)
 
 Review of the changed plan for the reference path
