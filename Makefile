@@ -34,7 +34,7 @@ build/gds/ldo_core.gds: layout/ldo_core.tcl layout/resistor_layers.py | $(VENV)/
 	$(PYTHON) layout/resistor_layers.py $@
 
 # a leaf has no resistor, so its GDS needs no resistor layers
-$(DRAWN_LEAVES:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/leaf.tcl
+$(DRAWN_LEAVES:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
@@ -45,7 +45,7 @@ build/xschem/ldo_core.spice: spice/ldo_core.spice build/xschem/ptat_gen.spice bu
 # the analog top reads every block's GDS as a subcell and also writes its abstract, build/lef/gavrefless_ldo.lef;
 # its schematic is the top level with every block's netlist, the include of ldo_core left out
 TOP_BLOCKS := ldo_core $(DRAWN_LEAVES)
-build/gds/gavrefless_ldo.gds: layout/gavrefless_ldo.tcl layout/leaf.tcl layout/resistor_layers.py $(TOP_BLOCKS:%=build/gds/%.gds) | $(VENV)/.done
+build/gds/gavrefless_ldo.gds: layout/gavrefless_ldo.tcl layout/procs.tcl layout/resistor_layers.py $(TOP_BLOCKS:%=build/gds/%.gds) | $(VENV)/.done
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/gavrefless_ldo.log 2>&1 || { tail -20 build/gds/gavrefless_ldo.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/gavrefless_ldo.log; exit 1; }
 	$(PYTHON) layout/resistor_layers.py $@

@@ -382,7 +382,7 @@ Time reversal in the test-mode cosimulation
    and tenopen is 1 ns, about one register and one buffer of the kit's cells.
 
 Leaf layouts: generator traps
-   Drawing test_mux, level_shifter and pin_pulldown (layout/leaf.tcl) met four more traps of the
+   Drawing test_mux, level_shifter and pin_pulldown (layout/procs.tcl) met four more traps of the
    kit's Magic generators on the way to a clean DRC and LVS in their own configurations. On gates
    of 0.4 um the via pad of the gate came 0.19 um from the drain column's Metal2 (0.21 um needed),
    so the gate and body stacks are raised by 0.21 um. On fingers under 0.35 um (the 0.15 um

@@ -28,7 +28,7 @@ set noisy {gate vout}
 # columns at the right of the leaves
 set right {vss dvdd}
 
-source layout/leaf.tcl
+source layout/procs.tcl
 
 # the generator names its cells by a short hash, and blocks drawn in separate runs hold different devices under one
 # name, so a name read twice is renamed; the blocks are written back from Magic's own copy (the resistor layers that

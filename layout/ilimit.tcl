@@ -12,7 +12,7 @@ set gap 2.0
 set matchgap 1.0
 set rowgap 10.0
 
-source layout/leaf.tcl
+source layout/procs.tcl
 
 # units in one row, named by the net list of each key, with a shorted dummy at both ends
 proc unitrow {model key order nets rail} {

@@ -13,7 +13,7 @@ set mos {
 set gap 2.0
 set matchgap 1.0
 
-source layout/leaf.tcl
+source layout/procs.tcl
 
 # rows, bottom up: name, model, size, drain, gate, source, body
 # the latch's two halves in mirror order in the middle row: load, input, input, load

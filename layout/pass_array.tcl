@@ -20,7 +20,7 @@ set gateline 0.3
 set senseline 0.5
 set spinegap 1.0
 
-source layout/leaf.tcl
+source layout/procs.tcl
 load pass_array
 
 set perrow [expr {$units / $rows * $unitfingers}]

@@ -9,7 +9,7 @@ set mos {
 set gap 2.0
 set matchgap 1.0
 
-source layout/leaf.tcl
+source layout/procs.tcl
 
 # one row: name, model, size, drain, gate, source, body
 set plan {

@@ -178,7 +178,7 @@ failed is listed in `signoff/pending`.
 | rtl | test_ctrl |
 | model | the Verilog-A model and its deck |
 | flow | the OpenROAD flow script of test_ctrl, its configuration and constraints |
-| layout | the Magic scripts of ldo_core, the drawn leaves (with their shared procs, layout/leaf.tcl) and the analog top, the resistor-layer fix, the finger merge of its extraction and the picture script |
+| layout | the Magic scripts of ldo_core, the drawn leaves (with their shared procs, layout/procs.tcl) and the analog top, the resistor-layer fix, the finger merge of its extraction and the picture script |
 | benches | ngspice decks, one per bench of the configuration, and their shared parts |
 | meas | Python measurements that the benches' post steps run, the Monte Carlo, capacitor and model records, and the datasheet plots |
 | tests | tests of the measurements, the layout rules and the finger merge, the controller's testbenches, planted faults |
@@ -277,7 +277,7 @@ After an edit, `make netlists layout` and `signoff run signoff/ldo_core.toml` mu
 passing, since LVS holds the layout to the schematics.
 
 layout/test_mux.tcl, layout/level_shifter.tcl and layout/pin_pulldown.tcl draw the three leaves the
-same way, with the procs of layout/leaf.tcl: one row of test_mux's five devices; the level
+same way, with the procs of layout/procs.tcl: one row of test_mux's five devices; the level
 shifter in three rows, the latch's two halves in mirror order (M3, M4, M6, M5) in the middle
 one; and the single pull-down. `make layout` builds them, and the regulator benches simulate
 their extraction by signoff. Bounding boxes, from `make layout` and `signoff run
