@@ -535,3 +535,8 @@ Short release and TEN exit with the high-gain amplifier
    since the diode load no longer holds it. VOUT overshoots to 1.4449 V at ss_cold after a released
    short (short, schematic), where the first release reached 1.2688 V, and moves 12.5 mV at tt when
    TEN falls (testmode, schematic). Both are listed.
+
+Model check lost the current limit
+   Once the top level held xlimit, the modelcheck bench stopped with "unknown subckt ... ilimit",
+   because its configuration listed the cells of its netlist without ilimit. With ilimit listed,
+   the model agrees with the extracted regulator within 2.07 mV at tt (signoff sim of modelcheck).
