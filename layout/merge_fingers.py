@@ -4,7 +4,17 @@ Magic writes every finger of a multi-finger device as its own instance. With som
 ngspice finds no DC operating point for the regulator (gmin and source stepping fail), while the
 same netlist with its fingers merged converges at once. Fingers merge where model, nets (drain
 and source in either order), finger W and L and all other parameters agree; W and the junction
-areas and perimeters add up. Resistors, capacitors and wiring capacitance pass unchanged.
+areas and perimeters add up. Resistors and device capacitors pass unchanged.
+
+Wiring capacitance is then lumped for ngspice's Sparse solver. Its ordering of the core's 2,100
+equations fills in some 45,000 entries when hundreds of wiring capacitors end on the vss port (a
+node of its own behind the package) and some 2,000 small coupling capacitors join unrelated nets,
+so that each factorisation takes 16 ms; lumped, it fills in some 6,000 and each operating point
+is twelve times faster. A wiring capacitor to vss ends on the global ground instead: it carries
+microamps, which the package's 50 mOhm and 1 nH would move by nanovolts. A coupling capacitor
+below 1 fF between two other nets, neither of them vin, becomes one capacitor to ground on each
+net, so every net keeps its total capacitance. Coupling to vin and every capacitor of 1 fF or
+more stay as drawn.
 
     python layout/merge_fingers.py IN OUT
 """
@@ -15,6 +25,7 @@ import sys
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 JUNCTION = ("as", "ad", "ps", "pd")
 MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$")
+LUMP_BELOW = 1e-15
 
 
 class NetlistError(Exception):
@@ -97,13 +108,41 @@ def merge(text):
     return merged
 
 
+def lump(lines):
+    """Wiring capacitors to vss moved to ground, small couplings split to ground, one to ground a net."""
+    out = []
+    grounded = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".ends":
+            out += [f"Cg{i} {net} 0 {farads:.6g}" for i, (net, farads) in enumerate(grounded.items())]
+            grounded = {}
+        if not fields or fields[0][0] not in "Cc":
+            out.append(line)
+            continue
+        if len(fields) != 4:
+            raise NetlistError(f"garbled capacitor: {line}")
+        name, a, b, value = fields
+        farads = number(value)
+        a, b = ("0" if net == "vss" else net for net in (a, b))
+        if "0" in (a, b) or (farads < LUMP_BELOW and "vin" not in (a, b)):
+            for net in (a, b):
+                if net != "0":
+                    grounded[net] = grounded.get(net, 0.0) + farads
+        else:
+            out.append(f"{name} {a} {b} {value}")
+    if grounded:
+        raise NetlistError("wiring capacitance after the last .ends")
+    return out
+
+
 def main(argv):
     if len(argv) != 3:
         raise SystemExit(__doc__.strip().splitlines()[-1].strip())
     try:
         with open(argv[1]) as f:
             text = f.read()
-        merged = merge(text)
+        merged = lump(merge(text))
     except (OSError, NetlistError) as error:
         raise SystemExit(f"merge_fingers: {error}")
     with open(argv[2], "w") as f:

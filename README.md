@@ -53,7 +53,8 @@ previous revision's whole sign-off run, and are renewed from the next whole run.
 
 The first table is the spec table of the whole `signoff run signoff/gavrefless_ldo.toml` of the
 previous revision (the run that `.ci/run` repeats). Every figure is from the extracted core: ldo_core as
-drawn, extracted by Magic with capacitance only and its transistor fingers merged (`make pex`), with
+drawn, extracted by Magic with capacitance only, its transistor fingers merged and its wiring
+capacitance to vss and its couplings below 1 fF lumped to ground (`make pex`), with
 pass_array, test_mux and the level shifters from their schematics. Corners are tt (1.8 V, 27 C),
 ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs passives, 1.98 V, 105 C); mismatch
 rows take 30 fixed-seed samples at tt.
