@@ -7,3 +7,4 @@ xmux pvin pvss gate icopy test ptat ptatb iq iqb test_mux
 xshift_iq pvin dvdd pvss iq_mode iq iqb level_shifter
 xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 .include limbias.inc
+.include regulating_core.inc

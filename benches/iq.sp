@@ -10,6 +10,7 @@ rvin vsupply vin 0.1
 
 xldo pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi limbias gavrefless_ldo
 .include $ROOT/benches/limbias.inc
+.include $ROOT/benches/regulating_top.inc
 
 .control
 set num_threads=1

@@ -17,6 +17,7 @@ xbuf_ptat ptat_mode ptat_a dvdd 0 sg13g2_buf_1
 
 xldo pvin pvout pvss dvdd iq_mode ptat_mode test ten tck tdi limbias gavrefless_ldo
 .include $ROOT/benches/limbias.inc
+.include $ROOT/benches/regulating_top.inc
 
 * tester: TEST held at 0.6 V throughout, VOUT held at 1.20 V in the quiescent-current mode alone
 vtester tester 0 0.6

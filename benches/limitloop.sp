@@ -18,6 +18,7 @@ xmux pvin pvss y icopy test ptat ptatb iq iqb test_mux
 xshift_iq pvin dvdd pvss iq_mode iq iqb level_shifter
 xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 .include $ROOT/benches/limbias.inc
+.include $ROOT/benches/regulating_core.inc
 
 * load, stepped down from 50 mA so that each operating point starts from the last
 vload vout nload 0

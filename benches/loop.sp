@@ -21,6 +21,7 @@ xmux pvin pvss gate icopy test ptat ptatb iq iqb test_mux
 xshift_iq pvin dvdd pvss iq_mode iq iqb level_shifter
 xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 .include $ROOT/benches/limbias.inc
+.include $ROOT/benches/regulating_core.inc
 
 * load: a current sink of v(sink) amperes, or a resistor that is open while the sink runs
 vload vout nload 0
@@ -35,6 +36,9 @@ bsink nload 0 i = v(sink) * min(max(v(nload), 0), 1)
 
 .control
 set num_threads=1
+* where gmin and source stepping fail, the operating point is sought by a start-up: the sources ramp
+* up in 50 us and run to 400 us, as VIN does in the start-up bench
+optran 1 1 1 100n 400u 50u
 set wr_singlescale
 set wr_vecnames
 save v(x) v(y) i(vinj)

@@ -24,6 +24,7 @@ xmux pvin pvss gate icopy test ptat ptatb iq iqb test_mux
 xshift_iq pvin dvdd pvss iq_mode iq iqb level_shifter
 xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 .include $ROOT/benches/limbias.inc
+.include $ROOT/benches/regulating_core.inc
 
 * tester on TEST
 vtester tester 0 0.6

@@ -558,3 +558,42 @@ CI time on the extracted core
    48.3 mV, and dcreg at -40 C and 1.62 V is unchanged to 0.1 mV (1.2020 to 1.2057 V). KLU was
    tried and left: it found the operating point only through the transient fallback (62,228
    iterations) and moved VOUT at 50 mA by 1.1 mV.
+
+A second DC solution of the amplifier
+   With the wiring capacitance lumped, the loop bench at every corner, dcreg at ss_cold (one DC
+   point, 56.5 mV of load regulation), the model check at ss_cold (2,727 mV), iqreading and the
+   short bench at ss_cold (VOUT at -0.64 V before the short) found an operating point with VOUT near
+   0 V (CI run of this revision). The bias runs there (bgood at VIN, I_PTAT at its value), but ssl
+   sits near VIN, fb and nb near VSS, and the pass gate is off (loop bench at tt and 50 mA: gate
+   1.34 V, ssl 1.71 V; at ss_cold: gate 1.60 V). With VOUT at 0 V the stack that holds the
+   reference carries no current, so the amplifier sees no error and keeps the pass device off: a DC
+   solution of the architecture, which the start-up transient leaves at every corner (startup) and
+   the short bench leaves after a release. Which solution gmin stepping finds depends on the
+   solver's pivot order, which the lumped capacitors change. The regulating point is a solution of
+   the same deck: with nodesets on ssl, nb and fb the loop bench at tt converges at once, in 4.3 s,
+   to the full extraction's figures to ten digits (VOUT 1.2015863 V, gate 0.6462 V).
+
+   The DC and AC benches now give ssl, nb and fb of the regulating state at tt as nodesets
+   (benches/regulating_core.inc and benches/regulating_top.inc), which mends dcreg and the model
+   check at ss_cold and the loop bench at tt. The loop bench also falls back to a start-up of 50 us
+   ramps run to 400 us (optran) where gmin stepping fails; at ss_cold and 50 mA that finds VOUT at
+   1.2562 V, but the AC analysis seeks its own operating point, and at ss_cold and ff_hot gmin
+   stepping still converges there on the second solution, so those phase margins are listed. A
+   start-up for every operating point (optran without gmin stepping) was tried and left: the
+   point that it reaches depends on the run (phase margin at no load 23.5 degrees at ss_cold, where
+   gmin stepping gave 63.5), since the timer, the soft start and the adaptive zero's sense hold
+   nodes that DC does not fix. The short bench now ramps VIN as the transient bench does and
+   turns its sink on at 400 us, so that the start-up, not a DC solution, brings VOUT up; it then
+   measures at ss_cold a short current of 90.6 mA, a recovery of 148.5 us and a release peak of
+   1.4409 V (signoff sim of short, extracted core). iqreading still finds the second solution, or
+   a quiescent-current mode with more current than normal operation, and is listed. The nodesets
+   are fragile as well: ssl at 1.0 V in place of 1.05 V sent dcreg at ss_cold into the transient
+   fallback at most of its DC points.
+
+Planted faults that the layout did not follow
+   Of the regulator's planted faults, sense_mirror_short narrowed M_N4 from 72 to 54 fingers in
+   the schematic and in the script, but the redrawn mirror places each unit on fixed tracks, so the
+   faulty layout no longer matched the faulty schematic and the fault's own build failed at LVS
+   (CI run of this revision). The fault now puts the gate of one of the four units on vss, in both
+   views, which keeps the drawing. limit_pair_reversed was built without make pex, so the benches
+   saw the unchanged extraction of ilimit; its build now extracts as well.
