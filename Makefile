@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := ptat_gen evr_ea pass_array test_mux level_shifter pin_pulldown ilimit
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/gavrefless_ldo.toml
-NETLIST_TEXT := ldo_core and pass_array extracted with capacitance and their fingers merged (make pex), test_mux and level_shifter extracted by signoff
+NETLIST_TEXT := ldo_core, pass_array and ilimit extracted with capacitance, their fingers merged and their wiring capacitance lumped (make pex), test_mux and level_shifter extracted by signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

@@ -61,6 +61,15 @@ def test_floor_is_the_lowest_current_in_limit(tmp_path, capsys, where, floor):
     assert got["floor_ma"] == pytest.approx(floor * 1e3, rel=1e-6)
 
 
+@pytest.mark.parametrize("limit", [0.03, 0.045])
+def test_limit_below_the_reference_gives_the_largest_current(tmp_path, capsys, limit):
+    _, current, vout = _sweep(limit)
+    _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout, "i(vvin)": -current})
+    assert main(["limit", "--dir", str(tmp_path)]) == 0
+    got = _figures(capsys)
+    assert got == {"threshold_ma": pytest.approx(limit * 1e3, rel=1e-6)}
+
+
 def test_limit_out_of_regulation_fails(tmp_path):
     _, current, vout = _sweep(0.09)
     _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout - 0.3, "i(vvin)": -current})
