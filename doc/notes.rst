@@ -596,4 +596,8 @@ Planted faults that the layout did not follow
    faulty layout no longer matched the faulty schematic and the fault's own build failed at LVS
    (CI run of this revision). The fault now puts the gate of one of the four units on vss, in both
    views, which keeps the drawing. limit_pair_reversed was built without make pex, so the benches
-   saw the unchanged extraction of ilimit; its build now extracts as well.
+   saw the unchanged extraction of ilimit; its build now extracts as well. Built so, the reversed
+   pair holds the load below 50 mA, and meas.limit stopped with "the sweep does not reach the
+   reference current", an error that catches nothing. A limit below the reference current now
+   gives the largest load current of the sweep as its threshold, which the limit_threshold row
+   judges.
