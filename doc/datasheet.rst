@@ -178,10 +178,15 @@ Electrical characteristics
 
 Corners are tt (VIN 1.8 V, 27 C), ss_cold (ss transistors, wcs passives, VIN 1.62 V, -40 C) and
 ff_hot (ff transistors, bcs passives, VIN 1.98 V, 105 C). The DC rows sweep VIN over 1.62, 1.8 and
-1.98 V and the temperature over -40, 27 and 105 C at each corner. Typical is tt at 27 C and 1.8 V,
-and minimum and maximum are the extremes over the corners and conditions of the row. Every figure
-is from the extracted core, that is ldo_core as drawn and extracted with capacitance only
-(``make pex``), with pass_array, test_mux and the level shifters from their schematics. The Run
+1.98 V and the temperature over -40, 27 and 105 C at each corner, and the current-limit rows sweep
+VIN over 1.62 and 1.98 V and the same temperatures. Typical is tt at 27 C and 1.8 V where a row has
+conditions, and tt otherwise. The current-limit rows have no point at 1.8 V, so their typical is
+given at tt and 27 C for both ends of VIN. Minimum and maximum are the extremes over the corners and
+conditions of the row. Every figure is from the extracted regulator. ldo_core, pass_array and
+ilimit are simulated as drawn and extracted by Magic with capacitance only, their transistor
+fingers merged and their wiring capacitance to vss and couplings below 1 fF lumped to ground
+(``make pex``). test_mux, the level shifters and the pull-downs are extracted from their layouts by
+signoff. The current limit takes its bias from a stand-in until ldo_core provides the sink. The Run
 column names the run in the table that follows.
 
 .. list-table::
@@ -197,157 +202,291 @@ column names the run in the table that follows.
      - Run
    * - output voltage
      - 1 to 50 mA, every corner, VIN and temperature
-     - 1.1323
-     - 1.1951 to 1.2046
-     - 1.2752
+     - 1.1390
+     - 1.2016 to 1.2053
+     - 1.2749
      - V
      - S1
    * - output voltage, mismatch
      - tt, 30 samples, VIN 1.62 and 1.98 V, -40 and 105 C
-     - 1.162
+     - 1.1618
      -
-     - 1.2275
+     - 1.2252
      - V
      - S1
    * - load regulation
      - 1 to 50 mA
-     - 9.5
-     - 9.5
-     - 10.2
+     - 3.69
+     - 3.69
+     - 3.79
      - mV
      - S1
    * - line regulation
-     - VIN 1.62 to 1.98 V, 1 and 50 mA
-     - 5.6
-     - 5.6 (1 mA), 6.9 (50 mA)
-     - 7.8
+     - VIN 1.62 to 1.98 V in DC, highest and lowest VOUT over 1 to 50 mA
+     - 0.27
+     - 0.31 (highest), 0.48 (lowest)
+     - 1.27
      - mV
+     - S1
+   * - lowest VOUT during VIN steps
+     - VIN 1.62 to 1.98 V and back, 1 us edges, 1 and 50 mA
+     - 1.0953
+     - 1.1898 (1 mA), 1.1441 (50 mA)
+     - 1.2098
+     - V
+     - S1
+   * - highest VOUT during VIN steps
+     - VIN 1.62 to 1.98 V and back, 1 us edges, 1 and 50 mA
+     - 1.2269
+     - 1.2938 (1 mA), 1.3008 (50 mA)
+     - 1.4271
+     - V
      - S1
    * - VOUT span, -40 to 105 C
      - 1 mA
-     - 5.4
-     - 13.4
-     - 24.3
+     - 6.97
+     - 11.5
+     - 23.2
      - mV
      - S1
    * - temperature coefficient, box method
      - 1 mA, -40 to 105 C
-     - 32.1
-     - 76.8
-     - 132.8
+     - 41.9
+     - 66.2
+     - 126.4
      - ppm/C
      - S1
    * - phase margin
+     - no load, 1 uF, 20 mOhm, 1 nH
+     - not measured
+     - 65.3
+     - not measured
+     - deg
+     - S1
+   * - phase margin
+     - 0.1 mA current sink, 1 uF, 20 mOhm, 1 nH
+     - not measured
+     - 74.4
+     - not measured
+     - deg
+     - S1
+   * - phase margin
      - 1 mA, 1 uF, 20 mOhm, 1 nH
-     - 59.1
-     - 61.4
-     - 62.8
+     - not measured
+     - 74.9
+     - not measured
+     - deg
+     - S1
+   * - phase margin
+     - 1.2 kOhm load (1 mA), 1 uF, 20 mOhm, 1 nH
+     - not measured
+     - 75.0
+     - not measured
      - deg
      - S1
    * - phase margin
      - 50 mA, 1 uF, 20 mOhm, 1 nH
-     - 49.7
-     - 51.5
-     - 56.1
+     - not measured
+     - 60.6
+     - not measured
+     - deg
+     - S1
+   * - phase margin
+     - 24 Ohm load (50 mA), 1 uF, 20 mOhm, 1 nH
+     - not measured
+     - 62.1
+     - not measured
      - deg
      - S1
    * - unity-gain frequency
      - 1 mA
-     - 19.3
-     - 22.3
-     - 26.1
+     - not measured
+     - 66.7
+     - not measured
      - kHz
      - S1
    * - unity-gain frequency
      - 50 mA
-     - 129
-     - 178
-     - 227
+     - not measured
+     - 230
+     - not measured
      - kHz
      - S1
    * - PSRR
      - 1 kHz, 1 mA
      -
-     - 17.6
+     - 38.8
      -
      - dB
+     - S1
+   * - VOUT per volt of VIN through the PTAT current
+     - 1 kHz, 1 mA
+     -
+     - 9.98
+     -
+     - mV/V
      - S1
    * - quiescent current
      - no load, I(VIN)
      -
-     - 35.3
+     - 34.3
      -
      - uA
      - S1
    * - start-up time to 1.08 V
      - 10 us VIN ramp, 1 mA
-     - 75.1
-     - 107.8
-     - 146.8
+     - 41.6
+     - 85.5
+     - 218.2
      - us
      - S1
    * - start-up time to 1.08 V
      - 10 us VIN ramp, 50 mA
-     - 79.0
-     - 111.7
-     - 152.2
+     - 42.1
+     - 87.7
+     - 215.7
+     - us
+     - S1
+   * - start-up settling, VOUT within 10 mV of its final value
+     - 10 us VIN ramp, 1 and 50 mA
+     - 43.4
+     - 93.3 (1 mA), 105.4 (50 mA)
+     - 437.5
      - us
      - S1
    * - peak I(VIN) at start-up
      - 1 and 50 mA
-     - 12.9
-     - 33.5 (1 mA), 49.8 (50 mA)
-     - 59.4
+     - 58.4
+     - 121.2 (1 mA), 188.3 (50 mA)
+     - 253.3
      - mA
      - S1
    * - PTAT bias start-up to 90%
      - 10 us VIN ramp
-     - 8.5
-     - 10.2
-     - 13.0
+     - 9.0
+     - 10.8
+     - 13.6
      - us
+     - S1
+   * - VOUT drift before the first load step
+     - 50 us before the step, 5 mA
+     - 0.0
+     - 0.0
+     - 4.44
+     - mV
      - S1
    * - undershoot
      - 5 to 50 mA, 100 ns edges
-     - 49.5
-     - 60.6
-     - 73.8
+     - 39.0
+     - 48.3
+     - 63.6
      - mV
      - S1
    * - peak VOUT after load release
      - 50 to 5 mA, 100 ns edges
-     - 1.1808
-     - 1.2462
-     - 1.3207
+     - 1.1782
+     - 1.2434
+     - 1.3253
      - V
      - S1
    * - PTAT bias current
      - every corner, VIN and temperature
-     - 0.498
-     - 0.942
-     - 1.933
+     - 0.485
+     - 0.934
+     - 1.921
      - uA
      - S1
    * - PTAT copy error
      - TEST at 0.6 V, VIN 1.62 to 1.98 V
-     - -0.36
-     - -0.20
-     - -0.07
+     - -0.012
+     - -0.002
+     - 0.063
      - %
      - S1
    * - PTAT copy error, mismatch
      - tt, 30 samples, VIN 1.62 V
-     - -0.69
+     - -0.56
      -
-     - 0.40
+     - 0.61
      - %
      - S1
+   * - current-limit threshold, VOUT 50 mV below its value at 50 mA
+     - VIN 1.62 and 1.98 V, -40 to 105 C
+     - 77.7
+     - 90.1 (1.62 V), 90.7 (1.98 V)
+     - 107.5
+     - mA
+     - S1
+   * - current-limit fold floor
+     - VIN 1.62 and 1.98 V, -40 to 105 C
+     - 77.7
+     - 90.1 (1.62 V), 90.7 (1.98 V)
+     - 107.5
+     - mA
+     - S1
+   * - short-circuit current, mean I(VIN)
+     - last 50 us of a 100 us board short of 5 mOhm, 1 and 50 mA
+     - 90.6
+     - 103.4
+     - 121.4
+     - mA
+     - S1
+   * - recovery into 1.08 to 1.32 V after a short
+     - 1 and 50 mA
+     - 9.5
+     - 11.2 (1 mA), 22.2 (50 mA)
+     - 148.5
+     - us
+     - S1
+   * - peak VOUT after a short
+     - 1 and 50 mA
+     - 1.2072
+     - 1.2833 (1 mA), 1.2835 (50 mA)
+     - 1.4409
+     - V
+     - S1
+   * - phase margin with the limit acting
+     - board short of 5 mOhm
+     - 86.2
+     - 87.4
+     - 88.3
+     - deg
+     - S1
+   * - phase margin with the limit acting
+     - 6 Ohm load
+     - 85.7
+     - 87.1
+     - 88.3
+     - deg
+     - S1
+   * - current of the limit
+     - no load, its bias included
+     -
+     - 1.55
+     -
+     - uA
+     - S1
 
-Quiescent current and PSRR are simulated at tt only. The release peak at ss_cold is 0.7 mV above
-the project's limit of 1.32 V, and PSRR misses the specification's stretch goal of 45 dB. Both are
-open and are described in the design notes. The typical span of VOUT over temperature is plotted
-below. VOUT against temperature in 5 C steps from the model, and the trim table, are in
-doc/model_records.rst. The 200-sample Monte Carlo of VOUT at VIN 1.62 V is in doc/montecarlo.rst.
+Quiescent current, PSRR, the VIN-to-reference figure and the limit's own current are judged at tt
+only. The loop bench gave no value at ss_cold and ff_hot, where its AC analysis settles on the
+amplifier's second DC solution with VOUT near 0 V, so the phase margins and unity-gain frequencies
+of the regulator are given at tt alone. The phase margins with the limit acting come from a bench
+of their own, which gave figures at every corner.
+
+The run leaves these rows missed: start-up time to 1.08 V (218.2 us at ss_cold against 200 us),
+start-up settling (437.5 us against 300 us), peak I(VIN) at start-up (253.3 mA against 100 mA),
+VOUT drift before the first load step (4.44 mV against 2 mV), peak VOUT after load release
+(1.3253 V against 1.32 V), highest VOUT during VIN steps (1.4271 V against 1.32 V), peak VOUT after
+a short (1.4409 V against 1.32 V) and VOUT per volt of VIN through the PTAT current (9.98 mV/V
+against 4 mV/V). PSRR misses the specification's stretch goal of 45 dB. The six phase-margin rows
+of the regulator are not measured. Of the tester's readings below, the quiescent-current reading
+on the testmode bench misses its 10% (+12.25% at tt), and on the iqreading bench it is not
+measured, because that bench found no regulating point at ss_cold and ff_hot (+44.1% at tt). All of
+these are open.
+
+The typical span of VOUT over temperature is plotted below from run S2. VOUT against temperature in
+5 C steps from the model, and the trim table, are in the Model records. The 200-sample Monte Carlo
+of VOUT at VIN 1.62 V is in Monte Carlo of VOUT.
 
 .. list-table::
    :header-rows: 1
@@ -356,14 +495,17 @@ doc/model_records.rst. The 200-sample Monte Carlo of VOUT at VIN 1.62 V is in do
    * - Run
      - Command and revision
    * - S1
-     - ``signoff run signoff/gavrefless_ldo.toml``, the whole sign-off run of revision b43a50b
-       (spec/table.md and spec/values.csv)
+     - the CI run of f0af35c, ``bash .ci/run`` on a clean clone of that revision with its whole
+       ``signoff run signoff/gavrefless_ldo.toml``. The figures are from its spec/values.csv, and
+       from its bench logs for the VOUT span, the temperature coefficient at ss_cold and ff_hot,
+       and the phase margins and unity-gain frequencies at tt. Line regulation is the change of
+       the dcreg rows' VOUT from 1.62 to 1.98 V.
    * - S2
      - ``make plots``, the tempco, transient, startup, loop and psrr benches through
-       ``signoff sim`` on the circuits of the same revision
+       ``signoff sim`` on the circuits of an earlier revision
    * - S3
      - ``make cout-sweep``, the loop_cout bench at the three corners through ``signoff sim`` on the
-       circuits of the same revision
+       circuits of an earlier revision
 
 Typical curves
 --------------

@@ -43,85 +43,144 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 
 ## Results
 
-The error amplifier and the PTAT generator have changed since these tables were made: the
-comparator's diode load is cut to 0.2 uA with K_P of 48/5 units, the compensation zero adapts to the
-pass current, the multiplier and its copies are cascoded, and the soft-start resistor is bypassed
-after start-up. The rows that this change moves are given on the schematic core in
-doc/design_review.rst (review of the first release) and doc/notes.rst, and every row that the change
-leaves missed stands in signoff/pending with its figure. The tables below are still those of the
-previous revision's whole sign-off run, and are renewed from the next whole run.
+The tables below are from the CI run of f0af35c, extracted core, that is `bash .ci/run` on a clean
+clone of that revision with its whole `signoff run signoff/gavrefless_ldo.toml`. Every figure of
+the regulator is from its extracted cells. ldo_core, pass_array and ilimit are simulated as drawn
+and extracted by Magic with capacitance only, their transistor fingers merged and their wiring
+capacitance to vss and couplings below 1 fF lumped to ground (`make pex`). test_mux, the level
+shifters and the pull-downs are extracted from their layouts by signoff. The current limit takes
+its bias from the stand-in of benches/limbias.inc until ldo_core provides the sink. Corners are tt
+(1.8 V, 27 C), ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs passives, 1.98 V,
+105 C), and mismatch rows take 30 fixed-seed samples at tt.
 
-The first table is the spec table of the whole `signoff run signoff/gavrefless_ldo.toml` of the
-previous revision (the run that `.ci/run` repeats). Every figure is from the extracted core: ldo_core as
-drawn, extracted by Magic with capacitance only, its transistor fingers merged and its wiring
-capacitance to vss and its couplings below 1 fF lumped to ground (`make pex`), with
-pass_array, test_mux and the level shifters from their schematics. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs passives, 1.98 V, 105 C); mismatch
-rows take 30 fixed-seed samples at tt.
+The run ends in SIGNOFF FAIL. Sixteen rows are missed or not measured and PSRR misses its stretch
+goal. `signoff/pending`, which `.ci/run` prints with the wall time of the run, lists each of them
+with its reason. The faults check failed as well, because the planted fault limit_pair_reversed
+was not caught. With that fault in place the limit bench gave no threshold at all. The run's own
+table labels its rows "on the schematic" only because the kit's sg13g2_buf_1, which drives the
+mode lines in the benches, has no layout.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| lowest VOUT, 1 to 50 mA | at least 1.08 V | 1.1323 V | ff_hot, -40 C, 1.62 V, 50 mA |
-| highest VOUT, 1 to 50 mA | at most 1.32 V | 1.2752 V | ss_cold, -40 C, 1.98 V, 1 mA |
-| lowest VOUT, mismatch | at least 1.08 V | 1.162 V | tt, 105 C, 1.62 V |
-| highest VOUT, mismatch | at most 1.32 V | 1.2275 V | tt, -40 C, 1.98 V |
-| load regulation, 1 to 50 mA | at most 20 mV | 10.2 mV | ss_cold |
-| phase margin at 1 mA | at least 45 deg | 59.1 deg | ss_cold |
-| phase margin at 50 mA | at least 45 deg | 49.7 deg | ff_hot |
-| start-up to 1.08 V | at most 200 us | 152.2 us | ss_cold, 50 mA |
-| PTAT bias start-up to 90% | at most 200 us | 13.0 us | ss_cold |
-| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 73.7 mV | ss_cold |
-| VOUT error, whole regulator, tt | at most 120 mV | 27.4 mV | tt |
-| VOUT error, whole regulator, corners | at most 120 mV | 69.2 mV | ss_cold |
-| quiescent current at no load | at most 40 uA | 35.3 uA | tt |
-| PTAT copy error | within 5% | -0.36% | ss_cold, 1.98 V |
-| PTAT copy error, mismatch | within 5% | -0.69% | tt, 1.62 V |
-| PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 17.6 dB, missed | tt |
-| temperature coefficient (stretch) | at most 150 ppm/C | 76.8 ppm/C | tt |
-| PTAT current in the DC benches (project rows) | at least 0.3 uA | 0.498 uA | ss_cold, 1.62 V |
-| peak I(VIN) at start-up (project row) | at most 100 mA | 59.4 mA | ff_hot, 50 mA |
-| peak VOUT after the 50 to 5 mA release (project row) | at most 1.32 V | 1.3207 V, missed | ss_cold |
+| lowest VOUT, 1 to 50 mA | at least 1.08 V | 1.1390 V | ff_hot, -40 C, 1.62 V |
+| highest VOUT, 1 to 50 mA | at most 1.32 V | 1.2749 V | ss_cold, -40 C, 1.98 V |
+| lowest VOUT, mismatch | at least 1.08 V | 1.1618 V | tt, 105 C, 1.62 V |
+| highest VOUT, mismatch | at most 1.32 V | 1.2252 V | tt, -40 C, 1.62 V |
+| load regulation, 1 to 50 mA | at most 20 mV | 3.79 mV | ss_cold |
+| phase margin at 1 mA | at least 45 deg | not measured | no value at ss_cold and ff_hot |
+| phase margin at 50 mA | at least 45 deg | not measured | no value at ss_cold and ff_hot |
+| start-up to 1.08 V | at most 200 us | 218.2 us, missed | ss_cold, 1 mA |
+| PTAT bias start-up to 90% | at most 200 us | 13.6 us | ss_cold |
+| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 63.6 mV | ss_cold |
+| VOUT error, whole regulator, tt | at most 120 mV | 5.6 mV | tt |
+| VOUT error, whole regulator, corners | at most 120 mV | 75.6 mV | ss_cold |
+| quiescent current at no load | at most 40 uA | 34.3 uA | tt |
+| PTAT copy error | within 5% | +0.063% | ss_cold, 1.98 V |
+| PTAT copy error, mismatch | within 5% | +0.61% | tt, 1.62 V |
+| PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 38.8 dB, missed | tt |
+| temperature coefficient (stretch) | at most 150 ppm/C | 66.2 ppm/C | tt |
+
+The project adds rows of its own on the regulator's benches at every corner (same run, extracted
+core):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| PTAT current in the DC benches | at least 0.3 uA | 0.477 uA | ss_cold (biasstart) |
+| VOUT per volt of VIN carried by the PTAT current, 1 kHz, 1 mA | at most 4 mV/V | 9.98 mV/V, missed | tt |
+| phase margin at no load | at least 45 deg | not measured | no value at ss_cold and ff_hot |
+| phase margin at 0.1 mA | at least 45 deg | not measured | no value at ss_cold and ff_hot |
+| phase margin with a 1.2 kOhm load (1 mA) | at least 45 deg | not measured | no value at ss_cold and ff_hot |
+| phase margin with a 24 Ohm load (50 mA) | at least 45 deg | not measured | no value at ss_cold and ff_hot |
+| peak I(VIN) at start-up | at most 100 mA | 253.3 mA, missed | ff_hot, 50 mA |
+| start-up until VOUT stays within 10 mV of its final value | at most 300 us | 437.5 us, missed | ss_cold, 50 mA |
+| VOUT drift in the 50 us before the first load step | at most 2 mV | 4.44 mV, missed | ss_cold |
+| peak VOUT after the 50 to 5 mA release | at most 1.32 V | 1.3253 V, missed | ss_cold |
+| lowest VOUT, VIN stepped from 1.62 to 1.98 V and back in 1 us | at least 1.08 V | 1.0953 V | ff_hot, 50 mA |
+| highest VOUT, VIN stepped from 1.62 to 1.98 V and back in 1 us | at most 1.32 V | 1.4271 V, missed | ss_cold, 50 mA |
+| tester's Iq reading from DC operating points | within 10% | not measured | no value at ss_cold and ff_hot |
+
+The loop bench gave figures at tt alone. There the phase margin is 65.3 degrees at no load, 74.4 at
+0.1 mA, 74.9 at 1 mA, 60.6 at 50 mA, 75.0 with 1.2 kOhm and 62.1 with 24 Ohm, and the iqreading
+bench reads +44.1% (bench logs of the same run). At ss_cold and ff_hot the loop bench's AC
+analysis and the normal-mode operating point of iqreading settle on the amplifier's second DC
+solution, with the pass device off and VOUT out of regulation (design notes, "A second DC solution
+of the amplifier").
+
+The current limit has rows of its own on the limit, short, limitloop and limitiq benches (same
+run, extracted core, limit bias from the stand-in):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| load current at which VOUT has fallen 50 mV (threshold) | at least 65 mA | 77.7 mA | ss_cold, -40 C, 1.62 V |
+| lowest load current once the limit has acted (fold floor) | at least 50 mA | 77.7 mA | ss_cold, -40 C, 1.62 V |
+| mean I(VIN) in a 100 us board short of 5 mOhm | at most 150 mA | 121.4 mA | ff_hot, 50 mA |
+| recovery into 1.08 to 1.32 V after the short | at most 200 us | 148.5 us | ss_cold, 1 mA |
+| peak VOUT after the short is released | at most 1.32 V | 1.4409 V, missed | ss_cold, 1 mA |
+| phase margin with the limit acting, board short | at least 45 deg | 86.2 deg | ff_hot |
+| phase margin with the limit acting, 6 Ohm load | at least 45 deg | 85.7 deg | ff_hot |
+| current of the limit at no load, its bias included | at most 3 uA | 1.55 uA | tt |
+
+The threshold lies between 77.7 and 107.5 mA over the corners, VIN of 1.62 and 1.98 V and -40 to
+105 C, and the short current between 90.6 and 121.4 mA.
 
 The benches that simulate the drawn core set ngspice's `rshunt=1e15` (1 fA at 1 V from every
 node to ground), without which dcreg at ff, -40 C and 1.62 V finds no DC operating point on the
-extracted core (see the design notes). The release peak and PSRR stand in `signoff/pending`.
+extracted core (see the design notes). The DC and AC benches give ssl, nb and fb of the regulating
+state at tt as nodesets, to keep the solver off the second DC solution. In dcreg, ptatcopy, limit,
+limitloop and iqreading some operating points converged only through ngspice's transient
+fallback, as the run reports in its notes.
 
 The project adds four rows of its own on the test-mode bench, which runs test_ctrl through d_cosim
 in the loop at tt (same run, extracted core):
 
 | Row | Limit | Figure |
 |---|---|---|
-| peak VOUT after leaving the quiescent-current mode | at most 1.32 V | 1.200 V |
-| VOUT change after a TEN reset from the PTAT mode at 50 mA | at most 10 mV | 3.0 mV |
-| tester's Iq reading against the no-load I(VIN) | within 10% | -2.1% |
+| peak VOUT after leaving the quiescent-current mode | at most 1.32 V | 1.2007 V |
+| VOUT change after a TEN reset from the PTAT mode at 50 mA | at most 10 mV | 8.67 mV |
+| tester's Iq reading against the no-load I(VIN) | within 10% | +12.25%, missed |
 | wrong TDO and mode-line levels, extra TCK edges included | 0 | 0 |
 
-The model, the controller and its flow (same run; the model against the extracted core, the logic
+The model, the controller and its flow (same run, the model against the extracted cells, the logic
 rows on the RTL, the flow on the routed controller):
 
 | Row | Limit | Worst |
 |---|---|---|
-| Verilog-A model against the transistors, -40 to 105 C at 1 mA | at most 5 mV | 2.71 mV (ss_cold) |
+| Verilog-A model against the transistors, -40 to 105 C at 1 mA | at most 5 mV | 4.175 mV (ss_cold) |
 | failed checks of the self-checking testbench | 0 | 0 of 11653 |
 | unknown outputs after reset, in Icarus | 0 | 0 of 1158 |
 | setup slack, slow and fast corners, 5% derate | at least 0 ns | 13.05 and 13.93 ns |
 | hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.66 and 0.22 ns |
 | route violations | 0 | 0 |
 
-The model is described in doc/model.rst and its records (VOUT in 5 C steps, the R_FB trim) are in
-doc/model_records.rst. The controller, its testbenches and its flow are described in
-doc/test_ctrl.rst, and the datasheet with the tester procedure is doc/datasheet.rst.
+The model is described in the Behavioural model document, and its records (VOUT in 5 C steps, the
+R_FB trim) are in the Model records. The controller, its testbenches and its flow are described in
+the test_ctrl document, and the datasheet gives the tester procedure.
 
 The project adds four rows for the application with TEN, TCK and TDI left open (bench tenopen, at
-every corner and DVDD of 1.08 and 1.32 V, DVDD rising 20 us after VIN, test_ctrl in the loop; same
+every corner and DVDD of 1.08 and 1.32 V, DVDD rising 20 us after VIN, test_ctrl in the loop, same
 run, extracted core):
 
 | Row | Limit | Worst |
 |---|---|---|
-| highest level of the open pins | at most 0.3 V | 0.51 mV (ff_hot, 1.32 V) |
-| highest level of TDO and the mode lines | at most 0.1 V | 9.8 uV (ff_hot, 1.08 V) |
-| lowest VOUT from 250 to 300 us, 1 mA | at least 1.08 V | 1.1491 V (ff_hot) |
-| highest VOUT from 250 to 300 us, 1 mA | at most 1.32 V | 1.2573 V (ss_cold) |
+| highest level of the open pins | at most 0.3 V | 0.53 mV (ff_hot, 1.32 V) |
+| highest level of TDO and the mode lines | at most 0.1 V | 12.8 uV (ff_hot, 1.08 V) |
+| lowest VOUT from 250 to 300 us, 1 mA | at least 1.08 V | 1.1431 V (ss_cold, 1.32 V) |
+| highest VOUT from 250 to 300 us, 1 mA | at most 1.32 V | 1.2063 V (ss_cold, 1.08 V) |
+
+The crossings of transistor and rhigh corners are a second configuration,
+`signoff/crossings.toml` (`make crossings`), which CI runs on the same extracted cells. In the same
+run it ends in SIGNOFF PASS:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| lowest VOUT, 1 to 50 mA | at least 1.08 V | 1.0807 V | ff_highres (ff, wcs rhigh), 105 C, 1.62 V |
+| highest VOUT, 1 to 50 mA | at most 1.32 V | 1.3176 V | ss_lowres (ss, bcs rhigh), 105 C, 1.98 V |
+| PTAT current, 1 to 50 mA | at least 0.3 uA | 0.491 uA | tt_highres (tt, wcs rhigh), -40 C, 1.62 V |
+| PTAT bias start-up to 90% | at most 200 us | 12.5 us | ss_lowres, 1.62 V |
+| PTAT current in the DC points of biasstart | at least 0.3 uA | 0.740 uA | tt_highres, 1.62 V |
+
+VOUT stays inside the window at every crossing, with 0.7 mV to spare at the low edge and 2.4 mV at
+the high edge.
 
 `make montecarlo` (200 fixed-seed samples at VIN 1.62 V and -40, 27 and 105 C, loads of 1 to
 50 mA, extracted core, run of this revision) finds every die inside 1.08 to 1.32 V at every
@@ -130,23 +189,17 @@ record is in doc/montecarlo.rst.
 
 ![VOUT and load current at tt](doc/transient_tt.png)
 
-The plot is the transient bench at tt (`make plots` of this revision, extracted core): a 10 us VIN ramp, start-up
-under a 5 mA load, and a 45 mA step with 100 ns edges at 500 us and 600 us.
+The plot is the transient bench at tt (`make plots` of an earlier revision, extracted core): a
+10 us VIN ramp, start-up under a 5 mA load, and a 45 mA step with 100 ns edges at 500 us and
+600 us.
 
 The VOUT error of the two whole-regulator rows is the larger of two figures. The first is the
 largest departure from 1.20 V from 50 us after VOUT first reaches 1.08 V, leaving out 50 us after
 each load-step edge. The second is the start-up overshoot above 1.20 V between that first crossing
-and the first load step. `signoff/pending`, which `.ci/run` prints with the wall time of the run,
-lists what is unmet. The crossings of
-transistor and resistor corners are a second configuration, `signoff/crossings.toml`
-(`make crossings`), which CI runs as well on the extracted core. ss with low-resistance rhigh
-reaches 1.315 V and ff with high-resistance rhigh falls to 1.070 V at 105 C and VIN 1.62 V, below
-the window. That row is listed in `signoff/pending` and described in `doc/notes.rst`.
+and the first load step.
 
-Junction areas and perimeters of the leaves beside the core come from the kit's MOS subcircuits,
-which compute them from w and ng when a schematic gives none; the extracted core carries its own.
-Wire loads of those leaves are estimated capacitors (names starting Cw) under the label
-`wire loads` in each schematic.
+Every cell of the regulator in the benches carries the junction areas, perimeters and wiring
+capacitance of its own extraction.
 
 ## Use
 
