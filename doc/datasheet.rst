@@ -154,11 +154,14 @@ Operating conditions
      - 0.5
      - Ohm
 
-VOUT is specified from 1 to 50 mA, and the loop stays stable down to no load: the zero of the
-compensation rises as the pass current falls, and the phase margin is 63 to 88 degrees at no load
-and 71 to 141 degrees at 0.1 mA (loop bench, schematic, three corners). A current limit holds the
-output current between 77.7 and 106.1 mA and the short-circuit supply current at 90.6 to
-121.4 mA (limit and short benches, schematic core, tt, ss_cold and ff_hot).
+VOUT is specified from 1 to 50 mA, and the loop is meant to stay stable down to no load: the
+zero of the compensation rises as the pass current falls. The phase margin is 63 to 88 degrees at
+no load and 71 to 141 degrees at 0.1 mA on the schematic (loop bench, three corners, an earlier
+revision), and 65.3 degrees at no load and 74.4 degrees at 0.1 mA on the extracted core at tt
+(run S1). The extracted core is not yet measured at ss_cold and ff_hot, where the loop bench's
+operating point settles on the amplifier's second DC solution. A current limit holds the output
+current between 77.7 and 107.5 mA and the short-circuit supply current at 90.6 to 121.4 mA (limit
+and short benches, extracted core, tt, ss_cold and ff_hot, run S1).
 
 The electrical characteristics assume a package of 1 nH and 50 mOhm in each of VIN, VSS and VOUT,
 which every testbench carries. The loop senses VOUT on the die at the VOUT pin, so the 50 mOhm of
@@ -171,7 +174,7 @@ degrees at every corner and both loads for C from 1 to 2.2 uF over the whole ESR
 1 uF the margin at 50 mA falls under 45 degrees first (ff_hot), and above 2.2 uF the margin at
 1 mA does (ss_cold), except with the higher ESR values. Note that the nominal 1 uF part sits at the
 lower edge, so its tolerance and DC-bias derating must keep the effective capacitance at or above
-1 uF. The grid and every figure are in doc/cout_sweep.rst.
+1 uF. The grid and every figure are in the record of the capacitor sweep.
 
 Electrical characteristics
 --------------------------
@@ -595,8 +598,9 @@ Power-up
    while DVDD rises gives test_ctrl no reset. Every session starts and ends with TEN driven low.
    TEN is never released to its pull-down during a test, which would give the asynchronous reset a
    slow edge (about 20 us into an assumed 50 pF tester channel at ss and 105 C, a hand estimate).
-   VOUT reaches 1.08 V within 200 us of the start of a 10 us VIN ramp at every corner, and the
-   readings below may start after that.
+   VOUT reaches 1.08 V within 218 us of the start of a 10 us VIN ramp at every corner (startup,
+   run S1; the specification's 200 us is missed at ss_cold), and the readings below may start
+   300 us after the ramp.
 
 Unlock
    Raise TEN, then clock in the key B2 hex and the two mode bits, MSB first, as in the test-mode
@@ -614,20 +618,22 @@ Quiescent-current reading
    where I_TEST is the PTAT-copy reading below. The second term puts back the currents that VIN
    carries in normal operation and not in this mode, the feedback stack and the comparator's
    reference branch among them, per unit of PTAT current. The factor 6.3 balances the reading's
-   error over tt, ss_cold and ff_hot in the iqreading bench (schematic: +1.0, +5.4 and -5.2 %).
-   The limit is 40 uA at typical.
+   error over tt, ss_cold and ff_hot in the iqreading bench on the schematic (+1.0, +5.4 and
+   -5.2 %, an earlier revision). On the extracted core the testmode bench reads +12.25 % at tt
+   (run S1), outside the project's 10 %, so the factor is to be refitted. The limit is 40 uA at
+   typical.
 
 PTAT-copy reading
    Hold TEST at 0.6 V, unlock with mode bits 10, wait 5 us and average the current that TEST
    sinks. The copy matches the error-amplifier bias within 5% at every corner and VIN, and within
    0.7% in the simulations (PTAT copy error above), so the reading stands for the internal bias.
-   At 27 C the bias is 0.942 uA at tt, 0.749 uA at ss with wcs passives and 1.268 uA at ff with
-   bcs passives (dcreg, run S1), and it rises with temperature to 1.933 uA at ff_hot and 105 C.
+   At 27 C the bias is 0.934 uA at tt, 0.743 uA at ss with wcs passives and 1.258 uA at ff with
+   bcs passives (dcreg, run S1), and it rises with temperature to 1.921 uA at ff_hot and 105 C.
    The reading also gives I_TEST for the Iq calculation.
 
 Return to normal operation
    Drive TEN low. test_ctrl resets, TDO and both mode lines fall, and the loop closes again. After
    the quiescent-current mode the soft start restarts, so VOUT comes back without overshoot (peak
-   1.200 V in the 150 us after the exit). A TEN reset from the PTAT-copy mode leaves the soft start
-   alone and moves VOUT by 3.0 mV at most under a 50 mA load. Both figures are from the testmode
+   1.2007 V in the 150 us after the exit). A TEN reset from the PTAT-copy mode leaves the soft start
+   alone and moves VOUT by 8.67 mV at most under a 50 mA load. Both figures are from the testmode
    bench of run S1. The VOUT hold may be released once TEN is low.

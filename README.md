@@ -35,6 +35,7 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 | pass_array | xschem leaf, written by xschem/pass_array.py, drawn in Magic | xschem/pass_array.sch, layout/pass_array.tcl |
 | test_mux | xschem leaf, drawn in Magic | xschem/test_mux.sch, layout/test_mux.tcl |
 | level_shifter | xschem leaf, drawn in Magic | xschem/level_shifter.sch, layout/level_shifter.tcl |
+| ilimit | xschem leaf, the current limit, drawn in Magic | xschem/ilimit.sch, layout/ilimit.tcl |
 | pin_pulldown | xschem leaf, drawn in Magic, on TEN, TCK and TDI | xschem/pin_pulldown.sch, layout/pin_pulldown.tcl |
 | ldo_core | SPICE, drawn in Magic | spice/ldo_core.spice, layout/ldo_core.tcl |
 | gavrefless_ldo | SPICE, the analog top, drawn in Magic | spice/gavrefless_ldo.spice, layout/gavrefless_ldo.tcl |
