@@ -598,6 +598,9 @@ Planted faults that the layout did not follow
    views, which keeps the drawing. limit_pair_reversed was built without make pex, so the benches
    saw the unchanged extraction of ilimit; its build now extracts as well. Built so, the reversed
    pair holds the load below 50 mA, and meas.limit stopped with "the sweep does not reach the
-   reference current", an error that catches nothing. A limit below the reference current now
-   gives the largest load current of the sweep as its threshold, which the limit_threshold row
-   judges.
+   reference current", an error that catches nothing. meas.limit now reads a limit that acts below
+   the reference current as well: the threshold is the load current at which VOUT first falls
+   50 mV below its first regulated value, or the largest load current where VOUT never regulates.
+   Points at the head of the sweep that sit on the amplifier's second DC solution are skipped.
+   The faulty pair then gives 31.1 to 51.8 mA over the 18 points (the fault's own run, extracted
+   core), and the unchanged limit's figures of the CI run of f0af35c read the same as before.

@@ -40,15 +40,38 @@ def threshold(current, vout, reference, drop):
     return float(value), level + drop, index
 
 
+def limited_early(current, vout, args):
+    """Threshold of a limit that acts below the reference current, or None.
+
+    VOUT leaves regulation before the load reaches the reference current, or the load never
+    reaches it. The threshold is then the load current at which VOUT first falls drop below its
+    first regulated value, or, where VOUT never regulates, the largest load current of the sweep
+    (an upper bound). A sweep may open on the amplifier's second DC solution, with VOUT near 0 V.
+    """
+    inside = np.nonzero((vout >= args.low) & (vout <= args.high))[0]
+    if inside.size == 0:
+        return float(np.max(current)) if np.max(current) < args.reference else None
+    first = int(inside[0])
+    reached = np.nonzero(current[first:] >= args.reference)[0]
+    if current[first] > args.reference or (reached.size and vout[first + reached[0]] >= args.low):
+        return None
+    below = np.nonzero(vout[first:] < vout[first] - args.drop)[0]
+    return float(current[first + below[0]]) if below.size else float(np.max(current[first:]))
+
+
 def limit(folder, args):
     path = folder / "limit.txt"
     data = read(path)
     current = column(data, "i(vload)", path)
     vout = column(data, "v(vout)", path)
-    if current.size >= 3 and current[0] <= args.reference and np.max(current) < args.reference:
-        # a limit below the reference current: its threshold lies below the largest load current
-        print(f"threshold_ma = {float(np.max(current)) * 1e3:.3f}")
+    early = limited_early(current, vout, args)
+    if early is not None:
+        print(f"threshold_ma = {early * 1e3:.3f}")
         return
+    # points before the first regulated one are the second DC solution, not the limit
+    inside = np.nonzero((vout >= args.low) & (vout <= args.high))[0]
+    start = int(inside[0]) if inside.size else 0
+    current, vout = current[start:], vout[start:]
     value, regulated, index = threshold(current, vout, args.reference, args.drop)
     if not args.low <= regulated <= args.high:
         raise MeasureError(f"VOUT at the reference current is {regulated:.4f} V, out of regulation")

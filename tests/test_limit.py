@@ -61,13 +61,47 @@ def test_floor_is_the_lowest_current_in_limit(tmp_path, capsys, where, floor):
     assert got["floor_ma"] == pytest.approx(floor * 1e3, rel=1e-6)
 
 
-@pytest.mark.parametrize("limit", [0.03, 0.045])
+@pytest.mark.parametrize("limit", [0.045, 0.042])
 def test_limit_below_the_reference_gives_the_largest_current(tmp_path, capsys, limit):
     _, current, vout = _sweep(limit)
     _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout, "i(vvin)": -current})
     assert main(["limit", "--dir", str(tmp_path)]) == 0
     got = _figures(capsys)
+    assert got == {"threshold_ma": pytest.approx(limit * 1e3, rel=0.01)}
+
+
+@pytest.mark.parametrize("limit", [0.03, 0.02])
+def test_limit_below_the_first_load_gives_the_first_load(tmp_path, capsys, limit):
+    _, current, vout = _sweep(limit)
+    _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout, "i(vvin)": -current})
+    assert main(["limit", "--dir", str(tmp_path)]) == 0
+    got = _figures(capsys)
     assert got == {"threshold_ma": pytest.approx(limit * 1e3, rel=1e-6)}
+
+
+@pytest.mark.parametrize("limit", [0.046, 0.042])
+def test_limit_reached_only_out_of_regulation(tmp_path, capsys, limit):
+    # a limit whose current creeps up by 15 mA as VOUT falls to ground
+    resistance, current, vout = _sweep(limit)
+    current = np.where(vout < 1.1, limit + 0.015 * (1.15 - vout) / 1.15, current)
+    vout = np.minimum(vout, current * resistance)
+    _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout, "i(vvin)": -current})
+    assert main(["limit", "--dir", str(tmp_path)]) == 0
+    got = _figures(capsys)
+    assert np.max(current) > 0.05
+    assert got == {"threshold_ma": pytest.approx(limit * 1e3, rel=0.03)}
+
+
+@pytest.mark.parametrize("limit", [0.08, 0.12])
+def test_limit_after_an_opening_at_zero_volts(tmp_path, capsys, limit):
+    # the first three points on the second DC solution, VOUT near 0 V
+    _, current, vout = _sweep(limit)
+    current[:3], vout[:3] = [3e-7, 2.9e-7, 2.8e-7], [1e-5, 9e-6, 8e-6]
+    _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout, "i(vvin)": -current})
+    assert main(["limit", "--dir", str(tmp_path)]) == 0
+    got = _figures(capsys)
+    assert got["threshold_ma"] == pytest.approx(limit * 1e3, rel=0.01)
+    assert got["vout_reference_v"] == pytest.approx(1.2, abs=1e-3)
 
 
 def test_limit_out_of_regulation_fails(tmp_path):
