@@ -184,9 +184,10 @@ VOUT stays inside the window at every crossing, with 0.7 mV to spare at the low 
 the high edge.
 
 `make montecarlo` (200 fixed-seed samples at VIN 1.62 V and -40, 27 and 105 C, loads of 1 to
-50 mA, extracted core, run of this revision) finds every die inside 1.08 to 1.32 V at every
-temperature. VOUT lies within 1.1504 and 1.2274 V, with a sigma of 10.4 to 11.2 mV; the whole
-record is in doc/montecarlo.rst.
+50 mA, extracted core with its wiring capacitance lumped, run on the circuits and benches of
+30403a6) finds every die inside 1.08 to 1.32 V at every temperature. VOUT lies within 1.1618 and
+1.2279 V, with a sigma of 9.9 to 11.0 mV, and the whole record is the Monte Carlo record of VOUT
+(doc/montecarlo.rst, written by that target).
 
 ![VOUT and load current at tt](doc/transient_tt.png)
 
