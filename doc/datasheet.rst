@@ -498,7 +498,7 @@ of VOUT at VIN 1.62 V is in Monte Carlo of VOUT.
    * - Run
      - Command and revision
    * - S1
-     - the CI run of f0af35c, ``bash .ci/run`` on a clean clone of that revision with its whole
+     - the CI run of 30403a6, ``bash .ci/run`` on a clean clone of that revision with its whole
        ``signoff run signoff/gavrefless_ldo.toml``. The figures are from its spec/values.csv, and
        from its bench logs for the VOUT span, the temperature coefficient at ss_cold and ff_hot,
        and the phase margins and unity-gain frequencies at tt. Line regulation is the change of

@@ -557,7 +557,11 @@ CI time on the extracted core
    after): PSRR at 1 kHz 38.9 to 38.8 dB, vinref 9.86 to 9.98 mV/V, transient undershoot 47.9 to
    48.3 mV, and dcreg at -40 C and 1.62 V is unchanged to 0.1 mV (1.2020 to 1.2057 V). KLU was
    tried and left: it found the operating point only through the transient fallback (62,228
-   iterations) and moved VOUT at 50 mA by 1.1 mV.
+   iterations) and moved VOUT at 50 mA by 1.1 mV. The whole CI run then took 2,724 s (f0af35c)
+   and 3,056 s (30403a6, with a Monte Carlo run on four of the eight cores beside it). Of the
+   first, crossings took 126 s, the regulator's rows 825 s and its planted faults 463 s, the top
+   cell's LVS 189 s and its rows 458 s, and ldo_core's LVS 197 s and its rows 474 s; the build
+   before them and the leaves take the rest.
 
 A second DC solution of the amplifier
    With the wiring capacitance lumped, the loop bench at every corner, dcreg at ss_cold (one DC

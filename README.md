@@ -44,7 +44,7 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 
 ## Results
 
-The tables below are from the CI run of f0af35c, extracted core, that is `bash .ci/run` on a clean
+The tables below are from the CI run of 30403a6, extracted core, that is `bash .ci/run` on a clean
 clone of that revision with its whole `signoff run signoff/gavrefless_ldo.toml`. Every figure of
 the regulator is from its extracted cells. ldo_core, pass_array and ilimit are simulated as drawn
 and extracted by Magic with capacitance only, their transistor fingers merged and their wiring
@@ -54,10 +54,12 @@ its bias from the stand-in of benches/limbias.inc until ldo_core provides the si
 (1.8 V, 27 C), ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs passives, 1.98 V,
 105 C), and mismatch rows take 30 fixed-seed samples at tt.
 
-The run ends in SIGNOFF FAIL. Sixteen rows are missed or not measured and PSRR misses its stretch
-goal. `signoff/pending`, which `.ci/run` prints with the wall time of the run, lists each of them
-with its reason. The faults check failed as well, because the planted fault limit_pair_reversed
-was not caught. With that fault in place the limit bench gave no threshold at all. The run's own
+The regulator's configuration ends in SIGNOFF OPEN. Sixteen rows are missed or not measured, PSRR
+misses its stretch goal, and the planted fault rate_cap_on_vss can catch nothing while its own row
+fails. `signoff/pending`, which `.ci/run` prints with the wall time of the run, lists each of them
+with its reason. The other three planted faults are caught, every other configuration ends in
+SIGNOFF PASS, and the run took 3,056 s. The CI run of f0af35c, on the same circuits and benches,
+gave the same figure for every row. The run's own
 table labels its rows "on the schematic" only because the kit's sg13g2_buf_1, which drives the
 mode lines in the benches, has no layout.
 
