@@ -559,9 +559,9 @@ CI time on the extracted core
    tried and left: it found the operating point only through the transient fallback (62,228
    iterations) and moved VOUT at 50 mA by 1.1 mV. The whole CI run then took 2,724 s (f0af35c)
    and 3,056 s (30403a6, with a Monte Carlo run on four of the eight cores beside it). Of the
-   first, crossings took 126 s, the regulator's rows 825 s and its planted faults 463 s, the top
-   cell's LVS 189 s and its rows 458 s, and ldo_core's LVS 197 s and its rows 474 s; the build
-   before them and the leaves take the rest.
+   first, crossings took 125 s, the regulator's rows 825 s and its planted faults 463 s, the top
+   cell's LVS 184 s and its rows 434 s, and ldo_core's LVS 153 s, its rows 417 s and its faults
+   91 s. The build before them and the leaves take the rest.
 
 A second DC solution of the amplifier
    With the wiring capacitance lumped, the loop bench at every corner, dcreg at ss_cold (one DC
