@@ -9,12 +9,12 @@ areas and perimeters add up. Resistors and device capacitors pass unchanged.
 Wiring capacitance is then lumped for ngspice's Sparse solver. Its ordering of the core's 2,100
 equations fills in some 45,000 entries when hundreds of wiring capacitors end on the vss port (a
 node of its own behind the package) and some 2,000 small coupling capacitors join unrelated nets,
-so that each factorisation takes 16 ms; lumped, it fills in some 6,000 and each operating point
-is twelve times faster. A wiring capacitor to vss ends on the global ground instead: it carries
-microamps, which the package's 50 mOhm and 1 nH would move by nanovolts. A coupling capacitor
-below 1 fF between two other nets, neither of them vin, becomes one capacitor to ground on each
-net, so every net keeps its total capacitance. Coupling to vin and every capacitor of 1 fF or
-more stay as drawn.
+so that each factorisation takes 16 ms. Lumped, it fills in some 6,000, and an operating point
+with two DC points takes 3.2 s in place of 66 s. A wiring capacitor to vss ends on the global
+ground instead, since it carries microamps, which the package's 50 mOhm and 1 nH would move by
+nanovolts. A coupling capacitor below 1 fF between two other nets, neither of them vin, becomes
+one capacitor to ground on each net, so every net keeps its total capacitance. Coupling to vin
+and every capacitor of 1 fF or more stay as drawn.
 
     python layout/merge_fingers.py IN OUT
 """

@@ -40,23 +40,21 @@ def threshold(current, vout, reference, drop):
     return float(value), level + drop, index
 
 
-def limited_early(current, vout, args):
+def limited_early(current, vout, start, args):
     """Threshold of a limit that acts below the reference current, or None.
 
     VOUT leaves regulation before the load reaches the reference current, or the load never
     reaches it. The threshold is then the load current at which VOUT first falls drop below its
-    first regulated value, or, where VOUT never regulates, the largest load current of the sweep
-    (an upper bound). A sweep may open on the amplifier's second DC solution, with VOUT near 0 V.
+    first regulated value (index start), or, where VOUT never regulates (start None), the largest
+    load current of the sweep, an upper bound.
     """
-    inside = np.nonzero((vout >= args.low) & (vout <= args.high))[0]
-    if inside.size == 0:
+    if start is None:
         return float(np.max(current)) if np.max(current) < args.reference else None
-    first = int(inside[0])
-    reached = np.nonzero(current[first:] >= args.reference)[0]
-    if current[first] > args.reference or (reached.size and vout[first + reached[0]] >= args.low):
+    reached = np.nonzero(current[start:] >= args.reference)[0]
+    if current[start] > args.reference or (reached.size and vout[start + reached[0]] >= args.low):
         return None
-    below = np.nonzero(vout[first:] < vout[first] - args.drop)[0]
-    return float(current[first + below[0]]) if below.size else float(np.max(current[first:]))
+    below = np.nonzero(vout[start:] < vout[start] - args.drop)[0]
+    return float(current[start + below[0]]) if below.size else float(np.max(current[start:]))
 
 
 def limit(folder, args):
@@ -64,14 +62,14 @@ def limit(folder, args):
     data = read(path)
     current = column(data, "i(vload)", path)
     vout = column(data, "v(vout)", path)
-    early = limited_early(current, vout, args)
+    # points before the first regulated one are the second DC solution, not the limit
+    inside = np.nonzero((vout >= args.low) & (vout <= args.high))[0]
+    start = int(inside[0]) if inside.size else None
+    early = limited_early(current, vout, start, args)
     if early is not None:
         print(f"threshold_ma = {early * 1e3:.3f}")
         return
-    # points before the first regulated one are the second DC solution, not the limit
-    inside = np.nonzero((vout >= args.low) & (vout <= args.high))[0]
-    start = int(inside[0]) if inside.size else 0
-    current, vout = current[start:], vout[start:]
+    current, vout = current[start or 0:], vout[start or 0:]
     value, regulated, index = threshold(current, vout, args.reference, args.drop)
     if not args.low <= regulated <= args.high:
         raise MeasureError(f"VOUT at the reference current is {regulated:.4f} V, out of regulation")

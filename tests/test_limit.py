@@ -61,22 +61,13 @@ def test_floor_is_the_lowest_current_in_limit(tmp_path, capsys, where, floor):
     assert got["floor_ma"] == pytest.approx(floor * 1e3, rel=1e-6)
 
 
-@pytest.mark.parametrize("limit", [0.045, 0.042])
-def test_limit_below_the_reference_gives_the_largest_current(tmp_path, capsys, limit):
+@pytest.mark.parametrize("limit, rel", [(0.045, 0.01), (0.042, 0.01), (0.03, 1e-6), (0.02, 1e-6)])
+def test_limit_below_the_reference_current(tmp_path, capsys, limit, rel):
+    # above 40 mA VOUT falls from regulation at the limit; below it no point regulates
     _, current, vout = _sweep(limit)
     _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout, "i(vvin)": -current})
     assert main(["limit", "--dir", str(tmp_path)]) == 0
-    got = _figures(capsys)
-    assert got == {"threshold_ma": pytest.approx(limit * 1e3, rel=0.01)}
-
-
-@pytest.mark.parametrize("limit", [0.03, 0.02])
-def test_limit_below_the_first_load_gives_the_first_load(tmp_path, capsys, limit):
-    _, current, vout = _sweep(limit)
-    _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout, "i(vvin)": -current})
-    assert main(["limit", "--dir", str(tmp_path)]) == 0
-    got = _figures(capsys)
-    assert got == {"threshold_ma": pytest.approx(limit * 1e3, rel=1e-6)}
+    assert _figures(capsys) == {"threshold_ma": pytest.approx(limit * 1e3, rel=rel)}
 
 
 @pytest.mark.parametrize("limit", [0.046, 0.042])
