@@ -12,21 +12,25 @@ rvin vsupply vin 0.1
 
 * load
 vload vout nload 0
-iload nload 0 1m
+* a sink of v(sink) amperes, resistive below 1 V as an electronic load is, so that no search for the
+* operating point pulls VOUT below ground
+vsink sink 0 1m
+bsink nload 0 i = v(sink) * min(max(v(nload), 0), 1)
 
 .control
 set num_threads=1
 
-* a failed operating point falls back on a transient one; ramp its sources over 300 us, as the
-* regulator starts, since the default ramp leaves it off with the ideal sink pulling VOUT below ground
+* where gmin and source stepping fail, the first point comes from a 300 us transient, in which the
+* regulator starts; that point, at no load, is left out, since no Newton iteration has refined it
 optran 1 1 1 100n 300u 0
 save v(vout) i(vbias)
-dc iload 1m 50m 1m
+dc vsink 0 50m 1m
 let last = length(v(vout)) - 1
-let vmin = vecmin(v(vout))
-let vmax = vecmax(v(vout))
-let iptat = vecmin(i(vbias)) * 1e6
-let reg = abs(v(vout)[0] - v(vout)[last]) * 1000
+let loaded = v(vout)[1,last]
+let vmin = vecmin(loaded)
+let vmax = vecmax(loaded)
+let iptat = vecmin(i(vbias)[1,last]) * 1e6
+let reg = abs(v(vout)[1] - v(vout)[last]) * 1000
 echo "vout_min_v = $&vmin"
 echo "vout_max_v = $&vmax"
 echo "load_reg_mv = $&reg"

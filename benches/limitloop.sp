@@ -27,9 +27,9 @@ rload nload 0 24
 .control
 set num_threads=1
 
-* a failed operating point falls back on a transient one; ramp its sources over 100 us, as the
-* regulator starts; a 300 us ramp failed its own time step at ss_cold
-optran 1 1 1 50n 100u 0
+* where gmin and source stepping fail, the operating point comes from a 1 ms transient without a
+* supply ramp, in which the regulator starts and settles; 100 us left the short at ss_cold out of limit
+optran 1 1 1 100n 1m 0
 set wr_singlescale
 set wr_vecnames
 save v(x) v(y) i(vinj) i(vload)

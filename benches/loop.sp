@@ -21,24 +21,22 @@ xmux pvin pvss gate icopy test ptat ptatb iq iqb test_mux
 xshift_iq pvin dvdd pvss iq_mode iq iqb level_shifter
 xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 .include $ROOT/benches/limbias.inc
-.include $ROOT/benches/regulating_core.inc
 
 * load: a current sink of v(sink) amperes, or a resistor that is open while the sink runs
 vload vout nload 0
 vsink sink 0 0
 rload nload 0 1e12
 
-* the sink is resistive below 1 V, as an electronic load is, and ideal in regulation; with an ideal
-* sink and no hint at VOUT the operating point at ss_cold is not found at 0 and 50 mA, and the
-* transient operating point that ngspice falls back on leaves the regulator off
+* the sink is resistive below 1 V, as an electronic load is, and ideal in regulation, so that no search
+* for the operating point pulls VOUT below ground
 bsink nload 0 i = v(sink) * min(max(v(nload), 0), 1)
-.nodeset v(vout)=1.2 v(pvout)=1.2
 
 .control
 set num_threads=1
-* where gmin and source stepping fail, the operating point is sought by a start-up: the sources ramp
-* up in 50 us and run to 400 us, as VIN does in the start-up bench
-optran 1 1 1 100n 400u 50u
+* every analysis seeks its own operating point from scratch, with no nodesets: the regulating state of tt,
+* which the DC benches take as a hint, led gmin stepping astray here at ss_cold and ff_hot. Where gmin
+* and source stepping fail, a 1 ms transient without a supply ramp starts the regulator and lets it settle
+optran 1 1 1 100n 1m 0
 set wr_singlescale
 set wr_vecnames
 save v(x) v(y) i(vinj)

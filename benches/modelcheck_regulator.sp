@@ -9,7 +9,8 @@ vvin vsupply 0 {vdd}
 rvin vsupply vin 0.1
 
 .include ${root}/benches/bias_meter.inc
-iload vout 0 ${load}
+* sink resistive below 1 V, as an electronic load is
+bload vout 0 i = ${load} * min(max(v(vout), 0), 1)
 
 .control
 set num_threads=1

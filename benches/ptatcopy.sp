@@ -30,11 +30,15 @@ xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 vtester tester 0 0.6
 rtester tester test 1k
 
-* 1 mA load
-iload vout 0 1m
+* 1 mA sink, resistive below 1 V as an electronic load is, so that no search for the operating point
+* pulls VOUT below ground
+bload vout 0 i = 1m * min(max(v(vout), 0), 1)
 
 .control
 set num_threads=1
+* where gmin and source stepping fail, the operating point comes from a 400 us transient without a
+* supply ramp, in which the regulator starts; the default of 10 us leaves it unsettled
+optran 1 1 1 100n 400u 0
 save i(vbias) i(vtester) v(test)
 op
 let ibias = i(vbias) * 1e6

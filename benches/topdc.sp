@@ -12,17 +12,24 @@ rvin vsupply vin 0.1
 
 * load
 vload vout nload 0
-iload nload 0 1m
+* a sink of v(sink) amperes, resistive below 1 V as an electronic load is, so that no search for the
+* operating point pulls VOUT below ground
+vsink sink 0 1m
+bsink nload 0 i = v(sink) * min(max(v(nload), 0), 1)
 
 * one step from 1 to 50 mA finds no operating point at tt on the extracted macro, so the load rises by 1 mA
 .control
 set num_threads=1
+* where gmin and source stepping fail, the first point comes from a 400 us transient without a supply
+* ramp, in which the regulator starts; that point, at no load, is left out, since no Newton iteration
+* has refined it
+optran 1 1 1 100n 400u 0
 save v(vout)
-dc iload 1m 50m 1m
+dc vsink 0 50m 1m
 let last = length(v(vout)) - 1
-let vout_1ma = v(vout)[0]
+let vout_1ma = v(vout)[1]
 let vout_50ma = v(vout)[last]
-let error = vecmax(abs(v(vout) - 1.2)) * 1000
+let error = vecmax(abs(v(vout)[1,last] - 1.2)) * 1000
 echo "vout_1ma_v = $&vout_1ma"
 echo "vout_50ma_v = $&vout_50ma"
 echo "vout_error_mv = $&error"

@@ -253,10 +253,10 @@ Load release and recovery
    VOUT at ss_cold was still rising at 150 us.
 
 Loop at the crossings of transistor and passive corners
-   The loop bench was run by hand at VIN 1.62 V with ss transistors at -40 C against bcs rhigh,
-   rppd and cmim, and with ff transistors at 105 C against wcs passives (schematic). The phase
-   margins are 54.6 and 65.1 degrees at 1 and 50 mA for the first, and 61.0 and 57.8 degrees for
-   the second. No case fails.
+   signoff/crossings.toml runs the loop bench at ss_lowres (ss transistors with bcs rhigh and rppd,
+   VIN 1.62 V, -40 C) and at ff_highres (ff transistors with wcs rhigh and rppd, VIN 1.98 V, 105 C),
+   with rows at 1 and 50 mA. On the extracted core the margins are 70.7 and 70.6 degrees at
+   ss_lowres and 74.1 and 53.9 degrees at ff_highres (signoff sim of loop, extracted core).
 
 Core layout: generator traps
    ``make layout`` draws ldo_core with layout/ldo_core.tcl in one batch run of Magic. Four traps of
@@ -469,8 +469,12 @@ Amplifier settling on the wide mirror
 Operating points of the loop bench
    At ss_cold and no load, and at ff_hot and 50 mA, the loop bench found VOUT near 0 V and
    -8.6 V: gmin and source stepping failed, the transient operating point followed, and the ideal
-   current sink pulled VOUT below ground before the bias started. Sinks that let go below a few
-   hundred millivolts give the regulating point at every corner.
+   current sink pulled VOUT below ground before the bias started. The sinks now let go below 1 V.
+   ngspice sets the circuit up again for every analysis, so each AC analysis seeks its operating
+   point from scratch and a DC sweep before it does not carry over. The bench gives no nodesets,
+   since the regulating state of tt led gmin stepping to the transient fallback at ss_cold and
+   ff_hot, and the fallback is a 1 ms transient without a supply ramp, in which the regulator starts
+   and settles at every corner.
 
 Strings compared as numbers
    In an ngspice control loop, ``if $load eq 0p1ma`` is true for 0ma as well, because both words
@@ -608,3 +612,29 @@ Planted faults that the layout did not follow
    Points at the head of the sweep that sit on the amplifier's second DC solution are skipped.
    The faulty pair then gives 31.1 to 51.8 mA over the 18 points (the fault's own run, extracted
    core), and the unchanged limit's figures of the CI run of f0af35c read the same as before.
+
+Phase margin at 1 mA in the cold with low-resistance rhigh
+   With ss transistors, bcs rhigh and rppd, VIN 1.62 V and -40 C (ss_lowres), the loop kept
+   42.6 degrees at 1 mA, with the crossover at 159 kHz (loop bench, extracted core). The 4 um
+   switch M_Z1, which shorts R_ZC above about 0.2 mA, sits at the pass-gate voltage, 0.86 V at
+   that point. There its NMOS (threshold 0.89 V with the body effect) and its PMOS (1.02 V, body on
+   VIN) were both below threshold, 0.57 uS together, so about 1.2 MOhm of the 4.1 MOhm of R_ZC
+   stayed in series with the 1.35 MOhm of R_Z and R_ZB. The larger resistance raised the crossover
+   and moved the poles of the string's own wiring (about 0.4 pF on each of zc, z1 and z2 in the
+   extraction) down towards it. The schematic, without that wiring, kept 65.7 degrees at the same
+   point, and at 27 C the switch conducts (75.8 degrees). In hand runs on the extracted netlist,
+   R_ZC shorted gave 70.5 degrees, M_Z1's PMOS with its body on drv 70.5 degrees and both switches
+   ten times wider 70.7 degrees. Both switches are now 40 um in ten fingers, about 0.2 MOhm at
+   mid-rail at ss and -40 C. The loop at ss_lowres then keeps 67.7 to 80.0 degrees at loads of 0.3
+   to 10 mA (hand runs), the crossings' rows are met, and the core is 29.6 um wider.
+
+   The changed netlist moved ngspice's search for the operating point elsewhere. At tt, psrr and
+   vinref ended on the transient fallback with VOUT at -1.18 V (PSRR -21.5 dB, 420 mV/V), and dcreg
+   at ss_cold, -40 C and 1.62 V, tempco and the model check at ss_cold and ff_hot and limitloop at
+   ss_cold missed their rows the same way (signoff sim, extracted core). Every DC and AC bench that
+   had an ideal current sink now has one that lets go below 1 V, as the loop bench has. dcreg and
+   topdc sweep from no load and leave that first point out, psrr, vinref, ptatcopy and topdc fall
+   back on a 400 us transient without a ramp, and limitloop on a 1 ms one. The earlier revision's
+   figures then return: PSRR 38.8 dB and 9.97 mV/V at tt, the model within 4.175 mV, and the
+   limit's margins 86.1 to 88.2 degrees (signoff sim, extracted core).
+

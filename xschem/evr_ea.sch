@@ -265,27 +265,29 @@ C {sg13g2_pr/rhigh.sym} 1000 420 0 0 {name=R_ZC w=0.5e-6 l=100e-6 model=rhigh bo
 C {lab_pin.sym} 1000 390 0 0 {name=l703 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1000 450 0 0 {name=l704 sig_type=std_logic lab=drv}
 T {shorts r_zb above about 2 ma} 1080 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=M_Z2P l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 300 0 0 {name=M_Z2P l=0.45u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 300 0 0 {name=l705 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1120 270 0 1 {name=l706 sig_type=std_logic lab=z1}
 C {lab_pin.sym} 1120 300 0 1 {name=l707 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1120 330 0 1 {name=l708 sig_type=std_logic lab=z2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1250 300 0 0 {name=M_Z2N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 300 0 0 {name=M_Z2N l=0.45u w=40u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1230 300 0 0 {name=l709 sig_type=std_logic lab=g2b}
 C {lab_pin.sym} 1270 270 0 1 {name=l710 sig_type=std_logic lab=z1}
 C {lab_pin.sym} 1270 300 0 1 {name=l711 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 330 0 1 {name=l712 sig_type=std_logic lab=z2}
 T {shorts r_zc above about 0.2 ma} 1080 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 440 0 0 {name=M_Z1P l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 440 0 0 {name=M_Z1P l=0.45u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 440 0 0 {name=l713 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1120 410 0 1 {name=l714 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1120 440 0 1 {name=l715 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1120 470 0 1 {name=l716 sig_type=std_logic lab=drv}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1250 440 0 0 {name=M_Z1N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 440 0 0 {name=M_Z1N l=0.45u w=40u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1230 440 0 0 {name=l717 sig_type=std_logic lab=g1b}
 C {lab_pin.sym} 1270 410 0 1 {name=l718 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1270 440 0 1 {name=l719 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 470 0 1 {name=l720 sig_type=std_logic lab=drv}
+T {40 um in ten fingers: about 0.2 mohm at mid-rail at ss, -40 c and 1.62 v,
+against 4 mohm of r_zc at its lowest} 1080 500 0 0 0.2 0.2 {}
 
 T {pass current sense} 1000 540 0 0 0.3 0.3 {}
 T {about 1/15000 of the pass array} 1000 580 0 0 0.2 0.2 {}
