@@ -146,35 +146,39 @@ Operating conditions
    * - output capacitance
      - 1
      - 1
-     - 2.2
+     - 1
      - uF
    * - ESR of the output capacitor
-     - 0.005
      - 0.02
-     - 0.5
+     - 0.02
+     - 0.02
      - Ohm
+   * - ESL of the output capacitor
+     - 1
+     - 1
+     - 1
+     - nH
 
-VOUT is specified from 1 to 50 mA, and the loop is meant to stay stable down to no load: the
-zero of the compensation rises as the pass current falls. The phase margin is 63 to 88 degrees at
-no load and 71 to 141 degrees at 0.1 mA on the schematic (loop bench, three corners, an earlier
-revision), and 65.3 degrees at no load and 74.4 degrees at 0.1 mA on the extracted core at tt
-(run S1). The extracted core is not yet measured at ss_cold and ff_hot, where the loop bench's
-operating point settles on the amplifier's second DC solution. A current limit holds the output
-current between 77.7 and 107.5 mA and the short-circuit supply current at 90.6 to 121.4 mA (limit
-and short benches, extracted core, tt, ss_cold and ff_hot, run S1).
+VOUT is specified from 1 to 50 mA, and the loop is meant to stay stable down to no load: the zero of
+the compensation rises as the pass current falls. The phase margin is 63 to 88 degrees at no load
+and 71 to 141 degrees at 0.1 mA on the schematic (loop bench, three corners, an earlier revision),
+and 65.3 degrees at no load and 74.4 degrees at 0.1 mA on the extracted core at tt (run S1). At
+ss_cold and ff_hot the operating point that ngspice reached in that run came from its transient
+fallback, which is not a DC solution of the circuit, so the loop bench gave no figure there. A
+current limit holds the output current between 77.7 and 107.5 mA and the short-circuit supply
+current at 90.6 to 121.4 mA (limit and short benches, extracted core, tt, ss_cold and ff_hot, run
+S1).
 
 The electrical characteristics assume a package of 1 nH and 50 mOhm in each of VIN, VSS and VOUT,
 which every testbench carries. The loop senses VOUT on the die at the VOUT pin, so the 50 mOhm of
 the VOUT lead appears in the load regulation (50 mOhm times 49 mA, 2.45 mV from 1 to 50 mA).
 
-The capacitor range comes from the loop_cout bench, the loop bench with the board capacitor and
-its ESR altered in place, over C of 0.47 to 4.7 uF and ESR of 5 mOhm to 0.5 Ohm with 1 nH ESL, at
-tt, ss_cold and ff_hot and at 1 and 50 mA (run S3 below). The phase margin stays at or above 45
-degrees at every corner and both loads for C from 1 to 2.2 uF over the whole ESR range. Below
-1 uF the margin at 50 mA falls under 45 degrees first (ff_hot), and above 2.2 uF the margin at
-1 mA does (ss_cold), except with the higher ESR values. Note that the nominal 1 uF part sits at the
-lower edge, so its tolerance and DC-bias derating must keep the effective capacitance at or above
-1 uF. The grid and every figure are in the record of the capacitor sweep.
+The output capacitor is the part that every row measures: 1 uF with 20 mOhm of ESR and 1 nH of ESL.
+A sweep over capacitance and ESR was recorded on an earlier revision of the circuits and is
+withdrawn. On the present circuit, 1 uF with 0.5 Ohm of ESR falls below 45 degrees of phase margin
+at ff_hot and 50 mA (37.9 degrees, run S3), so another capacitor must first be run on the loop
+bench. Capacitance below 1 uF, from the part's tolerance or DC-bias derating, is not covered by any
+row.
 
 Electrical characteristics
 --------------------------
@@ -471,9 +475,9 @@ column names the run in the table that follows.
      - S1
 
 Quiescent current, PSRR, the VIN-to-reference figure and the limit's own current are judged at tt
-only. The loop bench gave no value at ss_cold and ff_hot, where its AC analysis settles on the
-amplifier's second DC solution with VOUT near 0 V, so the phase margins and unity-gain frequencies
-of the regulator are given at tt alone. The phase margins with the limit acting come from a bench
+only. At ss_cold and ff_hot the operating point that ngspice reached in the loop bench came from its
+transient fallback, which is not a DC solution of the circuit, so the bench gave no figure, and the
+phase margins and unity-gain frequencies of the regulator are given at tt alone. The phase margins with the limit acting come from a bench
 of their own, which gave figures at every corner.
 
 The run leaves these rows missed: start-up time to 1.08 V (218.2 us at ss_cold against 200 us),
@@ -484,7 +488,8 @@ a short (1.4409 V against 1.32 V) and VOUT per volt of VIN through the PTAT curr
 against 4 mV/V). PSRR misses the specification's stretch goal of 45 dB. The six phase-margin rows
 of the regulator are not measured. Of the tester's readings below, the quiescent-current reading
 on the testmode bench misses its 10% (+12.25% at tt), and on the iqreading bench it is not
-measured, because that bench found no regulating point at ss_cold and ff_hot (+44.1% at tt). All of
+measured at ss_cold and ff_hot, where the operating point that ngspice reached in normal operation
+came from its transient fallback, which is not a DC solution of the circuit (+44.1% at tt). All of
 these are open.
 
 The typical span of VOUT over temperature is plotted below from run S2. VOUT against temperature in
@@ -507,8 +512,8 @@ of VOUT at VIN 1.62 V is in Monte Carlo of VOUT.
      - ``make plots``, the tempco, transient, startup, loop and psrr benches through
        ``signoff sim`` on the circuits of an earlier revision
    * - S3
-     - ``make cout-sweep``, the loop_cout bench at the three corners through ``signoff sim`` on the
-       circuits of an earlier revision
+     - the loop bench at ff_hot through ``signoff sim`` on the circuits of this revision, in a
+       scratch copy whose board ESR (benches/board.inc) is 0.5 Ohm
 
 Typical curves
 --------------

@@ -567,35 +567,29 @@ CI time on the extracted core
    cell's LVS 184 s and its rows 434 s, and ldo_core's LVS 153 s, its rows 417 s and its faults
    91 s. The build before them and the leaves take the rest.
 
-A second DC solution of the amplifier
+Operating points from the transient fallback
    With the wiring capacitance lumped, the loop bench at every corner, dcreg at ss_cold (one DC
    point, 56.5 mV of load regulation), the model check at ss_cold (2,727 mV), iqreading and the
-   short bench at ss_cold (VOUT at -0.64 V before the short) found an operating point with VOUT near
-   0 V (CI run of this revision). The bias runs there (bgood at VIN, I_PTAT at its value), but ssl
-   sits near VIN, fb and nb near VSS, and the pass gate is off (loop bench at tt and 50 mA: gate
-   1.34 V, ssl 1.71 V; at ss_cold: gate 1.60 V). With VOUT at 0 V the stack that holds the
-   reference carries no current, so the amplifier sees no error and keeps the pass device off: a DC
-   solution of the architecture, which the start-up transient leaves at every corner (startup) and
-   the short bench leaves after a release. Which solution gmin stepping finds depends on the
-   solver's pivot order, which the lumped capacitors change. The regulating point is a solution of
-   the same deck: with nodesets on ssl, nb and fb the loop bench at tt converges at once, in 4.3 s,
-   to the full extraction's figures to ten digits (VOUT 1.2015863 V, gate 0.6462 V).
+   short bench at ss_cold (VOUT at -0.64 V before the short) reported an operating point with VOUT
+   near 0 V (CI run of 30403a6). Gmin and source stepping had failed there, and each state was the
+   end of ngspice's transient fallback, not a DC solution of the circuit: it leaves a voltage across
+   R_Z, whose far node zc meets only C_C, so current still flows into a capacitor. By the schematic,
+   with no stack current M_PD carries nothing, M_P5 is off and M_SK pulls drv and the pass gate
+   low, so the pass device is turned on, not held off. Whether gmin stepping succeeds depends on
+   the solver's pivot order, which the lumped capacitors change. The regulating point is the DC
+   solution of the same deck: with nodesets on ssl, nb and fb the loop bench at tt converges at
+   once, in 4.3 s, to the full extraction's figures to ten digits (VOUT 1.2015863 V, gate
+   0.6462 V).
 
-   The DC and AC benches now give ssl, nb and fb of the regulating state at tt as nodesets
+   The DC benches give ssl, nb and fb of the regulating state at tt as nodesets
    (benches/regulating_core.inc and benches/regulating_top.inc), which mends dcreg and the model
-   check at ss_cold and the loop bench at tt. The loop bench also falls back to a start-up of 50 us
-   ramps run to 400 us (optran) where gmin stepping fails; at ss_cold and 50 mA that finds VOUT at
-   1.2562 V, but the AC analysis seeks its own operating point, and at ss_cold and ff_hot gmin
-   stepping still converges there on the second solution, so those phase margins are listed. A
-   start-up for every operating point (optran without gmin stepping) was tried and left: the
-   point that it reaches depends on the run (phase margin at no load 23.5 degrees at ss_cold, where
-   gmin stepping gave 63.5), since the timer, the soft start and the adaptive zero's sense hold
-   nodes that DC does not fix. The short bench now ramps VIN as the transient bench does and
-   turns its sink on at 400 us, so that the start-up, not a DC solution, brings VOUT up; it then
-   measures at ss_cold a short current of 90.6 mA, a recovery of 148.5 us and a release peak of
-   1.4409 V (signoff sim of short, extracted core). iqreading still finds the second solution, or
-   a quiescent-current mode with more current than normal operation, and is listed. The nodesets
-   are fragile as well: ssl at 1.0 V in place of 1.05 V sent dcreg at ss_cold into the transient
+   check at ss_cold; the loop bench gives none (see Operating points of the loop bench). The short
+   bench ramps VIN as the transient bench does and turns its sink on at 400 us, so that the
+   start-up brings VOUT up; it then measured at ss_cold a short current of 90.6 mA, a recovery of
+   148.5 us and a release peak of 1.4409 V (signoff sim of short, extracted core, 30403a6). In
+   normal operation at ss_cold the operating point that iqreading reaches still comes from the
+   transient fallback, so the bench gives no figure there, and the row is listed. The nodesets are
+   fragile as well: ssl at 1.0 V in place of 1.05 V sent dcreg at ss_cold into the transient
    fallback at most of its DC points.
 
 Planted faults that the layout did not follow
@@ -609,7 +603,8 @@ Planted faults that the layout did not follow
    reference current", an error that catches nothing. meas.limit now reads a limit that acts below
    the reference current as well: the threshold is the load current at which VOUT first falls
    50 mV below its first regulated value, or the largest load current where VOUT never regulates.
-   Points at the head of the sweep that sit on the amplifier's second DC solution are skipped.
+   Points at the head of the sweep that sit out of regulation, where ngspice's transient fallback
+   left them, are skipped.
    The faulty pair then gives 31.1 to 51.8 mA over the 18 points (the fault's own run, extracted
    core), and the unchanged limit's figures of the CI run of f0af35c read the same as before.
 

@@ -62,7 +62,7 @@ def limit(folder, args):
     data = read(path)
     current = column(data, "i(vload)", path)
     vout = column(data, "v(vout)", path)
-    # points before the first regulated one are the second DC solution, not the limit
+    # points before the first regulated one are ends of the transient fallback, not the limit
     inside = np.nonzero((vout >= args.low) & (vout <= args.high))[0]
     start = int(inside[0]) if inside.size else None
     early = limited_early(current, vout, start, args)

@@ -85,7 +85,7 @@ def test_limit_reached_only_out_of_regulation(tmp_path, capsys, limit):
 
 @pytest.mark.parametrize("limit", [0.08, 0.12])
 def test_limit_after_an_opening_at_zero_volts(tmp_path, capsys, limit):
-    # the first three points on the second DC solution, VOUT near 0 V
+    # the first three points out of regulation, as the transient fallback leaves them, VOUT near 0 V
     _, current, vout = _sweep(limit)
     current[:3], vout[:3] = [3e-7, 2.9e-7, 2.8e-7], [1e-5, 9e-6, 8e-6]
     _write(tmp_path, "limit.txt", {"i(vload)": current, "v(vout)": vout, "i(vvin)": -current})

@@ -104,10 +104,10 @@ core):
 
 The loop bench gave figures at tt alone. There the phase margin is 65.3 degrees at no load, 74.4 at
 0.1 mA, 74.9 at 1 mA, 60.6 at 50 mA, 75.0 with 1.2 kOhm and 62.1 with 24 Ohm, and the iqreading
-bench reads +44.1% (bench logs of the same run). At ss_cold and ff_hot the loop bench's AC
-analysis and the normal-mode operating point of iqreading settle on the amplifier's second DC
-solution, with the pass device off and VOUT out of regulation (design notes, "A second DC solution
-of the amplifier").
+bench reads +44.1% (bench logs of the same run). At ss_cold and ff_hot the operating points that
+ngspice reached in the loop bench's AC analyses and in iqreading's normal mode came from its
+transient fallback, which is not a DC solution of the circuit, so those benches gave no figure
+there (design notes, "Operating points from the transient fallback").
 
 The current limit has rows of its own on the limit, short, limitloop and limitiq benches (same
 run, extracted core, limit bias from the stand-in):
@@ -128,8 +128,8 @@ The threshold lies between 77.7 and 107.5 mA over the corners, VIN of 1.62 and 1
 
 The benches that simulate the drawn core set ngspice's `rshunt=1e15` (1 fA at 1 V from every
 node to ground), without which dcreg at ff, -40 C and 1.62 V finds no DC operating point on the
-extracted core (see the design notes). The DC and AC benches give ssl, nb and fb of the regulating
-state at tt as nodesets, to keep the solver off the second DC solution. In dcreg, ptatcopy, limit,
+extracted core (see the design notes). The DC benches give ssl, nb and fb of the regulating state at
+tt as nodesets, a hint for ngspice's search for the operating point. In dcreg, ptatcopy, limit,
 limitloop and iqreading some operating points converged only through ngspice's transient
 fallback, as the run reports in its notes.
 
@@ -218,8 +218,7 @@ the netlist that every regulator bench simulates, and `signoff run signoff/ldo_c
 simulated row and the own LU.b and wide-metal rules). `make picture` renews doc/ldo_core_layout.png.
 `make model` compiles the Verilog-A model with OpenVAF, and `make model-records` writes
 doc/model_records.rst. `make logic` runs the controller's testbenches in Icarus and `make flow` the
-stock OpenROAD flow on it. `make plots` renews the datasheet's plots and `make cout-sweep` (outside
-CI) writes doc/cout_sweep.rst, the phase margin over output capacitance and ESR at every corner.
+stock OpenROAD flow on it. `make plots` renews the datasheet's plots.
 `make signoff` runs the whole sign-off and `bash .ci/run` is what CI runs. The project needs
 ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, OpenVAF, Yosys, OpenROAD with ORFS in
 `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv (the
@@ -241,7 +240,7 @@ failed is listed in `signoff/pending`.
 | meas | Python measurements that the benches' post steps run, the Monte Carlo, capacitor and model records, and the datasheet plots |
 | tests | tests of the measurements, the layout rules and the finger merge, the controller's testbenches, planted faults |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | datasheet, macro pins, design review, design notes, model, controller, Monte Carlo and capacitor records |
+| doc | datasheet, macro pins, design review, design notes, model, controller and Monte Carlo records |
 
 ## Core layout
 
