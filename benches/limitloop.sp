@@ -29,7 +29,7 @@ set num_threads=1
 
 * where gmin and source stepping fail, the operating point comes from a 1 ms transient without a
 * supply ramp, in which the regulator starts and settles; 100 us left the short at ss_cold out of limit
-optran 1 1 1 100n 1m 0
+optran 1 1 1 1u 1m 0
 set wr_singlescale
 set wr_vecnames
 save v(x) v(y) i(vinj) i(vload)

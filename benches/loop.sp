@@ -36,7 +36,7 @@ set num_threads=1
 * every analysis seeks its own operating point from scratch, with no nodesets: the regulating state of tt,
 * which the DC benches take as a hint, led gmin stepping astray here at ss_cold and ff_hot. Where gmin
 * and source stepping fail, a 1 ms transient without a supply ramp starts the regulator and lets it settle
-optran 1 1 1 100n 1m 0
+optran 1 1 1 1u 1m 0
 set wr_singlescale
 set wr_vecnames
 save v(x) v(y) i(vinj)
