@@ -160,11 +160,8 @@ Operating conditions
      - nH
 
 VOUT is specified from 1 to 50 mA, and the loop is meant to stay stable down to no load: the zero of
-the compensation rises as the pass current falls. The phase margin is 63 to 88 degrees at no load
-and 71 to 141 degrees at 0.1 mA on the schematic (loop bench, three corners, an earlier revision),
-and 65.3 degrees at no load and 74.4 degrees at 0.1 mA on the extracted core at tt (run S1). At
-ss_cold and ff_hot the operating point that ngspice reached in that run came from its transient
-fallback, which is not a DC solution of the circuit, so the loop bench gave no figure there. A
+the compensation rises as the pass current falls. On the extracted core the phase margin is 62.0 to
+88.3 degrees at no load and 63.8 to 78.8 degrees at 0.1 mA over tt, ss_cold and ff_hot (run S1). A
 current limit holds the output current between 77.7 and 107.5 mA and the short-circuit supply
 current at 90.6 to 121.4 mA (limit and short benches, extracted core, tt, ss_cold and ff_hot, run
 S1).
@@ -211,14 +208,14 @@ column names the run in the table that follows.
      - 1 to 50 mA, every corner, VIN and temperature
      - 1.1390
      - 1.2016 to 1.2053
-     - 1.2749
+     - 1.2739
      - V
      - S1
    * - output voltage, mismatch
      - tt, 30 samples, VIN 1.62 and 1.98 V, -40 and 105 C
-     - 1.1618
+     - 1.1667
      -
-     - 1.2252
+     - 1.2202
      - V
      - S1
    * - load regulation
@@ -232,21 +229,21 @@ column names the run in the table that follows.
      - VIN 1.62 to 1.98 V in DC, highest and lowest VOUT over 1 to 50 mA
      - 0.27
      - 0.31 (highest), 0.48 (lowest)
-     - 1.27
+     - 0.84
      - mV
      - S1
    * - lowest VOUT during VIN steps
      - VIN 1.62 to 1.98 V and back, 1 us edges, 1 and 50 mA
      - 1.0953
-     - 1.1898 (1 mA), 1.1441 (50 mA)
-     - 1.2098
+     - 1.1883 (1 mA), 1.1443 (50 mA)
+     - 1.2079
      - V
      - S1
    * - highest VOUT during VIN steps
      - VIN 1.62 to 1.98 V and back, 1 us edges, 1 and 50 mA
-     - 1.2269
-     - 1.2938 (1 mA), 1.3008 (50 mA)
-     - 1.4271
+     - 1.2271
+     - 1.2933 (1 mA), 1.3008 (50 mA)
+     - 1.4275
      - V
      - S1
    * - VOUT span, -40 to 105 C
@@ -265,58 +262,58 @@ column names the run in the table that follows.
      - S1
    * - phase margin
      - no load, 1 uF, 20 mOhm, 1 nH
-     - not measured
-     - 65.3
-     - not measured
+     - 62.0
+     - 65.4
+     - 88.3
      - deg
      - S1
    * - phase margin
      - 0.1 mA current sink, 1 uF, 20 mOhm, 1 nH
-     - not measured
-     - 74.4
-     - not measured
+     - 63.8
+     - 74.5
+     - 78.8
      - deg
      - S1
    * - phase margin
      - 1 mA, 1 uF, 20 mOhm, 1 nH
-     - not measured
-     - 74.9
-     - not measured
+     - 71.3
+     - 74.6
+     - 74.7
      - deg
      - S1
    * - phase margin
      - 1.2 kOhm load (1 mA), 1 uF, 20 mOhm, 1 nH
-     - not measured
-     - 75.0
-     - not measured
+     - 71.1
+     - 74.7
+     - 75.2
      - deg
      - S1
    * - phase margin
      - 50 mA, 1 uF, 20 mOhm, 1 nH
-     - not measured
-     - 60.6
-     - not measured
+     - 56.8
+     - 60.0
+     - 66.8
      - deg
      - S1
    * - phase margin
      - 24 Ohm load (50 mA), 1 uF, 20 mOhm, 1 nH
-     - not measured
-     - 62.1
-     - not measured
+     - 58.8
+     - 61.6
+     - 69.1
      - deg
      - S1
    * - unity-gain frequency
      - 1 mA
-     - not measured
-     - 66.7
-     - not measured
+     - 57.6
+     - 66.5
+     - 80.5
      - kHz
      - S1
    * - unity-gain frequency
      - 50 mA
-     - not measured
-     - 230
-     - not measured
+     - 147
+     - 229
+     - 323
      - kHz
      - S1
    * - PSRR
@@ -329,7 +326,7 @@ column names the run in the table that follows.
    * - VOUT per volt of VIN through the PTAT current
      - 1 kHz, 1 mA
      -
-     - 9.98
+     - 9.97
      -
      - mV/V
      - S1
@@ -342,30 +339,30 @@ column names the run in the table that follows.
      - S1
    * - start-up time to 1.08 V
      - 10 us VIN ramp, 1 mA
-     - 41.6
-     - 85.5
-     - 218.2
+     - 42.0
+     - 87.6
+     - 217.6
      - us
      - S1
    * - start-up time to 1.08 V
      - 10 us VIN ramp, 50 mA
-     - 42.1
-     - 87.7
-     - 215.7
+     - 41.5
+     - 88.6
+     - 225.0
      - us
      - S1
    * - start-up settling, VOUT within 10 mV of its final value
      - 10 us VIN ramp, 1 and 50 mA
-     - 43.4
-     - 93.3 (1 mA), 105.4 (50 mA)
-     - 437.5
+     - 43.9
+     - 95.3 (1 mA), 106.9 (50 mA)
+     - 437.8
      - us
      - S1
    * - peak I(VIN) at start-up
      - 1 and 50 mA
-     - 58.4
-     - 121.2 (1 mA), 188.3 (50 mA)
-     - 253.3
+     - 50.6
+     - 119.9 (1 mA), 188.0 (50 mA)
+     - 252.8
      - mA
      - S1
    * - PTAT bias start-up to 90%
@@ -379,26 +376,26 @@ column names the run in the table that follows.
      - 50 us before the step, 5 mA
      - 0.0
      - 0.0
-     - 4.44
+     - 4.55
      - mV
      - S1
    * - undershoot
      - 5 to 50 mA, 100 ns edges
-     - 39.0
-     - 48.3
-     - 63.6
+     - 39.4
+     - 49.2
+     - 64.3
      - mV
      - S1
    * - peak VOUT after load release
      - 50 to 5 mA, 100 ns edges
-     - 1.1782
-     - 1.2434
-     - 1.3253
+     - 1.1787
+     - 1.2450
+     - 1.3263
      - V
      - S1
    * - PTAT bias current
      - every corner, VIN and temperature
-     - 0.485
+     - 0.493
      - 0.934
      - 1.921
      - uA
@@ -407,14 +404,14 @@ column names the run in the table that follows.
      - TEST at 0.6 V, VIN 1.62 to 1.98 V
      - -0.012
      - -0.002
-     - 0.063
+     - -0.001
      - %
      - S1
    * - PTAT copy error, mismatch
      - tt, 30 samples, VIN 1.62 V
-     - -0.56
+     - -0.60
      -
-     - 0.61
+     - 0.71
      - %
      - S1
    * - current-limit threshold, VOUT 50 mV below its value at 50 mA
@@ -441,29 +438,29 @@ column names the run in the table that follows.
    * - recovery into 1.08 to 1.32 V after a short
      - 1 and 50 mA
      - 9.5
-     - 11.2 (1 mA), 22.2 (50 mA)
-     - 148.5
+     - 11.2 (1 mA), 22.3 (50 mA)
+     - 149.9
      - us
      - S1
    * - peak VOUT after a short
      - 1 and 50 mA
-     - 1.2072
-     - 1.2833 (1 mA), 1.2835 (50 mA)
-     - 1.4409
+     - 1.2061
+     - 1.2845 (1 mA), 1.2818 (50 mA)
+     - 1.4417
      - V
      - S1
    * - phase margin with the limit acting
      - board short of 5 mOhm
-     - 86.2
-     - 87.4
-     - 88.3
+     - 86.1
+     - 87.3
+     - 88.2
      - deg
      - S1
    * - phase margin with the limit acting
      - 6 Ohm load
-     - 85.7
-     - 87.1
-     - 88.3
+     - 85.6
+     - 87.0
+     - 88.2
      - deg
      - S1
    * - current of the limit
@@ -475,22 +472,18 @@ column names the run in the table that follows.
      - S1
 
 Quiescent current, PSRR, the VIN-to-reference figure and the limit's own current are judged at tt
-only. At ss_cold and ff_hot the operating point that ngspice reached in the loop bench came from its
-transient fallback, which is not a DC solution of the circuit, so the bench gave no figure, and the
-phase margins and unity-gain frequencies of the regulator are given at tt alone. The phase margins with the limit acting come from a bench
-of their own, which gave figures at every corner.
+only. The phase margins with the limit acting come from a bench of their own.
 
-The run leaves these rows missed: start-up time to 1.08 V (218.2 us at ss_cold against 200 us),
-start-up settling (437.5 us against 300 us), peak I(VIN) at start-up (253.3 mA against 100 mA),
-VOUT drift before the first load step (4.44 mV against 2 mV), peak VOUT after load release
-(1.3253 V against 1.32 V), highest VOUT during VIN steps (1.4271 V against 1.32 V), peak VOUT after
-a short (1.4409 V against 1.32 V) and VOUT per volt of VIN through the PTAT current (9.98 mV/V
-against 4 mV/V). PSRR misses the specification's stretch goal of 45 dB. The six phase-margin rows
-of the regulator are not measured. Of the tester's readings below, the quiescent-current reading
-on the testmode bench misses its 10% (+12.25% at tt), and on the iqreading bench it is not
-measured at ss_cold and ff_hot, where the operating point that ngspice reached in normal operation
-came from its transient fallback, which is not a DC solution of the circuit (+44.1% at tt). All of
-these are open.
+The run leaves these rows missed: start-up time to 1.08 V (225.0 us at ss_cold against 200 us),
+start-up settling (437.8 us against 300 us), peak I(VIN) at start-up (252.8 mA against 100 mA), VOUT
+drift before the first load step (4.55 mV against 2 mV), peak VOUT after load release (1.3263 V
+against 1.32 V), highest VOUT during VIN steps (1.4275 V against 1.32 V), peak VOUT after a short
+(1.4417 V against 1.32 V) and VOUT per volt of VIN through the PTAT current (9.97 mV/V against
+4 mV/V). PSRR misses the specification's stretch goal of 45 dB. Of the tester's readings below, the
+quiescent-current reading on the iqreading bench misses its 10% at tt (+43.6%) and is not measured
+at ss_cold, where the operating point that ngspice reaches in normal operation comes from its
+transient fallback, which is not a DC solution of the circuit (-5.2% at ff_hot). All of these are
+open.
 
 The typical span of VOUT over temperature is plotted below from run S2. VOUT against temperature in
 5 C steps from the model, and the trim table, are in the Model records. The 200-sample Monte Carlo
@@ -503,17 +496,17 @@ of VOUT at VIN 1.62 V is in Monte Carlo of VOUT.
    * - Run
      - Command and revision
    * - S1
-     - the CI run of 30403a6, ``bash .ci/run`` on a clean clone of that revision with its whole
+     - the CI run of 55a29ee, ``bash .ci/run`` on a clean clone of that revision with its whole
        ``signoff run signoff/gavrefless_ldo.toml``. The figures are from its spec/values.csv, and
        from its bench logs for the VOUT span, the temperature coefficient at ss_cold and ff_hot,
-       and the phase margins and unity-gain frequencies at tt. Line regulation is the change of
-       the dcreg rows' VOUT from 1.62 to 1.98 V.
+       and the unity-gain frequencies. Line regulation is the change of the dcreg rows' VOUT from
+       1.62 to 1.98 V.
    * - S2
      - ``make plots``, the tempco, transient, startup, loop and psrr benches through
        ``signoff sim`` on the circuits of an earlier revision
    * - S3
-     - the loop bench at ff_hot through ``signoff sim`` on the circuits of this revision, in a
-       scratch copy whose board ESR (benches/board.inc) is 0.5 Ohm
+     - the loop bench at ff_hot through ``signoff sim`` on the circuits of 55a29ee, in a scratch
+       copy whose board ESR (benches/board.inc) is 0.5 Ohm
 
 Typical curves
 --------------
@@ -542,7 +535,7 @@ The curves are from run S2 on the extracted core, and each title names its corne
 
 .. figure:: ldo_core_layout.png
 
-   Layout of ldo_core, 752.9 x 467.2 um (``make picture``).
+   Layout of ldo_core, 782.5 x 467.2 um (``make picture``).
 
 Test mode
 ---------
@@ -603,7 +596,7 @@ Power-up
    while DVDD rises gives test_ctrl no reset. Every session starts and ends with TEN driven low.
    TEN is never released to its pull-down during a test, which would give the asynchronous reset a
    slow edge (about 20 us into an assumed 50 pF tester channel at ss and 105 C, a hand estimate).
-   VOUT reaches 1.08 V within 218 us of the start of a 10 us VIN ramp at every corner (startup,
+   VOUT reaches 1.08 V within 225 us of the start of a 10 us VIN ramp at every corner (startup,
    run S1; the specification's 200 us is missed at ss_cold), and the readings below may start
    300 us after the ramp.
 
@@ -624,14 +617,14 @@ Quiescent-current reading
    carries in normal operation and not in this mode, the feedback stack and the comparator's
    reference branch among them, per unit of PTAT current. The factor 6.3 balances the reading's
    error over tt, ss_cold and ff_hot in the iqreading bench on the schematic (+1.0, +5.4 and
-   -5.2 %, an earlier revision). On the extracted core the testmode bench reads +12.25 % at tt
-   (run S1), outside the project's 10 %, so the factor is to be refitted. The limit is 40 uA at
-   typical.
+   -5.2 %, an earlier revision). On the extracted core the testmode bench reads +9.0 % at tt
+   (run S1), inside the project's 10 %, while the iqreading bench's DC operating points read
+   +43.6 % at tt, so the factor is to be refitted. The limit is 40 uA at typical.
 
 PTAT-copy reading
    Hold TEST at 0.6 V, unlock with mode bits 10, wait 5 us and average the current that TEST
    sinks. The copy matches the error-amplifier bias within 5% at every corner and VIN, and within
-   0.7% in the simulations (PTAT copy error above), so the reading stands for the internal bias.
+   0.71% in the simulations (PTAT copy error above), so the reading stands for the internal bias.
    At 27 C the bias is 0.934 uA at tt, 0.743 uA at ss with wcs passives and 1.258 uA at ff with
    bcs passives (dcreg, run S1), and it rises with temperature to 1.921 uA at ff_hot and 105 C.
    The reading also gives I_TEST for the Iq calculation.
@@ -639,6 +632,6 @@ PTAT-copy reading
 Return to normal operation
    Drive TEN low. test_ctrl resets, TDO and both mode lines fall, and the loop closes again. After
    the quiescent-current mode the soft start restarts, so VOUT comes back without overshoot (peak
-   1.2007 V in the 150 us after the exit). A TEN reset from the PTAT-copy mode leaves the soft start
-   alone and moves VOUT by 8.67 mV at most under a 50 mA load. Both figures are from the testmode
+   1.2009 V in the 150 us after the exit). A TEN reset from the PTAT-copy mode leaves the soft start
+   alone and moves VOUT by 8.74 mV at most under a 50 mA load. Both figures are from the testmode
    bench of run S1. The VOUT hold may be released once TEN is low.

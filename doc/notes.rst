@@ -256,7 +256,7 @@ Loop at the crossings of transistor and passive corners
    signoff/crossings.toml runs the loop bench at ss_lowres (ss transistors with bcs rhigh and rppd,
    VIN 1.62 V, -40 C) and at ff_highres (ff transistors with wcs rhigh and rppd, VIN 1.98 V, 105 C),
    with rows at 1 and 50 mA. On the extracted core the margins are 70.7 and 70.6 degrees at
-   ss_lowres and 74.1 and 53.9 degrees at ff_highres (signoff sim of loop, extracted core).
+   ss_lowres and 74.1 and 53.9 degrees at ff_highres (CI run of 55a29ee).
 
 Core layout: generator traps
    ``make layout`` draws ldo_core with layout/ldo_core.tcl in one batch run of Magic. Four traps of
@@ -509,9 +509,10 @@ Operating points that ngspice could not find
    operating point ramped the sources too fast for the regulator to start, while the ideal sink
    pulled VOUT below ground. A sink that lets go below 1 V or a nodeset on VOUT left 16 of 120
    dcreg samples without a solution. A slower ramp of the transient operating point (``optran``,
-   300 us for dcreg, 100 us for limitloop, where 300 us failed its own time step) gives all 120
-   dcreg samples. Limitloop at ss_cold still gives a loop gain that is not positive at 1 Hz, and is
-   listed.
+   300 us for dcreg, 100 us for limitloop, where 300 us failed its own time step) gave all 120
+   dcreg samples. dcreg now has the slower fallback and a sink that lets go below 1 V together, and
+   limitloop a 1 ms fallback, with which it measures ss_cold (see the note on the phase margin at
+   1 mA in the cold).
 
 Tester's reading after the amplifier change
    With the diode load cut and K_P at 48/5, the reading I(VIN) + 2.39 I_TEST erred by -9.1, -4.9
@@ -565,7 +566,9 @@ CI time on the extracted core
    and 3,056 s (30403a6, with a Monte Carlo run on four of the eight cores beside it). Of the
    first, crossings took 125 s, the regulator's rows 825 s and its planted faults 463 s, the top
    cell's LVS 184 s and its rows 434 s, and ldo_core's LVS 153 s, its rows 417 s and its faults
-   91 s. The build before them and the leaves take the rest.
+   91 s. The build before them and the leaves take the rest. The CI run of 55a29ee took 3,460 s,
+   with crossings at 954 s, since the loop bench at ss_lowres and ff_highres takes most of that
+   time in its 1 ms transient fallbacks.
 
 Operating points from the transient fallback
    With the wiring capacitance lumped, the loop bench at every corner, dcreg at ss_cold (one DC

@@ -44,7 +44,7 @@ production tester the quiescent current and a 1:1 copy of the PTAT bias.
 
 ## Results
 
-The tables below are from the CI run of 30403a6, extracted core, that is `bash .ci/run` on a clean
+The tables below are from the CI run of 55a29ee, extracted core, that is `bash .ci/run` on a clean
 clone of that revision with its whole `signoff run signoff/gavrefless_ldo.toml`. Every figure of
 the regulator is from its extracted cells. ldo_core, pass_array and ilimit are simulated as drawn
 and extracted by Magic with capacitance only, their transistor fingers merged and their wiring
@@ -54,32 +54,30 @@ its bias from the stand-in of benches/limbias.inc until ldo_core provides the si
 (1.8 V, 27 C), ss_cold (ss, wcs passives, 1.62 V, -40 C) and ff_hot (ff, bcs passives, 1.98 V,
 105 C), and mismatch rows take 30 fixed-seed samples at tt.
 
-The regulator's configuration ends in SIGNOFF OPEN. Sixteen rows are missed or not measured, PSRR
+The regulator's configuration ends in SIGNOFF OPEN. Nine rows are missed or not measured, PSRR
 misses its stretch goal, and the planted fault rate_cap_on_vss can catch nothing while its own row
 fails. `signoff/pending`, which `.ci/run` prints with the wall time of the run, lists each of them
 with its reason. The other three planted faults are caught, every other configuration ends in
-SIGNOFF PASS, and the run took 3,056 s. The CI run of f0af35c, on the same circuits and benches,
-gave the same figure for every row. The run's own
-table labels its rows "on the schematic" only because the kit's sg13g2_buf_1, which drives the
-mode lines in the benches, has no layout.
+SIGNOFF PASS, and the run took 3,460 s. The run's own table labels its rows "on the schematic" only
+because the kit's sg13g2_buf_1, which drives the mode lines in the benches, has no layout.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | lowest VOUT, 1 to 50 mA | at least 1.08 V | 1.1390 V | ff_hot, -40 C, 1.62 V |
-| highest VOUT, 1 to 50 mA | at most 1.32 V | 1.2749 V | ss_cold, -40 C, 1.98 V |
-| lowest VOUT, mismatch | at least 1.08 V | 1.1618 V | tt, 105 C, 1.62 V |
-| highest VOUT, mismatch | at most 1.32 V | 1.2252 V | tt, -40 C, 1.62 V |
+| highest VOUT, 1 to 50 mA | at most 1.32 V | 1.2739 V | ss_cold, -40 C, 1.98 V |
+| lowest VOUT, mismatch | at least 1.08 V | 1.1667 V | tt, 105 C, 1.62 V |
+| highest VOUT, mismatch | at most 1.32 V | 1.2202 V | tt, -40 C, 1.98 V |
 | load regulation, 1 to 50 mA | at most 20 mV | 3.79 mV | ss_cold |
-| phase margin at 1 mA | at least 45 deg | not measured | no value at ss_cold and ff_hot |
-| phase margin at 50 mA | at least 45 deg | not measured | no value at ss_cold and ff_hot |
-| start-up to 1.08 V | at most 200 us | 218.2 us, missed | ss_cold, 1 mA |
+| phase margin at 1 mA | at least 45 deg | 71.3 deg | ss_cold |
+| phase margin at 50 mA | at least 45 deg | 56.8 deg | ff_hot |
+| start-up to 1.08 V | at most 200 us | 225.0 us, missed | ss_cold, 50 mA |
 | PTAT bias start-up to 90% | at most 200 us | 13.6 us | ss_cold |
-| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 63.6 mV | ss_cold |
-| VOUT error, whole regulator, tt | at most 120 mV | 5.6 mV | tt |
-| VOUT error, whole regulator, corners | at most 120 mV | 75.6 mV | ss_cold |
+| undershoot, 5 to 50 mA in 100 ns | at most 100 mV | 64.3 mV | ss_cold |
+| VOUT error, whole regulator, tt | at most 120 mV | 5.4 mV | tt |
+| VOUT error, whole regulator, corners | at most 120 mV | 74.8 mV | ss_cold |
 | quiescent current at no load | at most 40 uA | 34.3 uA | tt |
-| PTAT copy error | within 5% | +0.063% | ss_cold, 1.98 V |
-| PTAT copy error, mismatch | within 5% | +0.61% | tt, 1.62 V |
+| PTAT copy error | within 5% | -0.012% | ff_hot, 1.98 V |
+| PTAT copy error, mismatch | within 5% | +0.71% | tt, 1.62 V |
 | PSRR at 1 kHz, 1 mA (stretch) | at least 45 dB | 38.8 dB, missed | tt |
 | temperature coefficient (stretch) | at most 150 ppm/C | 66.2 ppm/C | tt |
 
@@ -88,26 +86,25 @@ core):
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| PTAT current in the DC benches | at least 0.3 uA | 0.477 uA | ss_cold (biasstart) |
-| VOUT per volt of VIN carried by the PTAT current, 1 kHz, 1 mA | at most 4 mV/V | 9.98 mV/V, missed | tt |
-| phase margin at no load | at least 45 deg | not measured | no value at ss_cold and ff_hot |
-| phase margin at 0.1 mA | at least 45 deg | not measured | no value at ss_cold and ff_hot |
-| phase margin with a 1.2 kOhm load (1 mA) | at least 45 deg | not measured | no value at ss_cold and ff_hot |
-| phase margin with a 24 Ohm load (50 mA) | at least 45 deg | not measured | no value at ss_cold and ff_hot |
-| peak I(VIN) at start-up | at most 100 mA | 253.3 mA, missed | ff_hot, 50 mA |
-| start-up until VOUT stays within 10 mV of its final value | at most 300 us | 437.5 us, missed | ss_cold, 50 mA |
-| VOUT drift in the 50 us before the first load step | at most 2 mV | 4.44 mV, missed | ss_cold |
-| peak VOUT after the 50 to 5 mA release | at most 1.32 V | 1.3253 V, missed | ss_cold |
+| PTAT current in the DC benches | at least 0.3 uA | 0.480 uA | ss_cold (biasstart) |
+| VOUT per volt of VIN carried by the PTAT current, 1 kHz, 1 mA | at most 4 mV/V | 9.97 mV/V, missed | tt |
+| phase margin at no load | at least 45 deg | 62.0 deg | ss_cold |
+| phase margin at 0.1 mA | at least 45 deg | 63.8 deg | ss_cold |
+| phase margin with a 1.2 kOhm load (1 mA) | at least 45 deg | 71.1 deg | ss_cold |
+| phase margin with a 24 Ohm load (50 mA) | at least 45 deg | 58.8 deg | ff_hot |
+| peak I(VIN) at start-up | at most 100 mA | 252.8 mA, missed | ff_hot, 50 mA |
+| start-up until VOUT stays within 10 mV of its final value | at most 300 us | 437.8 us, missed | ss_cold, 50 mA |
+| VOUT drift in the 50 us before the first load step | at most 2 mV | 4.55 mV, missed | ss_cold |
+| peak VOUT after the 50 to 5 mA release | at most 1.32 V | 1.3263 V, missed | ss_cold |
 | lowest VOUT, VIN stepped from 1.62 to 1.98 V and back in 1 us | at least 1.08 V | 1.0953 V | ff_hot, 50 mA |
-| highest VOUT, VIN stepped from 1.62 to 1.98 V and back in 1 us | at most 1.32 V | 1.4271 V, missed | ss_cold, 50 mA |
-| tester's Iq reading from DC operating points | within 10% | not measured | no value at ss_cold and ff_hot |
+| highest VOUT, VIN stepped from 1.62 to 1.98 V and back in 1 us | at most 1.32 V | 1.4275 V, missed | ss_cold, 50 mA |
+| tester's Iq reading from DC operating points | within 10% | not measured | no value at ss_cold |
 
-The loop bench gave figures at tt alone. There the phase margin is 65.3 degrees at no load, 74.4 at
-0.1 mA, 74.9 at 1 mA, 60.6 at 50 mA, 75.0 with 1.2 kOhm and 62.1 with 24 Ohm, and the iqreading
-bench reads +44.1% (bench logs of the same run). At ss_cold and ff_hot the operating points that
-ngspice reached in the loop bench's AC analyses and in iqreading's normal mode came from its
-transient fallback, which is not a DC solution of the circuit, so those benches gave no figure
-there (design notes, "Operating points from the transient fallback").
+At tt the phase margin is 65.4 degrees at no load, 74.5 at 0.1 mA, 74.6 at 1 mA, 60.0 at 50 mA, 74.7
+with 1.2 kOhm and 61.6 with 24 Ohm (same run). The iqreading bench reads +43.6% at tt and -5.2% at
+ff_hot. At ss_cold the operating point that ngspice reaches in normal operation comes from its
+transient fallback, which is not a DC solution of the circuit, so the bench gives no figure (design
+notes, "Operating points from the transient fallback").
 
 The current limit has rows of its own on the limit, short, limitloop and limitiq benches (same
 run, extracted core, limit bias from the stand-in):
@@ -117,30 +114,33 @@ run, extracted core, limit bias from the stand-in):
 | load current at which VOUT has fallen 50 mV (threshold) | at least 65 mA | 77.7 mA | ss_cold, -40 C, 1.62 V |
 | lowest load current once the limit has acted (fold floor) | at least 50 mA | 77.7 mA | ss_cold, -40 C, 1.62 V |
 | mean I(VIN) in a 100 us board short of 5 mOhm | at most 150 mA | 121.4 mA | ff_hot, 50 mA |
-| recovery into 1.08 to 1.32 V after the short | at most 200 us | 148.5 us | ss_cold, 1 mA |
-| peak VOUT after the short is released | at most 1.32 V | 1.4409 V, missed | ss_cold, 1 mA |
-| phase margin with the limit acting, board short | at least 45 deg | 86.2 deg | ff_hot |
-| phase margin with the limit acting, 6 Ohm load | at least 45 deg | 85.7 deg | ff_hot |
+| recovery into 1.08 to 1.32 V after the short | at most 200 us | 149.9 us | ss_cold, 1 mA |
+| peak VOUT after the short is released | at most 1.32 V | 1.4417 V, missed | ss_cold, 1 mA |
+| phase margin with the limit acting, board short | at least 45 deg | 86.1 deg | ff_hot |
+| phase margin with the limit acting, 6 Ohm load | at least 45 deg | 85.6 deg | ff_hot |
 | current of the limit at no load, its bias included | at most 3 uA | 1.55 uA | tt |
 
 The threshold lies between 77.7 and 107.5 mA over the corners, VIN of 1.62 and 1.98 V and -40 to
 105 C, and the short current between 90.6 and 121.4 mA.
 
-The benches that simulate the drawn core set ngspice's `rshunt=1e15` (1 fA at 1 V from every
-node to ground), without which dcreg at ff, -40 C and 1.62 V finds no DC operating point on the
-extracted core (see the design notes). The DC benches give ssl, nb and fb of the regulating state at
-tt as nodesets, a hint for ngspice's search for the operating point. In dcreg, ptatcopy, limit,
-limitloop and iqreading some operating points converged only through ngspice's transient
-fallback, as the run reports in its notes.
+The benches that simulate the drawn core set ngspice's `rshunt=1e15` (1 fA at 1 V from every node to
+ground), without which dcreg at ff, -40 C and 1.62 V finds no DC operating point on the extracted
+core (see the design notes). Every bench that seeks a DC operating point, the loop bench apart,
+gives ssl, nb and fb of the regulating state at tt as nodesets, a hint for ngspice's search for the
+operating point, and their current sinks let go below 1 V as an electronic load does. In dcreg,
+loop, ptatcopy, psrr, limit, limitloop and iqreading some operating points converged only through
+ngspice's transient fallback, as the run reports in its notes. The fallback is a transient without a
+supply ramp, long enough for the regulator to start (300 us to 1 ms), and dcreg and topdc leave out
+the first point of their sweeps, which no Newton iteration has refined.
 
 The project adds four rows of its own on the test-mode bench, which runs test_ctrl through d_cosim
 in the loop at tt (same run, extracted core):
 
 | Row | Limit | Figure |
 |---|---|---|
-| peak VOUT after leaving the quiescent-current mode | at most 1.32 V | 1.2007 V |
-| VOUT change after a TEN reset from the PTAT mode at 50 mA | at most 10 mV | 8.67 mV |
-| tester's Iq reading against the no-load I(VIN) | within 10% | +12.25%, missed |
+| peak VOUT after leaving the quiescent-current mode | at most 1.32 V | 1.2009 V |
+| VOUT change after a TEN reset from the PTAT mode at 50 mA | at most 10 mV | 8.74 mV |
+| tester's Iq reading against the no-load I(VIN) | within 10% | +9.0% |
 | wrong TDO and mode-line levels, extra TCK edges included | 0 | 0 |
 
 The model, the controller and its flow (same run, the model against the extracted cells, the logic
@@ -165,10 +165,10 @@ run, extracted core):
 
 | Row | Limit | Worst |
 |---|---|---|
-| highest level of the open pins | at most 0.3 V | 0.53 mV (ff_hot, 1.32 V) |
-| highest level of TDO and the mode lines | at most 0.1 V | 12.8 uV (ff_hot, 1.08 V) |
-| lowest VOUT from 250 to 300 us, 1 mA | at least 1.08 V | 1.1431 V (ss_cold, 1.32 V) |
-| highest VOUT from 250 to 300 us, 1 mA | at most 1.32 V | 1.2063 V (ss_cold, 1.08 V) |
+| highest level of the open pins | at most 0.3 V | 0.52 mV (ff_hot, 1.32 V) |
+| highest level of TDO and the mode lines | at most 0.1 V | 12.7 uV (ff_hot, 1.08 V) |
+| lowest VOUT from 250 to 300 us, 1 mA | at least 1.08 V | 1.1417 V (ss_cold, 1.08 V) |
+| highest VOUT from 250 to 300 us, 1 mA | at most 1.32 V | 1.2054 V (tt, 1.08 V) |
 
 The crossings of transistor and rhigh corners are a second configuration,
 `signoff/crossings.toml` (`make crossings`), which CI runs on the same extracted cells. In the same
@@ -178,18 +178,22 @@ run it ends in SIGNOFF PASS:
 |---|---|---|---|
 | lowest VOUT, 1 to 50 mA | at least 1.08 V | 1.0807 V | ff_highres (ff, wcs rhigh), 105 C, 1.62 V |
 | highest VOUT, 1 to 50 mA | at most 1.32 V | 1.3176 V | ss_lowres (ss, bcs rhigh), 105 C, 1.98 V |
-| PTAT current, 1 to 50 mA | at least 0.3 uA | 0.491 uA | tt_highres (tt, wcs rhigh), -40 C, 1.62 V |
+| PTAT current, 1 to 50 mA | at least 0.3 uA | 0.493 uA | tt_highres (tt, wcs rhigh), -40 C, 1.62 V |
 | PTAT bias start-up to 90% | at most 200 us | 12.5 us | ss_lowres, 1.62 V |
 | PTAT current in the DC points of biasstart | at least 0.3 uA | 0.740 uA | tt_highres, 1.62 V |
+| phase margin at 1 mA | at least 45 deg | 70.7 deg | ss_lowres (ss, bcs rhigh and rppd), -40 C, 1.62 V |
+| phase margin at 50 mA | at least 45 deg | 53.9 deg | ff_highres (ff, wcs rhigh and rppd), 105 C, 1.98 V |
 
 VOUT stays inside the window at every crossing, with 0.7 mV to spare at the low edge and 2.4 mV at
-the high edge.
+the high edge. The loop rows run at ss_lowres and ff_highres, the crossings of slow and cold and of
+fast and hot transistors against the opposite passives.
 
-`make montecarlo` (200 fixed-seed samples at VIN 1.62 V and -40, 27 and 105 C, loads of 1 to
-50 mA, extracted core with its wiring capacitance lumped, run on the circuits and benches of
-30403a6) finds every die inside 1.08 to 1.32 V at every temperature. VOUT lies within 1.1618 and
-1.2279 V, with a sigma of 9.9 to 11.0 mV, and the whole record is the Monte Carlo record of VOUT
-(doc/montecarlo.rst, written by that target).
+`make montecarlo` (200 fixed-seed samples at VIN 1.62 V and -40, 27 and 105 C, loads of 1 to 50 mA,
+extracted core with its wiring capacitance lumped, run on the circuits and benches of 30403a6, whose
+adaptive-zero switches were 4 um wide and whose dcreg had an ideal sink) finds every die inside 1.08
+to 1.32 V at every temperature. VOUT lies within 1.1618 and 1.2279 V, with a sigma of 9.9 to
+11.0 mV, and the whole record is the Monte Carlo record of VOUT (doc/montecarlo.rst, written by that
+target).
 
 ![VOUT and load current at tt](doc/transient_tt.png)
 
@@ -283,14 +287,14 @@ and prints the distance between the two members' area-weighted centroids.
 
 | Figure | Value |
 |---|---|
-| bounding box | 752.9 x 467.2 um (0.3516 mm2) |
-| wiring capacitance | 22.2 pF in all, largest on n1 (2.98 pF, 1.57 pF of it to VSS) |
+| bounding box | 782.5 x 467.2 um (0.3656 mm2) |
+| wiring capacitance | 22.4 pF in all, largest on n1 (2.98 pF, 1.57 pF of it to VSS) |
 | DRC, LVS | no violation, circuits match, 9 ports |
 | LU.b, wide-metal spacing | 0 and 0 (worst distance to a substrate tie 5.44 um) |
 | matched groups, largest centroid offset | 0 um |
 | core_bias, extracted | 0.934 uA (tt), 0.493 uA (ss_cold), 1.921 uA (ff_hot) |
 
-The figures are from `signoff run signoff/ldo_core.toml` of this revision.
+The figures are from `signoff run signoff/ldo_core.toml` in the CI run of 55a29ee.
 
 Capacitance of the shielded nets in the extraction (build/extracted/ldo_core.spice), vin apart:
 
@@ -386,10 +390,10 @@ Metal5 and Metal4 wire that carries no load current, so the loop corrects the st
 straps bench of `signoff run signoff/gavrefless_ldo_top.toml` (`python3 -m meas.straps
 build/gds/gavrefless_ldo.gds --block pass_array`, straps alone) gives a drop from the vin pin to the
 vout pin of 3.0 mV at 50 mA and 9.0 mV at 150 mA at typical sheet resistance (4.5 and 13.5 mV at
-maximum). The same run finds the cell 1108.4 x 469.2 um (0.520 mm2) with no DRC error, the circuits
+maximum). The same run finds the cell 1138.3 x 469.2 um (0.534 mm2) with no DRC error, the circuits
 and 11 ports matched, no LU.b or wide-metal violation (worst distance to
-a substrate tie 7.26 um), and VOUT from 1 to 50 mA through the package between 1.1453 V (ff_hot,
-50 mA) and 1.2736 V (ss_cold, 1 mA) on the extracted top with its fingers merged (bench topdc,
+a substrate tie 7.26 um), and VOUT from 1 to 50 mA through the package between 1.1454 V (ff_hot,
+50 mA) and 1.2767 V (ss_cold, 1 mA) on the extracted top with its fingers merged (bench topdc,
 with the limbias stand-in of the regulator benches). `make layout` also writes the abstract, build/lef/gavrefless_ldo.lef,
 which that run checks. The picture is doc/gavrefless_ldo_layout.png, with the top metals hidden.
 
