@@ -33,9 +33,10 @@ bsink nload 0 i = v(sink) * min(max(v(nload), 0), 1)
 
 .control
 set num_threads=1
-* every analysis seeks its own operating point from scratch, with no nodesets: the regulating state of tt,
-* which the DC benches take as a hint, led gmin stepping astray here at ss_cold and ff_hot. Where gmin
-* and source stepping fail, a 1 ms transient without a supply ramp starts the regulator and lets it settle
+* every analysis seeks its own operating point from scratch. The bench gives no nodesets: with the
+* regulating state of tt as a hint, as the DC benches take it, its analyses at ss_cold and ff_hot gave
+* no loop gain that could be measured. Where gmin and source stepping fail, a 1 ms transient without a
+* supply ramp starts the regulator and lets it settle
 optran 1 1 1 1u 1m 0
 set wr_singlescale
 set wr_vecnames

@@ -471,10 +471,11 @@ Operating points of the loop bench
    -8.6 V: gmin and source stepping failed, the transient operating point followed, and the ideal
    current sink pulled VOUT below ground before the bias started. The sinks now let go below 1 V.
    ngspice sets the circuit up again for every analysis, so each AC analysis seeks its operating
-   point from scratch and a DC sweep before it does not carry over. The bench gives no nodesets,
-   since the regulating state of tt led gmin stepping to the transient fallback at ss_cold and
-   ff_hot, and the fallback is a 1 ms transient without a supply ramp, in which the regulator starts
-   and settles at every corner.
+   point from scratch and a DC sweep before it does not carry over. With the regulating state of tt
+   as nodesets and a fallback of 400 us with a 50 us supply ramp, the AC analyses at ss_cold and
+   ff_hot gave no loop gain that could be measured. The bench now gives no nodesets, and its
+   fallback is a 1 ms transient without a ramp, in which the regulator starts and settles at every
+   corner.
 
 Strings compared as numbers
    In an ngspice control loop, ``if $load eq 0p1ma`` is true for 0ma as well, because both words
