@@ -12,10 +12,9 @@ rvin vsupply vin 0.1
 
 * load
 vload vout nload 0
-* a sink of v(sink) amperes, resistive below 1 V as an electronic load is, so that no search for the
-* operating point pulls VOUT below ground
 vsink sink 0 1m
-bsink nload 0 i = v(sink) * min(max(v(nload), 0), 1)
+xsink nload sink load_sink
+.include $ROOT/benches/sink.inc
 
 .control
 set num_threads=1

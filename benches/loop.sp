@@ -26,10 +26,8 @@ xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 vload vout nload 0
 vsink sink 0 0
 rload nload 0 1e12
-
-* the sink is resistive below 1 V, as an electronic load is, and ideal in regulation, so that no search
-* for the operating point pulls VOUT below ground
-bsink nload 0 i = v(sink) * min(max(v(nload), 0), 1)
+xsink nload sink load_sink
+.include $ROOT/benches/sink.inc
 
 .control
 set num_threads=1

@@ -9,8 +9,9 @@ vvin vsupply 0 {vdd}
 rvin vsupply vin 0.1
 
 .include ${root}/benches/bias_meter.inc
-* sink resistive below 1 V, as an electronic load is
-bload vout 0 i = ${load} * min(max(v(vout), 0), 1)
+vsink sink 0 ${load}
+xsink vout sink load_sink
+.include ${root}/benches/sink.inc
 
 .control
 set num_threads=1

@@ -30,9 +30,10 @@ xshift_ptat pvin dvdd pvss ptat_mode ptat ptatb level_shifter
 vtester tester 0 0.6
 rtester tester test 1k
 
-* 1 mA sink, resistive below 1 V as an electronic load is, so that no search for the operating point
-* pulls VOUT below ground
-bload vout 0 i = 1m * min(max(v(vout), 0), 1)
+* 1 mA load
+vsink sink 0 1m
+xsink vout sink load_sink
+.include $ROOT/benches/sink.inc
 
 .control
 set num_threads=1

@@ -9,9 +9,10 @@ vvin vsupply 0 dc {vdd} ac 1
 rvin vsupply vin 0.1
 
 .include $ROOT/benches/bias_meter.inc
-* 1 mA sink, resistive below 1 V as an electronic load is, so that no search for the operating point
-* pulls VOUT below ground
-bload vout 0 i = 1m * min(max(v(vout), 0), 1)
+* 1 mA load
+vsink sink 0 1m
+xsink vout sink load_sink
+.include $ROOT/benches/sink.inc
 
 * test current into the reference diode, off in the first run
 iinj iref pvss dc 0 ac 0

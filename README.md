@@ -127,11 +127,11 @@ The benches that simulate the drawn core set ngspice's `rshunt=1e15` (1 fA at 1 
 ground), without which dcreg at ff, -40 C and 1.62 V finds no DC operating point on the extracted
 core (see the design notes). Every bench that seeks a DC operating point, the loop bench apart,
 gives ssl, nb and fb of the regulating state at tt as nodesets, a hint for ngspice's search for the
-operating point, and their current sinks let go below 1 V as an electronic load does. In dcreg,
-loop, ptatcopy, psrr, limit, limitloop and iqreading some operating points converged only through
-ngspice's transient fallback, as the run reports in its notes. The fallback is a transient without a
-supply ramp, long enough for the regulator to start (300 us to 1 ms), and dcreg and topdc leave out
-the first point of their sweeps, which no Newton iteration has refined.
+operating point, and their current sinks (benches/sink.inc) let go below 1 V as an electronic load
+does. In dcreg, loop, ptatcopy, psrr, limit, limitloop and iqreading some operating points converged
+only through ngspice's transient fallback, as the run reports in its notes. The fallback is a
+transient without a supply ramp, long enough for the regulator to start (300 us to 1 ms), and dcreg
+and topdc leave out the first point of their sweeps, which no Newton iteration has refined.
 
 The project adds four rows of its own on the test-mode bench, which runs test_ctrl through d_cosim
 in the loop at tt (same run, extracted core):
