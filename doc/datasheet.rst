@@ -505,8 +505,8 @@ of VOUT at VIN 1.62 V is in Monte Carlo of VOUT.
      - ``make plots``, the tempco, transient, startup, loop and psrr benches through
        ``signoff sim`` on the circuits of an earlier revision
    * - S3
-     - the loop bench at ff_hot through ``signoff sim`` on the circuits of 55a29ee, in a scratch
-       copy whose board ESR (benches/board.inc) is 0.5 Ohm
+     - the loop bench at ff_hot through ``signoff sim`` on the circuits of 55a29ee, extracted
+       core, in a scratch copy whose board ESR (benches/board.inc) is 0.5 Ohm
 
 Typical curves
 --------------

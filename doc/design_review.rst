@@ -442,8 +442,8 @@ The failing cases are the reviewer's hand estimates on the written plan.
      - Transmission gates at mid-rail can leave hundreds of kOhm, a pole inside the loop.
      - medium
      - The test-mode gate is 200/400 um wide. The adaptive-zero switches are 40 um in ten
-       fingers, about 0.2 MOhm at mid-rail at ss and -40 C, where 4 um left 42.6 degrees at 1 mA
-       with bcs rhigh.
+       fingers, about 0.2 MOhm at mid-rail at ss and -40 C; 4 um left 42.6 degrees at 1 mA with bcs
+       rhigh (loop, extracted core, 661cbbb).
      - loop at ss_cold (every load); loop at ss_lowres and ff_highres in signoff/crossings.toml
    * - CR4
      - The output rate limit is a second loop, not seen by a probe that excludes it.

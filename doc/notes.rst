@@ -614,26 +614,27 @@ Planted faults that the layout did not follow
 
 Phase margin at 1 mA in the cold with low-resistance rhigh
    With ss transistors, bcs rhigh and rppd, VIN 1.62 V and -40 C (ss_lowres), the loop kept
-   42.6 degrees at 1 mA, with the crossover at 159 kHz (loop bench, extracted core). The 4 um
-   switch M_Z1, which shorts R_ZC above about 0.2 mA, sits at the pass-gate voltage, 0.86 V at
-   that point. There its NMOS (threshold 0.89 V with the body effect) and its PMOS (1.02 V, body on
-   VIN) were both below threshold, 0.57 uS together, so about 1.2 MOhm of the 4.1 MOhm of R_ZC
-   stayed in series with the 1.35 MOhm of R_Z and R_ZB. The larger resistance raised the crossover
-   and moved the poles of the string's own wiring (about 0.4 pF on each of zc, z1 and z2 in the
-   extraction) down towards it. The schematic, without that wiring, kept 65.7 degrees at the same
-   point, and at 27 C the switch conducts (75.8 degrees). In hand runs on the extracted netlist,
-   R_ZC shorted gave 70.5 degrees, M_Z1's PMOS with its body on drv 70.5 degrees and both switches
-   ten times wider 70.7 degrees. Both switches are now 40 um in ten fingers, about 0.2 MOhm at
-   mid-rail at ss and -40 C. The loop at ss_lowres then keeps 67.7 to 80.0 degrees at loads of 0.3
-   to 10 mA (hand runs), the crossings' rows are met, and the core is 29.6 um wider.
+   42.6 degrees at 1 mA, with the crossover at 159 kHz (signoff sim of loop at ss_lowres on the
+   circuits of 661cbbb, extracted core). The 4 um switch M_Z1, which shorts R_ZC above about
+   0.2 mA, sits at the pass-gate voltage, 0.86 V at that point. There its NMOS (threshold 0.89 V
+   with the body effect) and its PMOS (1.02 V, body on VIN) were both below threshold, 0.57 uS
+   together (hand run of the schematic netlist at that point), so about 1.2 MOhm of the 4.1 MOhm of
+   R_ZC stayed in series with the 1.35 MOhm of R_Z and R_ZB. The larger resistance raised the
+   crossover and moved the poles of the string's own wiring (about 0.4 pF on each of zc, z1 and z2
+   in the extraction of 661cbbb) down towards it. The schematic, without that wiring, kept
+   65.7 degrees at the same point (signoff sim of loop with --schematic). In hand runs on the
+   extracted netlist of 661cbbb, R_ZC shorted gave 70.5 degrees, M_Z1's PMOS with its body on drv
+   70.5 degrees and all four switch devices ten times wider 70.7 degrees, and the wider switches
+   kept 67.7 to 80.0 degrees at loads of 0.3 to 10 mA. Both switches are now 40 um in ten fingers,
+   about 0.2 MOhm at mid-rail at ss and -40 C (hand run of the schematic netlist), the crossings'
+   rows are met (CI run of 55a29ee, extracted core), and the core is 29.6 um wider.
 
    The changed netlist moved ngspice's search for the operating point elsewhere. At tt, psrr and
    vinref ended on the transient fallback with VOUT at -1.18 V (PSRR -21.5 dB, 420 mV/V), and dcreg
    at ss_cold, -40 C and 1.62 V, tempco and the model check at ss_cold and ff_hot and limitloop at
    ss_cold missed their rows the same way (signoff sim, extracted core). Every DC and AC bench that
-   had an ideal current sink now has one that lets go below 1 V, as the loop bench has. dcreg and
-   topdc sweep from no load and leave that first point out, psrr, vinref, ptatcopy and topdc fall
-   back on a 400 us transient without a ramp, and limitloop on a 1 ms one. The earlier revision's
-   figures then return: PSRR 38.8 dB and 9.97 mV/V at tt, the model within 4.175 mV, and the
-   limit's margins 86.1 to 88.2 degrees (signoff sim, extracted core).
-
+   had an ideal current sink now takes the loop bench's sink that lets go below 1 V
+   (benches/sink.inc). dcreg and topdc sweep from no load and leave that first point out, psrr,
+   vinref, ptatcopy and topdc fall back on a 400 us transient without a ramp, and limitloop on a
+   1 ms one. The earlier revision's figures then return: PSRR 38.8 dB and 9.97 mV/V at tt, the model
+   within 4.175 mV, and the limit's margins 86.1 to 88.2 degrees (CI run of 55a29ee, extracted core).
